@@ -1,0 +1,108 @@
+* hitsn: one hit for each photoelectron with the channel's noise present (the second review's S1)
+*
+* ngspice devices are silent in transient, so this bench adds the channel's noise as a seeded
+* random voltage in series with the bench SiPM (where the booster's e_n acts on the 100 pF),
+* scaled so that the rms noise at gout equals that corner's .noise result (10 kHz to 1 GHz).
+* The awake analog top (pwr = 1, fast = 0 from bench logic sources); the threshold is the awake
+* gout baseline plus 10 mV (0.5 PE), found in the same deck. Twelve single photoelectrons,
+* 300 ns apart from 0.5 us, must give one rising edge of hit_raw each. errors counts, over every
+* pulse, |edges in its 200 ns window - 1|, plus every edge outside all windows. noise_mv is
+* the rms noise at gout before the first pulse, as simulated (the calibration's check).
+.include $ROOT/build/kit.inc
+.include $ROOT/benches/bench.inc
+.include $ROOT/ip/clupix_afe.spice
+
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
+
+Xhv cath sipm_hv
+Csipm cath sn 100p
+Rsipm sn sx 10
+* the noise: a seeded Gaussian sequence (2 ns steps, sigma 1 mV before scaling) in series
+Vnz nz 0 dc 0 trrandom(2 2n 0 1m 0)
+Enz sx inb nz 0 1
+Iph cath sn dc 0 ac 1
+I01 cath sn dc 0 EXP(0 3.2653u 0.50u 1n 0.50u 50n)
+I02 cath sn dc 0 EXP(0 3.2653u 0.80u 1n 0.80u 50n)
+I03 cath sn dc 0 EXP(0 3.2653u 1.10u 1n 1.10u 50n)
+I04 cath sn dc 0 EXP(0 3.2653u 1.40u 1n 1.40u 50n)
+I05 cath sn dc 0 EXP(0 3.2653u 1.70u 1n 1.70u 50n)
+I06 cath sn dc 0 EXP(0 3.2653u 2.00u 1n 2.00u 50n)
+I07 cath sn dc 0 EXP(0 3.2653u 2.30u 1n 2.30u 50n)
+I08 cath sn dc 0 EXP(0 3.2653u 2.60u 1n 2.60u 50n)
+I09 cath sn dc 0 EXP(0 3.2653u 2.90u 1n 2.90u 50n)
+I10 cath sn dc 0 EXP(0 3.2653u 3.20u 1n 3.20u 50n)
+I11 cath sn dc 0 EXP(0 3.2653u 3.50u 1n 3.50u 50n)
+I12 cath sn dc 0 EXP(0 3.2653u 3.80u 1n 3.80u 50n)
+Xpin_in inb in pinbw
+Iref 0 irefb 10u
+Rref irefb 0 10Meg
+Xpin_ir irefb iref pinbw
+Vth AVDD vths dc 1.39
+Rth vths vthb 10k
+Xpin_th vthb vth pinbw
+Vpwr pwrs 0 {dvdd}
+Rpwr pwrs pwr 100
+Vfast fasts 0 0
+Rfast fasts fast 100
+Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
+Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+
+* Convergence aid, as in the other whole-channel benches: a .nodeset near the booster's V_GS on
+* `in`, and rshunt = 1e11 (10 pA/V from every node to ground). Without them the operating point
+* failed at slow_cold.
+.nodeset v(in)=0.7
+.option rshunt=1e11 itl1=1000
+.csparam vddc={vdd}
+.csparam dvddc={dvdd}
+.control
+set num_threads=1
+op
+let base = v(xdut.gout)
+let vset = vddc - base - 10m
+alter Vth dc = $&vset
+set basev = $&base
+noise v(xdut.gout) Iph dec 40 10k 1G 1
+setplot noise2
+let vn = onoise_total
+set vnv = $&vn
+save v(xdut.gout) v(hit_raw)
+* calibration: noise alone, 0.1 to 0.45 us, at unit gain
+tran 0.1n 0.45u 0 0.5n
+let base = $basev
+let d = v(xdut.gout) - base
+let w = time gt 0.1u
+let r1 = sqrt(mean(d*d*w)/mean(w))
+let gn = $vnv/r1
+echo "calib_gain = $&gn"
+alter enz gain = $&gn
+tran 0.1n 4.0u 0 0.5n
+let base = $basev
+let d = v(xdut.gout) - base
+let w = (time gt 0.1u)*(time lt 0.5u)
+let noise_mv = sqrt(mean(d*d*w)/mean(w))*1e3
+let target_mv = $vnv*1e3
+echo "target_mv = $&target_mv"
+echo "noise_mv = $&noise_mv"
+let h = v(hit_raw) gt 0.5*dvddc
+let n = length(h)
+let up = (h[1,n-1] - h[0,n-2]) gt 0
+let tv = time[1,n-1]
+let total = floor(mean(up)*length(up) + 0.5)
+let k = 0
+let inwin = 0
+let err = 0
+while k lt 12
+  let t0 = 0.5u + k*0.3u
+  let wk = up*(tv ge t0)*(tv lt t0 + 200n)
+  let nk = floor(mean(wk)*length(wk) + 0.5)
+  let err = err + abs(nk - 1)
+  let inwin = inwin + nk
+  let k = k + 1
+end
+let err = err + (total - inwin)
+echo "edges = $&total"
+echo "errors = $&err"
+.endc
+.end

@@ -1,0 +1,107 @@
+* startup: both supplies ramp up from 0 V, in each order
+*
+* The whole macro (analog top and the sequencer's RTL through d_cosim). avdd_first = 1: AVDD
+* ramps over 0.5-2.5 us and DVDD over 3.5-5.5 us; avdd_first = 0: the other way round. As the
+* pin table asks, rst_n is held low until both supplies are in range and released when the later
+* ramp ends (5.5 us); en and the clock follow DVDD, as from a host on that supply. (Longer ramps
+* and gaps are the make target startup-gaps.) settle_us is
+* the time from the later supply reaching its value until gout stays within 1 mV of its final
+* value, the awake operating point of a twin analog top on steady supplies in the same deck.
+* early counts hit edges before ready, plus one if ready rose before gout had settled.
+.include $ROOT/build/kit.inc
+.include $ROOT/benches/bench.inc
+.include $ROOT/ip/seq_cosim.spice
+.include $ROOT/ip/clupix.spice
+
+.param avdd_first=1
+.param ta0={avdd_first > 0.5 ? 0.5u : 3.5u}
+.param td0={avdd_first > 0.5 ? 3.5u : 0.5u}
+Vavdd AVDD 0 PWL(0 0 {ta0} 0 {ta0+2u} {vdd})
+Vdvdd DVDD 0 PWL(0 0 {td0} 0 {td0+2u} {dvdd})
+Xdut in vth iref clk rst_n en hit ready AVDD 0 DVDD 0 clupix
+
+Xhv cath sipm_hv
+Csipm cath sn 100p
+Rsipm sn inb 10
+Xpin_in inb in pinbw
+Iref 0 irefb 10u
+Rref irefb 0 10Meg
+Xpin_ir irefb iref pinbw
+* threshold: the awake twin's gout baseline plus 10 mV (0.5 PE), referred to the ramping AVDD
+* (the twin's own AVDD is steady), through 10 k
+Eth vthe AVDD xref.gout AVDDr 1
+Vth vths vthe dc 10m
+Rth vths vthb 10k
+Xpin_th vthb vth pinbw
+* logic from a host on DVDD: the clock and en follow that supply
+Bclk clks 0 V = v(DVDD)*(v(clkp) > 0.5 ? 1 : 0)
+Vclkp clkp 0 PULSE(0 1 0 1n 1n 24n 50n)
+Rclk clks clk 100
+Ben ens 0 V = v(DVDD)
+Ren ens en 100
+Vrst rsts 0 PWL(0 0 5.5u 0 5.501u {dvdd})
+Rrst rsts rst_n 100
+Xld1 ld1 hit DVDD 0 sg13g2_buf_1
+Xld2 ld2 ready DVDD 0 sg13g2_buf_1
+
+* the awake twin on steady supplies, for the final value
+Vavddr AVDDr 0 {vdd}
+Vdvddr DVDDr 0 {dvdd}
+Xref inr vthr irefr pwrr fastr hit_rawr awaker AVDDr 0 DVDDr 0 clupix_afe
+Xhvr cathr sipm_hv
+Csipmr cathr snr 100p
+Rsipmr snr inbr 10
+Xpin_inr inbr inr pinbw
+Irefr 0 irefbr 10u
+Rrefr irefbr 0 10Meg
+Xpin_irr irefbr irefr pinbw
+Vthr AVDDr vthsr dc 1.39
+Rthr vthsr vthbr 10k
+Xpin_thr vthbr vthr pinbw
+Vpwrr pwrsr 0 {dvdd}
+Rpwrr pwrsr pwrr 100
+Vfastr fastsr 0 0
+Rfastr fastsr fastr 100
+Xld3 ld3 hit_rawr DVDDr 0 sg13g2_buf_1
+Xld4 ld4 awaker DVDDr 0 sg13g2_buf_1
+
+* Convergence aid for the sleep operating point (asleep, `in` and the filtered bias lines carry
+* only nA): a .nodeset near the booster's V_GS on `in`, and rshunt = 1e11 (10 pA/V from every node
+* to ground; under 0.1 mV across a 1 M filter, alike in both channels). Without them the sleep
+* operating point failed at slow_cold (doc/notes/wake.md).
+.nodeset v(in)=0.7 v(inr)=0.7
+.option rshunt=1e11 itl1=1000
+.csparam dvddc={dvdd}
+.control
+set num_threads=1
+save v(xdut.xafe.gout) v(xref.gout) v(hit) v(ready)
+tran 0.2n 8.5u 0 2n
+let g = v(xdut.xafe.gout)
+let fin = v(xref.gout)
+let bad = abs(g - fin) gt 1m
+let nn = length(g)
+let end_err_mv = (g[nn-1] - fin[nn-1])*1e3
+echo "end_err_mv = $&end_err_mv"
+let tl = vecmax(time*bad)
+let dt = tl - 5.5u
+if dt lt 0
+  let dt = 0
+end
+let settle_us = dt*1e6
+let rdy = (v(ready) gt 0.5*dvddc)
+let tready = vecmin(time*rdy + (1 - rdy)*1)
+let h = v(hit) gt 0.5*dvddc
+let n = length(h)
+let up = (h[1,n-1] - h[0,n-2]) gt 0
+let tv = time[1,n-1]
+let pre = up*(tv lt tready)
+let early = floor(mean(pre)*length(pre) + 0.5)
+if tready lt tl
+  let early = early + 1
+end
+let ready_us = (tready - 5.5u)*1e6
+echo "ready_us = $&ready_us"
+echo "early = $&early"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,121 @@
+* wakeb: block-level wake-up of the analog top, gout settling after pwr rises
+*
+* The analog top with the bench SiPM, pads and bond wires, driven by bench logic sources in
+* place of the sequencer (the plan, section 3 seq): asleep at the operating point (pwr = 0,
+* fast = 0); at 0.5 us pwr = 1 and fast = 1; fast = 0 again tfast later (1.15 us: the fast phase
+* the sequencer gives with FAST_CYCLES = 21 at 20 MHz, 1.10 to 1.15 us after awake; DVDD logic, 1 ns edges,
+* 100 ohm). The final value is the awake operating point of a twin of the analog top in the
+* same deck, held awake (pwr = 1, fast = 0) with its own SiPM, pins and reference.
+* settle_us: from pwr rising until gout stays within 1 mV of that final value.
+*
+* The sleep operating point: asleep, `in` is held only by the keeper's nA currents and the
+* filtered gate lines (1 M and a few pF) by their switches. A plain op failed its gmin and source
+* stepping (slow_cold: NaN in the first Newton steps; slow_hot with other switch sizes) and fell
+* back to a transient op, which left the twin's sink gate line 51 mV from its diode: a wrong
+* final value. rshunt = 1e11 (10 pA/V from every node to ground: 0.1 mV across a 1 M filter,
+* in both channels alike, and under 0.1% of the keeper's 14 nA at `in`) with itl1 = 1000 lets
+* Newton converge directly at every corner; a .nodeset puts `in` near the booster's V_GS. The
+* deck refuses the run unless the twin's filtered sink line sits within 1 mV of its diode, the
+* twin stays within 0.1 mV all run, and the sleeping `in` sits within 0.1 V of the twin's.
+.include $ROOT/build/kit.inc
+.include $ROOT/benches/bench.inc
+.include $ROOT/ip/clupix_afe.spice
+
+.param tfast=1.15u
+Vavdd AVDD 0 {vdd}
+Vdvdd DVDD 0 {dvdd}
+Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
+
+* bench SiPM: 100 pF, 10 ohm, no light (cathode 30 V through 10 k, 100 nF)
+Xhv cath sipm_hv
+Csipm cath sn 100p
+Rsipm sn inb 10
+Xpin_in inb in pinbw
+* reference current and threshold (referred to AVDD, through 10 k)
+Iref 0 irefb 10u
+Rref irefb 0 10Meg
+Xpin_ir irefb iref pinbw
+Vth AVDD vths dc 1.4
+Rth vths vthb 10k
+Xpin_th vthb vth pinbw
+* the sequencer's outputs, DVDD logic through 100 ohm, 1 ns edges
+Vpwr pwrs 0 PWL(0 0 0.5u 0 0.501u {dvdd})
+Rpwr pwrs pwr 100
+Vfast fasts 0 PWL(0 0 0.5u 0 0.501u {dvdd} {0.5u+tfast} {dvdd} {0.501u+tfast} 0)
+Rfast fasts fast 100
+* loads on the logic outputs: a kit buffer input each
+Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
+Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+
+* the awake twin, for the final value
+Xref inr vthr irefr pwrr fastr hit_rawr awaker AVDD 0 DVDD 0 clupix_afe
+Xhvr cathr sipm_hv
+Csipmr cathr snr 100p
+Rsipmr snr inbr 10
+Xpin_inr inbr inr pinbw
+Irefr 0 irefbr 10u
+Rrefr irefbr 0 10Meg
+Xpin_irr irefbr irefr pinbw
+Vthr AVDD vthsr dc 1.4
+Rthr vthsr vthbr 10k
+Xpin_thr vthbr vthr pinbw
+Vpwrr pwrsr 0 {dvdd}
+Rpwrr pwrsr pwrr 100
+Vfastr fastsr 0 0
+Rfastr fastsr fastr 100
+Xld3 ld3 hit_rawr DVDD 0 sg13g2_buf_1
+Xld4 ld4 awaker DVDD 0 sg13g2_buf_1
+
+* the sleep operating point: `in` near the booster's V_GS (0.61 to 0.79 V over the corners);
+* 100 GOhm from each node to ground, and Newton's iteration limit for the op
+.nodeset v(in)=0.7 v(inr)=0.7
+.option rshunt=1e11 itl1=1000
+
+.control
+set num_threads=1
+save v(xdut.gout) v(xref.gout) v(in) v(inr) v(xref.xrgc.ng) v(xref.ip_rgcs)
+tran 1n 3.5u 0 4n
+let g = v(xdut.gout)
+let fin = v(xref.gout)
+let final_v = fin[0]
+echo "final_v = $&final_v"
+* the run is trusted only if the channel slept at the operating point (in near its active
+* level, gout away from its final value) and the twin stayed awake
+let in0 = v(in)[0]
+let dinr = abs(in0 - v(inr)[0])
+let g0 = abs(g[0] - final_v)
+let fspan = vecmax(fin) - vecmin(fin)
+if dinr gt 0.1
+  echo "wakeb: asleep, in was more than 0.1 V from its awake level: sleep operating point suspect"
+  quit 1
+end
+if g0 lt 0.01
+  echo "wakeb: gout at the start was already at its final value: the channel did not sleep"
+  quit 1
+end
+let lineoff = abs(v(xref.xrgc.ng)[0] - v(xref.ip_rgcs)[0])
+if lineoff gt 1m
+  echo "wakeb: the twin's sink gate line is not at its diode: the operating point is not a DC solution"
+  quit 1
+end
+if fspan gt 0.1m
+  echo "wakeb: the awake twin moved by more than 0.1 mV"
+  quit 1
+end
+let bad = abs(g - fin) gt 1m
+let tl = vecmax(time*bad)
+if tl gt 3.3u
+  echo "wakeb: gout had not settled within 1 mV by the end of the run"
+  quit 1
+end
+let dt = tl - 0.5u
+if dt lt 0
+  echo "wakeb: gout never left its final value"
+  quit 1
+end
+let settle_us = dt*1e6
+let sleep_in_mv = (in0 - v(inr)[0])*1e3
+echo "sleep_in_mv = $&sleep_in_mv"
+echo "settle_us = $&settle_us"
+.endc
+.end

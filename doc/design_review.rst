@@ -1,0 +1,118 @@
+Clupix design review
+====================
+
+The plan (the Clupix architecture, sections 1 to 10) was reviewed before any design work by
+readings that had no part in it and got only the requirements and the plan. They worked
+concrete cases by hand (no circuit was simulated) and reported only faults they could show,
+each with its failing case. The plan was then fixed. A second reading of the plan and the
+specification added the cases S1 and S2 below (found by reading; nothing was simulated then).
+
+Each row names the test or run that covers it. "Locked row" means a row of the
+specification's limits, run by ``signoff run`` in CI at the corners the row names; "own row"
+means a row of the project's own configuration (``signoff/clupix.toml``), also run in CI;
+"make target" means a longer run outside CI, whose last result is recorded in
+``doc/runs.rst``, failures too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Peak at slow_cold 23.1 to 24.9 mV, at fast_hot 16.7 to 17.2 mV: the gain stage was no
+       resistor ratio (2/gm was 30 to 50% of its degeneration, and gm moves 20% over
+       temperature).
+     - high
+     - Gain pair at gm/I_D >= 18 /V with 200 uA tails, so 2/gm <= 20% of R_S; typical peak
+       centred at 19.5 mV.
+     - Locked row peak_1pe (bench pe) at every corner.
+   * - R2
+     - SNR about 6 at tt and slow_hot: nothing made the 5 ns ``tia_out`` pole that the noise
+       budget assumed, so the booster's e_n x w x 100 pF was band-limited by two poles only.
+     - high
+     - MIM C_D across R_D (R_D C_D about 5 ns), C_D/4 on the replica.
+     - Locked row snr_1pe (bench pe, ``.noise``) at every corner, slow_hot included; the
+       front-end block bench (``make fe``) prints the ``tia_out`` bandwidth.
+   * - R3
+     - Power-down at fast_hot 2.1 to 3.3 uA: a running 20 MHz clock costs 0.4 to 0.9 uA a
+       flop and 0.3 to 0.5 uA a clock gate, and the ``en`` synchronisers had to be clocked to
+       see ``en``.
+     - high
+     - Clock stopped at its input gate asleep, opened asynchronously by ``en``; synchronisers
+       held in reset while ``en`` = 0.
+     - Locked row pd_current (bench pd, sequencer as kit cells in SPICE) at fast_hot; the
+       sequencer's Icarus bench (``make test-seq``, run in CI) wakes with the clock stopped.
+   * - R4
+     - AVDD arriving 5 us after DVDD: the sequencer had finished its counts, so ``ready`` was
+       up and ``hit`` fired on a baseline 1.4 V away; with DVDD missing, lsup's outputs came
+       up at random.
+     - high
+     - ``pwr_a`` returns through lsdn as ``awake`` and the wake counts start on it; lsup
+       skewed to power up asleep; analog settling aimed at 1.7 us.
+     - Locked row startup (bench startup, both supply orders) at every corner, with the own
+       row startup_blanked (no hit and no ``ready`` before the baseline settles); the
+       level-shifter bench (``make ls``) powers lsup up without DVDD.
+   * - R5
+     - ``ready`` rising while a blanked 50 PE pulse is still over threshold makes a hit timed
+       by ``ready``; an ``en`` glitch dropping ``ready`` splits a hit in two.
+     - high
+     - ``ready`` rises only on a clock edge with ``hit_raw`` low; the synchronised ``en``
+       drops it.
+     - Locked row function_corners (bench hits: a blanked 50 PE pulse ending about 100 ns
+       before ``ready``) at every corner; the sequencer's Icarus bench covers both sequences.
+   * - R6
+     - Linearity 4.4 to 6.2% at slow_cold and fast_hot: 50 PE swung 71 to 83% of a 100 uA
+       tail.
+     - medium
+     - 200 uA tails with 100 uA PMOS sources into the drains: the swing is 36% of a tail.
+     - Locked row linearity (bench lin) at every corner.
+   * - R7
+     - Headroom at slow_cold without body effect: the gain pair's sources at 0.46 V left a
+       cascoded tail 0.06 V; the disc's PMOS pair with n-wells at AVDD left its tail 0.2 V.
+     - medium
+     - Single long-L tails; disc n-wells tied to the common source; headroom redone with
+       body effect.
+     - The block benches print V_DS - V_Dsat of the signal-path devices at every corner,
+       slow_cold included (``make fe``, ``make gainb``). The crossing runs (slow and cold
+       against fast and hot at low supply, passives against transistors) are not built yet:
+       listed as ``crossings`` in the open items.
+   * - R8
+     - The threshold-error budget was exactly 4 mV, and a 3 sigma from 50 samples carries 10%
+       error; the disc's NMOS loads were unsized.
+     - medium
+     - Pair W*L >= 120 um2, loads W*L >= 100 um2 with gm ratio <= 0.3, systematic
+       <= 0.5 mV: 3.2 mV in all.
+     - Locked row thr_error (bench thr, 50 mismatch samples) at tt; bench pe carries the disc
+       input as the gain stage's load.
+   * - R9
+     - A sleep longer than 20 ms with SiPM dark current charges the floating ``in`` to the
+       pad clamp, 4.3 V: the hv devices see 4.3 V, and wake-up must first remove 330 pC.
+     - medium
+     - Sleep keeper at ``in``, on only asleep: a long-channel diode at the booster's current
+       density fed about 20 nA from ``iref``.
+     - The front-end block bench (``make fe``) prints the sleep level of ``in`` with 0, 16 nA
+       and 1.6 uA of dark current against its active level.
+   * - S1
+     - Hysteresis of 1 to 3 mV is under 2 sigma of the gout noise (1.6 mV rms typical,
+       2.2 mV at slow_hot), and a 1 PE pulse falls through the threshold at only 0.2 mV/ns:
+       one photoelectron can give two rising edges. No bench showed it, because ngspice
+       devices are silent in transient.
+     - high
+     - Hysteresis sized from the noise (about 6 mV, the rising trip kept at ``vth``).
+     - Own row function_noise (bench hitsn: 1 PE pulses with a seeded noise source at gout,
+       scaled to that corner's ``.noise`` result) at every corner; the disc bench
+       (``make hyst``) prints the hysteresis at each corner.
+   * - S2
+     - With DVDD up first and ``rst_n``, ``en`` high, ``awake`` rises once AVDD passes the
+       down shifter's threshold (about 1 V), so ``ready`` could rise with AVDD still near 1 V
+       and the discriminator unblanked on no valid bias.
+     - high
+     - The pin table requires ``rst_n`` low until both supplies are in range; the startup
+       bench releases it when the later ramp ends and counts early hits and an early
+       ``ready``.
+     - Locked row startup and own row startup_blanked (bench startup), both supply orders,
+       every corner.

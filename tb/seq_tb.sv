@@ -1,0 +1,241 @@
+`timescale 1ns / 1ps
+// seq_tb: self-checking Icarus bench of the sequencer (iverilog -g2012).
+// Sequences: reset; asleep with the clock running at the pin (no gated edge, no flop moving);
+// wake with en rising while the clock is stopped at its gate (en in the clk-high and the clk-low
+// phase); awake arriving late; hit_raw high across the WAKE_CYCLES point; en dropping (ready falls,
+// pwr one cycle later, clock stops); an en glitch asleep; awake lost while awake; rst_n mid-wake.
+// The analog side is a delay from pwr to awake. Ends with "seq_tb: N passed, M failed" and
+// exits non-zero on a failure.
+module seq_tb;
+    localparam int FAST = 21, WAKE = 34;  // the RTL's defaults
+    localparam real T = 50.0;  // 20 MHz
+
+    logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, hit_raw = 1'b0, awake = 1'b0;
+    logic pwr, fast, hit, ready;
+
+    seq #(.FAST_CYCLES(FAST), .WAKE_CYCLES(WAKE)) dut (.*);
+
+    always #(T / 2) clk = ~clk;
+
+    // analog side: awake follows pwr after 20 ns; hold_awake keeps it low (AVDD missing)
+    real aw_delay = 20.0;
+    bit hold_awake = 1'b0;
+    always @(pwr or hold_awake) begin
+        if (!pwr || hold_awake) awake <= #(aw_delay) 1'b0;
+        else awake <= #(aw_delay) 1'b1;
+    end
+
+    int passed = 0, failed = 0;
+    task automatic check(input bit ok, input string what);
+        if (ok) passed++;
+        else begin
+            failed++;
+            $display("FAIL at %t: %s", $realtime, what);
+        end
+    endtask
+
+    // edge times
+    realtime t_en, t_pwr_r, t_pwr_f, t_fast_r, t_fast_f, t_ready_r, t_ready_f, t_aw_r;
+    always @(posedge en) t_en = $realtime;
+    always @(posedge pwr) t_pwr_r = $realtime;
+    always @(negedge pwr) t_pwr_f = $realtime;
+    always @(posedge fast) t_fast_r = $realtime;
+    always @(negedge fast) t_fast_f = $realtime;
+    always @(posedge ready) t_ready_r = $realtime;
+    always @(negedge ready) t_ready_f = $realtime;
+    always @(posedge awake) t_aw_r = $realtime;
+
+    // activity of the gated clock and of every flop while asleep
+    int gclk_edges = 0, flop_moves = 0;
+    always @(posedge dut.gclk) gclk_edges++;
+    always @(dut.en_m or dut.aw_m or dut.hr_m or dut.cnt or dut.g) flop_moves++;
+
+    // no unknown output once reset has been applied
+    bit watch_x = 1'b0;
+    always @(pwr or fast or hit or ready or clk)
+        if (watch_x && (^{pwr, fast, hit, ready}) === 1'bx) check(0, $sformatf("unknown output %b%b%b%b", pwr, fast, hit, ready));
+
+    // a hit while hit_raw is high and ready rising under it (R5) is counted here
+    int hits = 0;
+    always @(posedge hit) hits++;
+
+    task automatic at_phase(input real after_rise);  // wait for a clk rising edge, then after_rise ns
+        @(posedge clk);
+        #(after_rise);
+    endtask
+
+    task automatic sleep_quiet(input string what);  // 1 us asleep: nothing may move
+        int g0, f0;
+        g0 = gclk_edges;
+        f0 = flop_moves;
+        #1000;
+        check(gclk_edges == g0, {what, ": gated clock toggles asleep"});
+        check(flop_moves == f0, {what, ": a flop or the gate latch moves asleep"});
+        check({pwr, fast, hit, ready} == 4'b0, {what, ": outputs not all 0 asleep"});
+    endtask
+
+    task automatic wait_ready(input real limit_ns, input string what);
+        fork
+            begin
+                wait (ready === 1'b1);
+            end
+            begin
+                #(limit_ns);
+            end
+        join_any
+        disable fork;
+        check(ready === 1'b1, {what, ": ready never rose"});
+    endtask
+
+    task automatic check_wake(input string what);  // timing of one wake from t_en
+        check(t_pwr_r > t_en && t_pwr_r - t_en <= 3 * T + 1, $sformatf("%s: en -> pwr %0.1f ns (max 150)", what, t_pwr_r - t_en));
+        check(t_fast_r == t_pwr_r, {what, ": fast did not rise with pwr"});
+        check(t_fast_f - t_aw_r > (FAST + 1) * T && t_fast_f - t_aw_r <= (FAST + 2) * T + 1,
+              $sformatf("%s: awake -> fast fall %0.1f ns", what, t_fast_f - t_aw_r));
+        check(t_ready_r - t_aw_r >= 1700.0, $sformatf("%s: awake -> ready %0.1f ns (min 1700)", what, t_ready_r - t_aw_r));
+    endtask
+
+    task automatic drop_en(input string what);
+        int g0;
+        at_phase(12.0);
+        en = 1'b0;
+        wait (ready === 1'b0);
+        wait (pwr === 1'b0);
+        #0.01;  // let the edge-time monitors run first
+        check(t_pwr_f - t_ready_f > T - 1 && t_pwr_f - t_ready_f < T + 1, $sformatf("%s: ready -> pwr fall %0.1f ns (T)", what, t_pwr_f - t_ready_f));
+        #(3 * T);
+        g0 = gclk_edges;
+        check(dut.g === 1'b0, {what, ": gate still open 3 cycles after pwr fell"});
+        check({dut.en_m, dut.en_s, dut.aw_m, dut.aw_s, dut.hr_m, dut.hr_s} === 6'b0, {what, ": synchronisers not in reset"});
+        sleep_quiet({what, " (after)"});
+    endtask
+
+    realtime t_drop, t_hr_f;
+    int h0;
+
+    initial begin
+        // ---- reset, with every input high (rst_n falls after time 0, so that its edge is seen) ----
+        $timeformat(-9, 1, " ns", 10);
+        en = 1'b1;
+        hit_raw = 1'b1;
+        #0.5;
+        rst_n = 1'b0;
+        #0.5;
+        check({pwr, fast, hit, ready} === 4'b0, "rst_n low: outputs not 0");
+        watch_x = 1'b1;
+        #500;
+        check({pwr, fast, hit, ready} === 4'b0, "rst_n low with en high: outputs not 0");
+        en = 1'b0;
+        hit_raw = 1'b0;
+        #300;
+        at_phase(20.0);
+        rst_n = 1'b1;
+        #200;
+        sleep_quiet("asleep after reset");
+
+        // ---- wake: en rises in the clk-high phase with the gate closed ----
+        at_phase(10.0);
+        en = 1'b1;
+        wait_ready(3000, "wake 1");
+        check(t_ready_r - t_en <= 2000.0, $sformatf("wake 1: en -> ready %0.1f ns (max 2000)", t_ready_r - t_en));
+        check_wake("wake 1");
+        $display("seq_tb: wake 1: en->pwr %0.1f ns, awake->fast fall %0.1f ns, en->ready %0.1f ns, awake->ready %0.1f ns",
+                 t_pwr_r - t_en, t_fast_f - t_aw_r, t_ready_r - t_en, t_ready_r - t_aw_r);
+        // hit follows hit_raw with no clock once ready
+        #300;
+        hit_raw = 1'b1;
+        #0.001;
+        check(hit === 1'b1, "hit does not follow hit_raw combinationally");
+        #7;
+        hit_raw = 1'b0;
+        #0.001;
+        check(hit === 1'b0, "hit does not fall with hit_raw");
+        #300;
+
+        // ---- en drops ----
+        drop_en("sleep 1");
+
+        // ---- wake: en rises in the clk-low phase; awake arrives 5 us late (AVDD missing) ----
+        hold_awake = 1'b1;
+        at_phase(35.0);
+        en = 1'b1;
+        #5000;
+        check(pwr === 1'b1 && fast === 1'b1 && ready === 1'b0, "late awake: pwr/fast/ready not 1/1/0 while awake is missing");
+        check(dut.cnt == 0, "late awake: counts started without awake");
+        hold_awake = 1'b0;
+        wait_ready(2500, "late awake");
+        check_wake("late awake");
+        check(t_ready_r - t_aw_r <= (WAKE + 2) * T + 1, $sformatf("late awake: awake -> ready %0.1f ns (max %0.0f)", t_ready_r - t_aw_r, (WAKE + 2) * T));
+        $display("seq_tb: late awake: en->pwr %0.1f ns, awake->ready %0.1f ns", t_pwr_r - t_en, t_ready_r - t_aw_r);
+        #500;
+
+        // ---- awake lost while awake: ready drops, fast back, counts restart ----
+        hold_awake = 1'b1;
+        #(4 * T);
+        check(ready === 1'b0 && fast === 1'b1 && pwr === 1'b1, "awake lost: ready/fast/pwr not 0/1/1");
+        hold_awake = 1'b0;
+        wait_ready(2500, "awake back");
+        check(t_ready_r - t_aw_r >= 1700.0, $sformatf("awake back: awake -> ready %0.1f ns", t_ready_r - t_aw_r));
+        #300;
+        drop_en("sleep 2");
+
+        // ---- wake with hit_raw high across the WAKE_CYCLES point ----
+        at_phase(10.0);
+        en = 1'b1;
+        h0 = hits;
+        #1500;
+        hit_raw = 1'b1;
+        #800;  // 2.3 us after en: past the point where ready would rise
+        check(ready === 1'b0, "hit_raw high: ready rose under a pulse");
+        at_phase(5.0);
+        hit_raw = 1'b0;
+        t_hr_f = $realtime;
+        wait_ready(500, "after hit_raw fell");
+        check(t_ready_r - t_hr_f > 2 * T && t_ready_r - t_hr_f <= 3 * T + 1,
+              $sformatf("ready %0.1f ns after hit_raw fell (2T..3T)", t_ready_r - t_hr_f));
+        check(hits == h0, "a hit was made by ready rising under hit_raw");
+        #300;
+
+        drop_en("sleep 3");
+
+        // ---- an en glitch of 10 ns in the clk-low phase asleep does not wake ----
+        at_phase(30.0);
+        en = 1'b1;
+        #10;
+        en = 1'b0;
+        #(4 * T);
+        check(pwr === 1'b0, "en glitch asleep woke the channel");
+        sleep_quiet("after en glitch");
+
+        // ---- rst_n during the wake: all outputs 0 at once, then a fresh wake ----
+        at_phase(10.0);
+        en = 1'b1;
+        #600;
+        check(pwr === 1'b1 && fast === 1'b1, "before reset: pwr/fast not up");
+        #3;
+        rst_n = 1'b0;
+        #0.001;
+        check({pwr, fast, hit, ready} === 4'b0, "rst_n mid-wake: outputs not 0 at once");
+        #200;
+        check({pwr, fast, hit, ready} === 4'b0 && dut.g === 1'b0, "rst_n held: outputs or gate not 0");
+        at_phase(30.0);
+        rst_n = 1'b1;
+        t_en = $realtime;  // the wake restarts from the release of reset
+        wait_ready(3000, "after reset");
+        check(t_ready_r - t_en <= 2000.0, $sformatf("after reset: release -> ready %0.1f ns", t_ready_r - t_en));
+        check_wake("after reset");
+        #200;
+        drop_en("sleep 4");
+
+        $display("seq_tb: %0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1);
+        $finish;
+    end
+
+    initial begin
+        #100000;
+        $display("FAIL: time-out");
+        $display("seq_tb: %0d passed, %0d failed", passed, failed + 1);
+        $fatal(1);
+    end
+endmodule

@@ -1,0 +1,96 @@
+# Clupix
+
+Clupix is a hard-macro SiPM readout channel on IHP SG13G2 for a battery-powered scintillation
+dosimeter. It takes the anode of a 100 pF SiPM, DC-coupled, and resolves single photoelectrons
+(160 fC) with an output rise time under 20 ns; a leading-edge discriminator gives a `hit` in the
+1.2 V logic domain. Between gain-calibration windows it sleeps, drawing under 2 uA, and it
+wakes in 2 us. The analog path runs on sg13_hv devices at 3.0 to 3.6 V, the logic on 1.08 to
+1.32 V, over -40 to 85 C.
+
+This is the first cut: every block is transistors and the whole channel is simulated with its
+sequencer at four corners. Nothing is drawn yet, and the model and the logic's flow are still to
+come (see the open items below).
+
+## Block diagram
+
+```
+            AVDD 3.0-3.6 V (sg13_hv)                                        DVDD 1.08-1.32 V
+ SiPM    +----------------+  tia_out  +------+  gout  +------+ disc  +------+ hit_raw +-----------+
+ 100 pF--| rgc            |---------->| gain |------->| disc |------>| lsdn |-------->| seq       |--> hit
+ 10 ohm  | main RGC       |  tia_ref  | RC f |   vth->|      |       |      |-------->|           |--> ready
+   in -->| replica RGC    |---------->|      |        +------+       +------+  awake  |  clk rst_n|<-- clk, rst_n, en
+         | sleep keeper   |                                             ^ pwr_a       |           |
+         +----------------+                                  +------+   |             |           |
+               ^ 10 uA lines                                  | lsup |<--+------------ | pwr, fast |
+         +----------------+ <-- iref 10 uA                    +------+  pwr_a, fast_a +-----------+
+         | bias (cascode  |
+         | mirror bank)   |
+         +----------------+
+```
+
+- `rgc` (ip/rgc.spice): the regulated common-gate input stage, DC-coupled to the anode, with a
+  common-source booster; an rppd load R_D with a MIM C_D across it sets the transimpedance and
+  the chain's middle pole. A quarter-scale replica gives `tia_ref`, which tracks the baseline.
+  A sleep keeper holds `in` near its active level asleep.
+- `gain` (ip/gain.spice): a source-degenerated NMOS pair with rppd loads; gain is a ratio of
+  two rppd resistors.
+- `disc` (ip/disc.spice): a PMOS-input preamplifier and a push-pull second stage with
+  hysteresis sized from the noise; threshold from the `vth` pin.
+- `bias` (ip/bias.spice): cascode mirror bank on the 10 uA `iref`, distributing 10 uA lines
+  with power-down switches.
+- `lsup`, `lsdn` (ip/lsup.spice, ip/lsdn.spice): level shifters between the domains.
+- `seq` (rtl/seq.sv): the sequencer; it blanks `hit` until wake-up completes.
+- `ip/clupix_afe.spice` (the analog top, with estimated wire loads in ip/wires.spice) and
+  `ip/clupix.spice` (the macro, with the sequencer).
+
+The technique that sets Clupix apart is its charge-preserving, gear-shifted wake-up: every bias
+line that reaches the input node, the booster or the replica reference is RC-filtered far below
+the signal band, and each filter resistor is shorted while the sequencer holds `fast` high
+during wake-up; asleep, a keeper holds the 100 pF detector node near its active level, so no
+large capacitor has to recharge.
+
+## Pins
+
+| pin | domain | dir | function |
+|---|---|---|---|
+| `in` | AVDD | in | SiPM anode; DC-coupled; sinks the photocurrent |
+| `vth` | AVDD | in | discriminator level at `gout`; its source is referred to AVDD |
+| `iref` | AVDD | in | 10 uA reference current into the chip |
+| `clk` | DVDD | in | 20 MHz clock |
+| `rst_n` | DVDD | in | asynchronous reset, low active. **Hold it low until both AVDD and DVDD are in range**: `awake` is the analog side's acknowledge, and it can rise on a partly ramped AVDD |
+| `en` | DVDD | in | wake request; low puts the channel to sleep |
+| `hit` | DVDD | out | discriminator output, blanked until `ready` |
+| `ready` | DVDD | out | wake-up done |
+| `AVDD`, `AVSS`, `DVDD`, `DVSS` | | | supplies; AVSS and DVSS are separate pins |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+The project needs, on PATH: `ngspice` (45, with d_cosim), `iverilog`/`vvp`, `yosys` (with
+`read_slang`), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+**`signoff`**, the sign-off command of this machine, which the project uses and does not
+contain. `.ci/run` checks for each and installs pytest where it is missing.
+
+The test command is
+
+    make test
+
+It builds everything from source (`make`: the sequencer's Icarus build and its kit-cell
+netlist, the generated bench includes), runs the project's own tests (the sequencer's Icarus
+bench, the scripts' unit tests), then `signoff run` on each configuration in `signoff/`. Only a
+last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
+listed, with its reason and best figure, in `signoff/pending`, which CI prints first.
+
+While designing, one bench at one corner: `signoff sim signoff/clupix.toml pe --corner tt`
+(or `make sim B=pe C=tt`). Longer runs are make targets whose last results are recorded in
+`doc/runs.rst`.
+
+## Files
+
+`ip/` blocks and tops; `rtl/` the sequencer; `benches/` ngspice decks (one a locked bench, plus
+the project's own); `signoff/` the configuration, the locked limits (an unchanged copy) and the
+open items; `doc/` the datasheet, the design review, the design notes; `scripts/` and `mk/`
+build helpers; `tests/` the scripts' tests, cases and planted faults.

@@ -1,0 +1,48 @@
+# Design notes: the channel's top level and its benches
+
+Failures met while putting the whole channel together and bringing up its benches, each with its
+cause and fix. All runs are schematic-level ngspice runs through `signoff sim` at the corner named.
+
+## Checks of the simulator made once (hand runs, tt, 27 C)
+
+- Poly resistors make noise in `.noise`: one rppd of 2u x 20u (2619 ohm) gave 6.589 nV/rtHz,
+  and 4kTR is 6.589 nV/rtHz.
+- A fully-on hv NMOS switch (4u/0.45u, gate at 3.3 V, 355 ohm) gave 2.432 nV/rtHz against
+  2.424 nV/rtHz for 4kT R_on: positive, as it should be, so the gear-shift and power switches
+  that are on during `.noise` make no negative noise.
+
+## Failures, causes and fixes
+
+1. **The benches' pin subcircuit was ignored.** Cause: the kit's bond-pad library, which the
+   corner header includes, already defines a subcircuit `bondpad`, and ngspice keeps the first
+   definition ("redefinition of .subckt bondpad, ignored"; "too many parameters"). Fix: the
+   benches' bond wire and pad is named `pinbw` (benches/bench.inc).
+2. **pe's measures found nothing.** Cause: a vector made by `let` in the operating-point plot is
+   not visible once `tran` makes a new plot, and `meas` cannot take a `let` vector as its signal.
+   Fix: values carried across analyses in control variables (`set basev = $&base`), and `meas` on
+   `v(xdut.gout)` with thresholds that include the baseline.
+3. **pe's `.noise` ran no analysis.** Causes: the input source had no AC value, and a `save`
+   line limited the saved vectors before `noise`. Fix: `ac 1` on the photocurrent source, and
+   `noise` runs before the `save` that the transient uses.
+4. **hits saw a dead sequencer** ("This VVP simulation has already run and can not be reused",
+   then "mismatched XSPICE/co-simulator input counts 5/0", no `ready`, errors = 4). Cause: the
+   deck ran an operating point (to set the threshold) and then a transient; d_cosim's Icarus run
+   serves one analysis only. Fix: no separate operating point: the threshold source follows the
+   awake twin's gout through a bench VCVS plus 10 mV, inside the one transient (hits, cycle).
+5. **hitsn printed 3.1e-15 errors with every edge right.** Cause: counting edges as
+   mean x length leaves a rounding residue. Fix: every count is rounded,
+   `floor(mean(x)*length(x) + 0.5)`.
+6. **hitsn's first noise calibration was 1473x.** Cause: `trrandom(2 ...)` takes the standard
+   deviation before the mean; the source gave a 1 mV constant. Fix: `trrandom(2 2n 0 1m 0)`.
+7. **hitsn ran over 12 minutes at tt.** Cause: the noise source's 0.5 ns steps are breakpoints,
+   and each restarts the time step of the whole analog top. Fix: 2 ns steps (the gout bandwidth
+   is about 30 MHz, so the noise at gout keeps its shape), twelve pulses instead of twenty.
+8. **The power bench stopped at a clock edge** ("timestep too small ... trouble with node
+   xdut.xafe.xlsp.inb", tt, at 1.35 us; at 1.80 us once FAST_CYCLES went from 12 to 21, so
+   0.45 us after fast falls both times). Nothing moved but the clock (waveforms of pwr, fast,
+   awake, hit_raw, the shifter's nodes and the discriminator's output saved up to the stop, hand
+   run of the same deck): a convergence failure inside the kit-cell sequencer at a clock edge, not
+   a circuit event. The kit-cell sequencer alone (clk, rst_n, en, awake from a buffer, hit_raw
+   pulsed) ran through 2.2 us clean. Fix: `.option rshunt=1e11` in the power bench (10 pA/V from
+   each node; some 50 nA in all against the channel's milliamperes); the same deck then ran past
+   1.9 us.
