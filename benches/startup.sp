@@ -65,11 +65,11 @@ Rfastr fastsr fastr 100
 Xld3 ld3 hit_rawr DVDDr 0 sg13g2_buf_1
 Xld4 ld4 awaker DVDDr 0 sg13g2_buf_1
 
-* Convergence aid for the sleep operating point (asleep, `in` and the filtered bias lines carry
-* only nA): a .nodeset near the booster's V_GS on `in`, and rshunt = 1e11 (10 pA/V from every node
-* to ground; under 0.1 mV across a 1 M filter, alike in both channels). Without them the sleep
-* operating point failed at slow_cold (doc/notes/wake.md).
-.nodeset v(in)=0.7 v(inr)=0.7
+* Convergence aid for the twin's operating point: a .nodeset near the booster's V_GS on its `in`
+* (not on the unpowered channel's, where it made the operating point fail at slow_cold and fall
+* back to a transient one, leaving the twin drifting), and rshunt = 1e11 (10 pA/V from every node
+* to ground). doc/notes/integration.md.
+.nodeset v(inr)=0.7
 .option rshunt=1e11 itl1=1000
 .csparam dvddc={dvdd}
 .control

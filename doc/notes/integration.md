@@ -46,3 +46,16 @@ cause and fix. All runs are schematic-level ngspice runs through `signoff sim` a
    pulsed) ran through 2.2 us clean. Fix: `.option rshunt=1e11` in the power bench (10 pA/V from
    each node; some 50 nA in all against the channel's milliamperes); the same deck then ran past
    1.9 us.
+9. **wake and startup never saw `ready` at fast_hot** (ready_us printed as never; startup at
+   fast_hot, both orders). Cause: their threshold was a fixed 1.39 V below AVDD, while the gout
+   baseline sits 1.30 V below AVDD at fast_hot: gout stood over the threshold, hit_raw stayed
+   high, and the sequencer rightly held `ready` low (it rises only with hit_raw low, R5). Fix:
+   every whole-channel bench takes its threshold from the awake twin's gout plus 10 mV through a
+   bench VCVS, as the plan's bench conventions ask.
+10. **startup at slow_cold never settled** (gout 27 mV from the twin's value after 3 us, no
+    `ready`). Cause: a `.nodeset` of 0.7 V on the unpowered channel's `in` (copied from the
+    asleep benches) made the operating point fail; ngspice fell back to a transient operating
+    point, which left the awake twin unsettled (its gout drifted 63 mV over the run), so both
+    the final value and the threshold were wrong. Fix: the nodeset only on the twin's input; the
+    operating point then converged by gmin stepping, the twin sat at 1.5065 V (the wake bench's
+    final value at slow_cold), and startup settled in 1.33 us in both orders.
