@@ -12,7 +12,7 @@ export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test check unit sim clean blocks fe gainb hyst ls wakeb
+.PHONY: all test check unit sim clean blocks fe gainb hyst ls wakeb startup-gaps
 CORNERS := tt slow_cold slow_hot fast_hot
 all: build/kit.inc seq
 
@@ -42,6 +42,12 @@ check: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: unit check
+
+# The review's R4: start-up with supply gaps of 0 and 5 us (CI runs 1 us), both orders, at tt.
+startup-gaps: all
+	@mkdir -p build/runs
+	@for g in 0 5u; do signoff sim signoff/clupix.toml startup --corner tt --at gap=$$g \
+	  --out build/signoff/startup_gap_$$g 2>&1 | tee -a build/runs/startup-gaps.log; done
 
 sim: all
 	signoff sim signoff/clupix.toml $(B) --corner $(or $(C),tt)

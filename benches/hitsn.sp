@@ -3,6 +3,9 @@
 * ngspice devices are silent in transient, so this bench adds the channel's noise as a seeded
 * random voltage in series with the bench SiPM (where the booster's e_n acts on the 100 pF),
 * scaled so that the rms noise at gout equals that corner's .noise result (10 kHz to 1 GHz).
+* The scale comes from an AC run of the same source: a Gaussian sequence held for T = 2 ns has
+* the one-sided density 2 sigma^2 T sinc^2(pi f T), and its rms at gout is the integral of that
+* density times |gout / v_series|^2 over 10 kHz to 1 GHz.
 * The awake analog top (pwr = 1, fast = 0 from bench logic sources); the threshold is the awake
 * gout baseline plus 10 mV (0.5 PE), found in the same deck. Twelve single photoelectrons,
 * 300 ns apart from 0.5 us, must give one rising edge of hit_raw each. errors counts, over every
@@ -21,7 +24,9 @@ Csipm cath sn 100p
 Rsipm sn sx 10
 * the noise: a seeded Gaussian sequence (2 ns steps, sigma 1 mV before scaling) in series
 Vnz nz 0 dc 0 trrandom(2 2n 0 1m 0)
-Enz sx inb nz 0 1
+* the AC source for the scale, separate (an ac value on the trrandom source spoiled the operating point)
+Vac nza nz dc 0 ac 1
+Enz sx inb nza 0 1
 Iph cath sn dc 0 ac 1
 I01 cath sn dc 0 EXP(0 3.2653u 0.50u 1n 0.50u 50n)
 I02 cath sn dc 0 EXP(0 3.2653u 0.80u 1n 0.80u 50n)
@@ -49,11 +54,6 @@ Rfast fasts fast 100
 Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
 Xld2 ld2 awake DVDD 0 sg13g2_buf_1
 
-* Convergence aid, as in the other whole-channel benches: a .nodeset near the booster's V_GS on
-* `in`, and rshunt = 1e11 (10 pA/V from every node to ground). Without them the operating point
-* failed at slow_cold.
-.nodeset v(in)=0.7
-.option rshunt=1e11 itl1=1000
 .csparam vddc={vdd}
 .csparam dvddc={dvdd}
 .control
@@ -67,17 +67,22 @@ noise v(xdut.gout) Iph dec 40 10k 1G 1
 setplot noise2
 let vn = onoise_total
 set vnv = $&vn
-save v(xdut.gout) v(hit_raw)
-* calibration: noise alone, 0.1 to 0.45 us, at unit gain
-tran 0.1n 0.45u 0 0.5n
-let base = $basev
-let d = v(xdut.gout) - base
-let w = time gt 0.1u
-let r1 = sqrt(mean(d*d*w)/mean(w))
+* the series source's transfer to gout, the photocurrent's AC source off
+alter @iph[acmag]=0
+ac dec 40 10k 1G
+let h2 = mag(v(xdut.gout))*mag(v(xdut.gout))
+let f = real(frequency)
+let x = pi*f*2n
+let sn = 2*1m*1m*2n*(sin(x)/x)*(sin(x)/x)*h2
+let m = length(f)
+let df = f[1,m-1] - f[0,m-2]
+let sa = (sn[1,m-1] + sn[0,m-2])/2
+let r1 = sqrt(mean(sa*df)*length(df))
 let gn = $vnv/r1
 echo "calib_gain = $&gn"
 alter enz gain = $&gn
-tran 0.1n 4.0u 0 0.5n
+save v(xdut.gout) v(hit_raw)
+tran 0.1n 4.0u 0 1n
 let base = $basev
 let d = v(xdut.gout) - base
 let w = (time gt 0.1u)*(time lt 0.5u)

@@ -1,10 +1,10 @@
 * startup: both supplies ramp up from 0 V, in each order
 *
 * The whole macro (analog top and the sequencer's RTL through d_cosim). avdd_first = 1: AVDD
-* ramps over 0.5-2.5 us and DVDD over 3.5-5.5 us; avdd_first = 0: the other way round. As the
-* pin table asks, rst_n is held low until both supplies are in range and released when the later
-* ramp ends (5.5 us); en and the clock follow DVDD, as from a host on that supply. (Longer ramps
-* and gaps are the make target startup-gaps.) settle_us is
+* ramps from 0.5 us over `ramp` (2 us) and DVDD `gap` (1 us) after AVDD is up; avdd_first = 0:
+* the other way round. As the pin table asks, rst_n is held low until both supplies are in range
+* and released when the later ramp ends (trel, 5.5 us); en and the clock follow DVDD, as from a
+* host on that supply. (Gaps of 0 and 5 us are the make target startup-gaps.) settle_us is
 * the time from the later supply reaching its value until gout stays within 1 mV of its final
 * value, the awake operating point of a twin analog top on steady supplies in the same deck.
 * early counts hit edges before ready, plus one if ready rose before gout had settled.
@@ -14,10 +14,14 @@
 .include $ROOT/ip/clupix.spice
 
 .param avdd_first=1
-.param ta0={avdd_first > 0.5 ? 0.5u : 3.5u}
-.param td0={avdd_first > 0.5 ? 3.5u : 0.5u}
-Vavdd AVDD 0 PWL(0 0 {ta0} 0 {ta0+2u} {vdd})
-Vdvdd DVDD 0 PWL(0 0 {td0} 0 {td0+2u} {dvdd})
+.param ramp=2u
+.param gap=1u
+.param gp={gap}
+.param ta0={avdd_first > 0.5 ? 0.5u : 0.5u + ramp + gp}
+.param td0={avdd_first > 0.5 ? 0.5u + ramp + gp : 0.5u}
+.param trel={0.5u + 2*ramp + gp}
+Vavdd AVDD 0 PWL(0 0 {ta0} 0 {ta0+ramp} {vdd})
+Vdvdd DVDD 0 PWL(0 0 {td0} 0 {td0+ramp} {dvdd})
 Xdut in vth iref clk rst_n en hit ready AVDD 0 DVDD 0 clupix
 
 Xhv cath sipm_hv
@@ -39,7 +43,7 @@ Vclkp clkp 0 PULSE(0 1 0 1n 1n 24n 50n)
 Rclk clks clk 100
 Ben ens 0 V = v(DVDD)
 Ren ens en 100
-Vrst rsts 0 PWL(0 0 5.5u 0 5.501u {dvdd})
+Vrst rsts 0 PWL(0 0 {trel} 0 {trel+1n} {dvdd})
 Rrst rsts rst_n 100
 Xld1 ld1 hit DVDD 0 sg13g2_buf_1
 Xld2 ld2 ready DVDD 0 sg13g2_buf_1
@@ -72,10 +76,12 @@ Xld4 ld4 awaker DVDDr 0 sg13g2_buf_1
 .nodeset v(inr)=0.7
 .option rshunt=1e11 itl1=1000
 .csparam dvddc={dvdd}
+.csparam trelc={trel}
 .control
 set num_threads=1
 save v(xdut.xafe.gout) v(xref.gout) v(hit) v(ready)
-tran 0.2n 8.5u 0 2n
+let tstop = trelc + 3u
+tran 0.2n $&tstop 0 2n
 let g = v(xdut.xafe.gout)
 let fin = v(xref.gout)
 let bad = abs(g - fin) gt 1m
@@ -83,7 +89,7 @@ let nn = length(g)
 let end_err_mv = (g[nn-1] - fin[nn-1])*1e3
 echo "end_err_mv = $&end_err_mv"
 let tl = vecmax(time*bad)
-let dt = tl - 5.5u
+let dt = tl - trelc
 if dt lt 0
   let dt = 0
 end
@@ -99,7 +105,7 @@ let early = floor(mean(pre)*length(pre) + 0.5)
 if tready lt tl
   let early = early + 1
 end
-let ready_us = (tready - 5.5u)*1e6
+let ready_us = (tready - trelc)*1e6
 echo "ready_us = $&ready_us"
 echo "early = $&early"
 echo "settle_us = $&settle_us"

@@ -53,8 +53,8 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - high
      - ``pwr_a`` returns through lsdn as ``awake`` and the wake counts start on it; lsup
        skewed to power up asleep; analog settling aimed at 1.7 us.
-     - Locked row startup (bench startup, both supply orders) at every corner, with the own
-       row startup_blanked (no hit and no ``ready`` before the baseline settles); the
+     - Locked row startup and own row startup_blanked (bench startup, both supply orders, a
+       1 us gap) at every corner; gaps of 0 and 5 us at tt by ``make startup-gaps``; the
        level-shifter bench (``make ls``) powers lsup up without DVDD.
    * - R5
      - ``ready`` rising while a blanked 50 PE pulse is still over threshold makes a hit timed
@@ -114,5 +114,6 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - The pin table requires ``rst_n`` low until both supplies are in range; the startup
        bench releases it when the later ramp ends and counts early hits and an early
        ``ready``.
-     - Locked row startup and own row startup_blanked (bench startup), both supply orders,
-       every corner.
+     - Locked row startup and own row startup_blanked (bench startup: ``early`` counts hit
+       edges before ``ready``, plus one if ``ready`` rose before the baseline settled), both
+       supply orders, every corner.
