@@ -44,7 +44,12 @@ Xpin_in inb in pinbw
 Iref 0 irefb 10u
 Rref irefb 0 10Meg
 Xpin_ir irefb iref pinbw
-Vth AVDD vths dc 1.39
+* threshold: 1.39 V below AVDD at the operating point (clear of the baseline at every corner, so
+* the discriminator's operating point is not near its trip), then moved to the baseline plus
+* 10 mV between 50 and 100 ns by the step source through Eth, whose gain the control sets
+Vth AVDD vths1 dc 1.39
+Vstep nstep 0 PWL(0 0 50n 0 100n 1)
+Eth vths1 vths nstep 0 0
 Rth vths vthb 10k
 Xpin_th vthb vth pinbw
 Vpwr pwrs 0 {dvdd}
@@ -54,15 +59,18 @@ Rfast fasts fast 100
 Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
 Xld2 ld2 awake DVDD 0 sg13g2_buf_1
 
+* Convergence aid: a .nodeset of gout near its baseline (about 1.45 V below AVDD at every corner).
+* Without it the operating point failed at slow_cold (doc/notes/integration.md).
+.nodeset v(xdut.gout)={vdd-1.45}
 .csparam vddc={vdd}
 .csparam dvddc={dvdd}
 .control
 set num_threads=1
 op
 let base = v(xdut.gout)
-let vset = vddc - base - 10m
-alter Vth dc = $&vset
+let dth = vddc - 1.39 - base - 10m
 set basev = $&base
+set dthv = $&dth
 noise v(xdut.gout) Iph dec 40 10k 1G 1
 setplot noise2
 let vn = onoise_total
@@ -81,7 +89,8 @@ let r1 = sqrt(mean(sa*df)*length(df))
 let gn = $vnv/r1
 echo "calib_gain = $&gn"
 alter enz gain = $&gn
-save v(xdut.gout) v(hit_raw)
+alter eth gain = $dthv
+save v(xdut.gout) v(hit_raw) v(vth)
 tran 0.1n 4.0u 0 1n
 let base = $basev
 let d = v(xdut.gout) - base
@@ -90,6 +99,9 @@ let noise_mv = sqrt(mean(d*d*w)/mean(w))*1e3
 let target_mv = $vnv*1e3
 echo "target_mv = $&target_mv"
 echo "noise_mv = $&noise_mv"
+meas tran vthx find v(vth) at=0.4u
+let thr_err_mv = (vthx - base - 10m)*1e3
+echo "thr_set_err_mv = $&thr_err_mv"
 let h = v(hit_raw) gt 0.5*dvddc
 let n = length(h)
 let up = (h[1,n-1] - h[0,n-2]) gt 0

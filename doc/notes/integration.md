@@ -59,3 +59,13 @@ cause and fix. All runs are schematic-level ngspice runs through `signoff sim` a
     the final value and the threshold were wrong. Fix: the nodeset only on the twin's input; the
     operating point then converged by gmin stepping, the twin sat at 1.5065 V (the wake bench's
     final value at slow_cold), and startup settled in 1.33 us in both orders.
+11. **hitsn's operating point failed at slow_cold** ("trouble with node xdut.xlsp.inb", gmin and
+    source stepping failed, transient fallback failed), first after the threshold was altered to
+    the baseline plus 10 mV (the discriminator then sits near its trip), then, after the threshold
+    was moved by a step in the transient instead, at the first operating point too. The same
+    operating point converged in other orderings of the same netlist: the convergence is marginal
+    at -40 C. Of six hand variants (itl1, gminsteps, gmin, a nodeset on `in`, one on gout), only
+    a nodeset of gout near its baseline converged (dynamic gmin stepping, gout 1.5062 V, the value
+    the other benches give at slow_cold). Fix: `.nodeset v(xdut.gout)={vdd-1.45}`, and the
+    threshold reaches the baseline plus 10 mV by a step source between 50 and 100 ns, so no
+    operating point is solved with the discriminator near its trip.
