@@ -27,6 +27,10 @@ build/kit.inc:
 
 include mk/seq.mk
 
+# The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
+benches/cycle.sp: scripts/gen_cycle.py
+	$(PYTHON) scripts/gen_cycle.py -o $@
+
 unit: all seq-tb
 	$(PYTHON) -m pytest -q tests
 

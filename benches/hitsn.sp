@@ -46,9 +46,10 @@ Rref irefb 0 10Meg
 Xpin_ir irefb iref pinbw
 * threshold: 1.39 V below AVDD at the operating point (clear of the baseline at every corner, so
 * the discriminator's operating point is not near its trip), then moved to the baseline plus
-* 10 mV between 50 and 100 ns by the step source through Eth, whose gain the control sets
+* 10 mV between 51 and 101 ns by the step source through Eth, whose gain the control sets (off
+* the noise source's 2 ns grid: a corner on the same instant as a noise step stopped the run)
 Vth AVDD vths1 dc 1.39
-Vstep nstep 0 PWL(0 0 50n 0 100n 1)
+Vstep nstep 0 PWL(0 0 51n 0 101n 1)
 Eth vths1 vths nstep 0 0
 Rth vths vthb 10k
 Xpin_th vthb vth pinbw

@@ -125,4 +125,6 @@ While designing, one bench at one corner: `signoff sim signoff/clupix.toml pe --
 `ip/` blocks and tops; `rtl/` the sequencer; `benches/` ngspice decks (one a locked bench, plus
 the project's own); `signoff/` the configuration, the locked limits (an unchanged copy) and the
 open items; `doc/` the datasheet, the design review, the design notes; `scripts/` and `mk/`
-build helpers; `tests/` the scripts' tests, cases and planted faults.
+build helpers; `tests/` the scripts' tests (no planted fault is built yet; the four planned
+faults are open items). The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
+`scripts/gen_cycle.py`, and a unit test checks that the committed deck is its output.
