@@ -42,8 +42,11 @@ $(BLOCK_BENCHES): all
 	@mkdir -p build/runs
 	@for c in $(CORNERS); do signoff sim signoff/clupix.toml $@ --corner $$c 2>&1 | tee -a build/runs/$@.log; done
 
+# After each run, its table of rows (written by signoff) is printed for the CI log.
 check: all
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	  t=build/signoff/$$(basename $$c .toml)/spec/table.md; \
+	  if [ -f $$t ]; then echo "== $$t"; cat $$t; fi; done
 
 test: unit check
 

@@ -91,7 +91,7 @@ same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | snr_1pe_stretch (stretch) | pe | >= 10 | 10.2 | tt | schematic | met |
 | rise_1pe_stretch (stretch) | pe | <= 10 ns | 11.1 ns | tt | schematic | missed (gates nothing) |
 | startup_blanked (own row): no hit before ready, ready not before the baseline settles | startup | 0 | 0 | every corner, both orders | schematic | met |
-| function_noise (own row): one hit a PE with the channel's noise | hitsn | 0 | HITSN_RESULT | every corner | schematic | HITSN_STATUS |
+| function_noise (own row): one hit a PE with the channel's noise | hitsn | 0 | 0 (12 of 12 pulses, one hit each, with 1.57 to 2.13 mV rms at gout) | every corner | schematic | met |
 
 Per corner (same run): peak 19.0 / 21.4 / 21.1 / 16.6 mV, rise 11.1 / 11.8 / 11.5 / 10.1 ns,
 SNR 10.2 / 12.5 / 9.56 / 8.34, linearity 0.99 / 1.64 / 3.30 / 0.81%, wake-up 1.34 / 1.35 /

@@ -69,3 +69,12 @@ cause and fix. All runs are schematic-level ngspice runs through `signoff sim` a
     the other benches give at slow_cold). Fix: `.nodeset v(xdut.gout)={vdd-1.45}`, and the
     threshold reaches the baseline plus 10 mV by a step source between 50 and 100 ns, so no
     operating point is solved with the discriminator near its trip.
+12. **hitsn stopped at 50 ns** ("timestep too small; time = 5e-08", every corner). Cause: the
+    threshold step's first corner fell on the noise source's 2 ns grid, two breakpoints at one
+    instant. Fix: the step runs from 51 to 101 ns.
+
+## Open in the benches
+
+- The bench fixture (SiPM, pins, reference, threshold) and the awake twin are written out in each
+  whole-channel deck; a shared subcircuit in benches/bench.inc would serve them all. Not done in
+  this cut, to keep the decks that were run unchanged.
