@@ -100,6 +100,12 @@ let noise_mv = sqrt(mean(d*d*w)/mean(w))*1e3
 let target_mv = $vnv*1e3
 echo "target_mv = $&target_mv"
 echo "noise_mv = $&noise_mv"
+* the calibration must have worked: a noise far from the target would make the count meaningless
+let nratio = noise_mv/target_mv
+if (nratio lt 0.7) or (nratio gt 1.3)
+  echo "hitsn: simulated noise $&noise_mv mV is not within 30% of the .noise target $&target_mv mV"
+  quit 1
+end
 meas tran vthx find v(vth) at=0.4u
 let thr_err_mv = (vthx - base - 10m)*1e3
 echo "thr_set_err_mv = $&thr_err_mv"

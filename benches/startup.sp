@@ -96,6 +96,10 @@ end
 let settle_us = dt*1e6
 let rdy = (v(ready) gt 0.5*dvddc)
 let tready = vecmin(time*rdy + (1 - rdy)*1)
+if tready gt 0.9
+  echo "startup: ready never rose"
+  quit 1
+end
 let h = v(hit) gt 0.5*dvddc
 let n = length(h)
 let up = (h[1,n-1] - h[0,n-2]) gt 0
