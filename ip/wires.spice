@@ -3,21 +3,17 @@
 * Kept out of every block that LVS reads: the blocks' schematics hold devices only, and these
 * capacitors stand for the routing between blocks until a drawn layout replaces them. Values
 * are first estimates, about 0.1 fF/um of Metal2-Metal4 wire to substrate and neighbours over
-* the lengths a compact 300 um x 250 um channel floorplan gives.
+* the lengths a compact 300 um x 250 um channel floorplan gives. Estimated here: gout,
+* disc_out, ip_gain, in_gain, in_disc and the four control lines. The nets of the drawn rgc
+* core (in, tia_out, tia_ref, ip_rgcs, in_rgcb, ikeep) carry their extracted capacitance
+* instead, and their ports here connect to nothing.
 *
 .subckt wires in tia_out tia_ref gout disc_out ip_rgcs in_rgcb ikeep ip_gain in_gain in_disc
 + pwr_a pwr_ab fast_a fast_ab AVSS
-* input node: pad to the rgc core, about 150 um of wide Metal5 (low resistance)
-Cin in AVSS 60f
-* signal nets: rgc -> gain about 100 um each; gain -> disc about 100 um
-Ctia tia_out AVSS 12f
-Cref tia_ref AVSS 12f
+* signal nets: gain -> disc about 100 um
 Cgout gout AVSS 12f
 Cdisc disc_out AVSS 10f
 * bias current lines: bias block to each block, 150 to 250 um each
-Cb1 ip_rgcs AVSS 20f
-Cb2 in_rgcb AVSS 20f
-Cb3 ikeep AVSS 20f
 Cb4 ip_gain AVSS 15f
 Cb5 in_gain AVSS 15f
 Cb6 in_disc AVSS 15f
