@@ -1,6 +1,8 @@
 # rgc layout: the regulated common-gate core drawn on the kit's PCells (library SG13_dev).
 # klayout -zz -r layout/rgc.py -rd out=build/layout/rgc.gds
 # (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
+import itertools
+
 import pya
 
 OUT = globals().get("out", "build/layout/rgc.gds")
@@ -89,12 +91,19 @@ class Dev:
                  -1 if b.center().y < mid else 1, 0.2)
                 for net, b in zip((self.nets["a"], self.nets["b"]), pins)]
 
-    def place(self, x, y, flip, mirror):
-        """x: left edge of the device's extent; y: the row line (local y = 0)."""
-        r = ROT[(flip, mirror)]
-        b = pya.DTrans(r, pya.DVector(0, 0)) * self.ext
-        self.t = pya.DTrans(r, pya.DVector(x - b.left, y))
-        self.flip = flip
+    def plan(self, x, flip, mirror):
+        """Place the device's extent from x to the right, about a row line at y = 0."""
+        self.rot = ROT[(flip, mirror)]
+        b = pya.DTrans(self.rot, pya.DVector(0, 0)) * self.ext
+        self.t0 = pya.DTrans(self.rot, pya.DVector(x - b.left, 0))
+        self.box0 = self.t0 * self.ext
+        self.stubs0 = []
+        for net, sx, sy, d, w in self.local_stubs():
+            p = self.t0 * pya.DPoint(sx, sy)
+            self.stubs0.append((net, p.x, p.y, (self.t0 * pya.DVector(0, d)).y, w))
+
+    def commit(self, line):
+        self.t = pya.DTrans(pya.DVector(0, line)) * self.t0
         top.insert(pya.DCellInstArray(self.cell.cell_index(), self.t))
         if self.mos:
             f = boxes(self.cell, "GatPoly")
@@ -105,20 +114,6 @@ class Dev:
             rect("GatPoly", bar.left, bar.bottom, bar.right, bar.top)
             c = self.t * pya.DPoint((f[0].left + f[-1].right) / 2, GCON)
             via("GatPoly", "Metal1", c.x, c.y)
-        return self.t * self.ext
-
-    def stubs(self):
-        s = -1 if self.flip else 1
-        out = []
-        for net, x, y, d, w in self.local_stubs():
-            p = self.t * pya.DPoint(x, y)
-            out.append((net, p.x, p.y, d * s if self.mos or self.kind == "ptap1" else d, w))
-        return out
-
-    def directions(self, flip):
-        s = -1 if flip else 1
-        return [(n, d * s if self.mos or self.kind == "ptap1" else d)
-                for n, x, y, d, w in self.local_stubs()]
 
 
 def nmos(name, d, g, s, w, l, ng=1):
@@ -159,9 +154,7 @@ def m1_row():
         name = "M1x%d" % i if dk == "x" else ("M1r" if dk == "B" else next(names))
         units.append(nmos(name, M1_NETS[dk][0], M1_NETS[gk][1], M1_NETS[sk][2],
                           "25u", "0.45u", 2))
-    # R_G, R_Gr: the gate stoppers (rppd 2u x 1u) at the row's ends, lower end on M1's gate
-    return ([rppd("RGm", "g1m", "bgm", "2u", "1u")] + units
-            + [rppd("RGr", "g1r", "bgr", "2u", "1u")])
+    return units
 
 
 def mirrored(main, rep, make):
@@ -174,6 +167,9 @@ MS = mirrored(["MSa", "MSb", "MSc", "MSd"], "MSr",
 M2 = mirrored(["M2a", "M2b", "M2c", "M2d"], "M2r",
               lambda n: nmos(n, "bgr" if n == "M2r" else "bgm", "inr" if n == "M2r" else "in",
                              "AVSS", "50u", "0.6u", 2))
+# R_G, R_Gr: the gate stoppers (rppd 2u x 1u) at the booster row's ends: the lower end on the
+# channel of M1's gates, the upper on that of the booster's drains
+M2 = [rppd("RGm", "g1m", "bgm", "2u", "1u")] + M2 + [rppd("RGr", "g1r", "bgr", "2u", "1u")]
 ML = mirrored(["MLa", "MLb", "MLc", "MLd"], "MLr",
               lambda n: pmos(n, "bgr" if n == "MLr" else "bgm", "pg", "AVDD", "10u", "4u"))
 # bias lines and keeper: PMOS
@@ -208,9 +204,10 @@ RR = [rppd("RDa", "tia_out", "AVDD", "2u", "38.4u"),
       rhigh("RFN", "ip_rgcs", "ng", "0.5u", "39.19u", 7),
       rhigh("RFP", "in_rgcb", "pg", "0.5u", "39.3u", 3)]
 
-# bottom to top; a ring encloses what lies between it and its "end"
+# bottom to top; a ring encloses what lies between it and its "end". M1 faces down, so that its
+# sources share a channel with the sinks' drains and its gates one with the gate stoppers.
 STACK = [("ring", "p"), ("chan",), ("row", MS, False, True), ("chan",),
-         ("row", M2, False, True), ("chan",), ("row", m1_row(), False, True), ("chan",),
+         ("row", m1_row(), True, True), ("chan",), ("row", M2, False, True), ("chan",),
          ("end",),
          ("ring", "n"), ("chan",), ("row", ML, True, True), ("chan",),
          ("row", CP, False, False), ("chan",), ("end",),
@@ -218,12 +215,12 @@ STACK = [("ring", "p"), ("chan",), ("row", MS, False, True), ("chan",),
          ("row", CN2, False, False), ("chan",), ("row", CN3, False, False), ("chan",),
          ("row", RR, False, False), ("chan",), ("end",)]
 
-# caps from the bottom of the cap column up: (name, top plate, bottom plate, side in um)
-CAPS = [("CDa", "AVDD", "tia_out", 18.2), ("CDb", "AVDD", "tia_out", 18.2),
-        ("CDr", "AVDD", "tia_ref", 18.2),
-        ("CDc", "AVDD", "tia_out", 18.2), ("CDd", "AVDD", "tia_out", 18.2),
-        ("CCr", "bgr", "AVSS", 18.2),
-        ("CFP", "AVDD", "pg", 25.8), ("CFN", "ng", "AVSS", 36.5)]
+# caps, rows from the bottom of the cap column up: (name, top plate, bottom plate, side in um)
+CAPS = [[("CDa", "AVDD", "tia_out", 18.2), ("CDb", "AVDD", "tia_out", 18.2)],
+        [("CDr", "AVDD", "tia_ref", 18.2), ("CCr", "bgr", "AVSS", 18.2)],
+        [("CDc", "AVDD", "tia_out", 18.2), ("CDd", "AVDD", "tia_out", 18.2)],
+        [("CFP", "AVDD", "pg", 25.8)],
+        [("CFN", "ng", "AVSS", 36.5)]]
 
 GAP = {"nmosHV": 0.5, "pmosHV": 1.4, "rppd": 1.0, "rhigh": 1.0, "ptap1": 0.8}
 RING_W = 1.0        # tap width: the ntap's buried layer wants 1 um
@@ -248,64 +245,98 @@ def row_width(devs):
     return sum(d.ext.width() for d in devs) + sum(GAP[d.kind] for d in devs[1:])
 
 
-# ---------------------------------------------------------------- placement, bottom up
+# ---------------------------------------------------------------- placement
 WIDTH = max(row_width(it[1]) for it in STACK if it[0] == "row") + 2 * (RING_W + RING_IN)
+
+# rows across: each device's place about its row line, and its straps
+for it in STACK:
+    if it[0] == "row":
+        _, devs, flip, mirror = it
+        x = (WIDTH - row_width(devs)) / 2
+        for i, d in enumerate(devs):
+            d.plan(x, flip, mirror and i >= (len(devs) + 1) // 2)
+            x += d.ext.width() + GAP[d.kind]
+
+
+def row_stubs(row, direction):
+    return [(net, x, w) for d in row[1] for net, x, y, dr, w in d.stubs0 if dr * direction > 0]
+
+
+def clash(a, b):
+    return abs(a[1] - b[1]) < (max(a[2], 0.29) + max(b[2], 0.29)) / 2 + 0.2
+
+
+def order_tracks(lower, upper):
+    """Track order of a channel, bottom up. A net reached from both sides gets one shared track
+    between the two sides' own tracks, unless a strap from below would then cross one from
+    above: a shared net whose straps clash in x with a higher shared net's from above stays
+    split into two tracks, joined on the spine."""
+    nl = list(dict.fromkeys(n for n, x, w in lower))
+    nu = list(dict.fromkeys(n for n, x, w in upper))
+    cand = [n for n in nl if n in nu]
+    while True:
+        best = None
+        for perm in itertools.permutations(cand):
+            idx = {n: i for i, n in enumerate(perm)}
+            bad = [(a, b) for a in lower if a[0] in idx for b in upper if b[0] in idx
+                   if a[0] != b[0] and idx[a[0]] >= idx[b[0]] and clash(a, b)]
+            if not bad:
+                best = perm
+                break
+        if best is not None or not cand:
+            break
+        cand.pop()
+    shared = list(best or [])
+    return ([("lower", n) for n in nl if n not in shared] + [("both", n) for n in shared]
+            + [("upper", n) for n in nu if n not in shared])
+
 
 tracks = []      # [net, y, x0, x1]
 stubs = []       # (net, x, y, width, track y)
 rings = []
+rows = [it for it in STACK if it[0] == "row"]
 y = 0.0
-up = []          # straps of the last row that wait for the channel above it
+prev = None
 for k, it in enumerate(STACK):
     if it[0] == "ring":
         ring = {"kind": it[1], "y0": y}
         y += RING_W + RING_GAP
+        prev = None
     elif it[0] == "end":
-        assert not up, "a row must end in a channel"
         ring["y1"] = y + RING_GAP + RING_W
         rings.append(ring)
         y = ring["y1"] + RING_SEP
     elif it[0] == "chan":
-        # nets from the row below (upwards) and from the row above (downwards), each on tracks
-        # of their own, so that a strap from below never crosses one from above
-        lower = []
-        for s in up:
-            if s[0] not in lower:
-                lower.append(s[0])
-        upper = []
-        nxt = STACK[k + 1]
-        if nxt[0] == "row":
-            for d in nxt[1]:
-                upper += [n for n, dr in d.directions(nxt[2]) if dr < 0 and n not in upper]
+        nxt = STACK[k + 1] if STACK[k + 1][0] == "row" else None
+        lower = row_stubs(prev, 1) if prev else []
+        upper = row_stubs(nxt, -1) if nxt else []
         chan = {}
         y += CLEAR
-        for part, nets in (("lower", lower), ("upper", upper)):
-            chan[part] = {}
-            for n in nets:
-                w = twidth(n)
-                chan[part][n] = y + w / 2
-                tracks.append([n, y + w / 2, None, None])
-                y += w + TRACK_SP
+        for side, n in order_tracks(lower, upper):
+            w = twidth(n)
+            for s_ in ("lower", "upper") if side == "both" else (side,):
+                chan[(s_, n)] = y + w / 2
+            tracks.append([n, y + w / 2, None, None])
+            y += w + TRACK_SP
         y += CLEAR - TRACK_SP
-        for net, sx, sy, w in up:
-            stubs.append((net, sx, sy, w, chan["lower"][net]))
-        up = []
+        if prev:
+            line = prev[4]
+            for d in prev[1]:
+                for net, sx, sy, dr, w in d.stubs0:
+                    if dr > 0:
+                        stubs.append((net, sx, line + sy, w, chan[("lower", net)]))
+        cur_chan = chan
     else:
         _, devs, flip, mirror = it
-        lo = min(((-d.ext.top) if flip else d.ext.bottom) for d in devs)
+        lo = min(d.box0.bottom for d in devs)
         line = y - lo
-        x = (WIDTH - row_width(devs)) / 2
-        hi = line
-        for i, d in enumerate(devs):
-            box = d.place(x, line, flip, mirror and i >= (len(devs) + 1) // 2)
-            hi = max(hi, box.top)
-            x += d.ext.width() + GAP[d.kind]
-            for net, sx, sy, dr, w in d.stubs():
+        for d in devs:
+            d.commit(line)
+            for net, sx, sy, dr, w in d.stubs0:
                 if dr < 0:
-                    stubs.append((net, sx, sy, w, chan["upper"][net]))
-                else:
-                    up.append((net, sx, sy, w))
-        y = hi
+                    stubs.append((net, sx, line + sy, w, cur_chan[("upper", net)]))
+        prev = (it[0], devs, flip, mirror, line)
+        y = line + max(d.box0.top for d in devs)
 
 HEIGHT = y - RING_SEP
 
@@ -333,10 +364,17 @@ for r in rings:
 rect("ThickGateOx", -0.8, -0.8, WIDTH + 0.8, HEIGHT + 0.8)
 
 # ---------------------------------------------------------------- straps and tracks
+vias = {}
 for net, x, y0, w, ty in stubs:
     half = max(w, 0.16) / 2
     rect("Metal1", x - half, min(y0, ty), x + half, max(y0, ty))
-    via("Metal1", "Metal2", x, ty)
+    # straps from both sides that meet on a shared track share one via
+    near = [v for v in vias.setdefault(round(ty, 3), []) if abs(v - x) < 0.6]
+    if near:
+        rect("Metal1", min(x, near[0]) - 0.145, ty - 0.105, max(x, near[0]) + 0.145, ty + 0.105)
+    else:
+        via("Metal1", "Metal2", x, ty)
+        vias[round(ty, 3)].append(x)
     for t in tracks:
         if t[0] == net and abs(t[1] - ty) < 1e-6:
             t[2] = x if t[2] is None else min(t[2], x)
@@ -346,7 +384,7 @@ for net, x, y0, w, ty in stubs:
 count = {}
 for t in tracks:
     count[t[0]] = count.get(t[0], 0) + 1
-cap_nets = [n for c in CAPS for n in (c[1], c[2])]
+cap_nets = [n for r in CAPS for c in r for n in (c[1], c[2])]
 spine_nets = [n for n in POWER] + sorted(
     {n for n in count if count[n] > 1 or n in PORTS or n in cap_nets} - set(POWER),
     key=lambda n: (n not in PORTS, n))
@@ -377,27 +415,32 @@ for net, ty, x0, x1 in tracks:
         text("Metal2", net, x0, ty)
 
 # ---------------------------------------------------------------- caps, right of the spine
+# Each cap's bottom plate leaves by a Metal5 tab on its left, its top plate by a TopMetal1 tab
+# upwards, through TopVia1 to a Metal5 island; both go down to Metal4 and along to the spine.
+# The second cap of a row runs its lines under the first, one um higher.
 CAPX = SPINE_END + 2.5
+CAP_COL = 3.2
 yc = 2.0
-for name, tnet, bnet, side in CAPS:
-    cell = pcell("cmim", w="%gu" % side, l="%gu" % side)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(CAPX, yc))))
-    # bottom plate: Metal5 tab to the left, down to Metal4, along to the spine
-    yb = yc + 1.0
-    rect("Metal5", CAPX - 2.0, yb - 0.3, CAPX - 0.6, yb + 0.3)
-    via("Metal4", "Metal5", CAPX - 1.7, yb)
-    rect("Metal4", SPINE[bnet] - 0.15, yb - 0.15, CAPX - 1.55, yb + 0.15)
-    via("Metal3", "Metal4", SPINE[bnet], yb)
-    spine_y[bnet].append(yb)
-    # top plate: TopMetal1 tab upwards, out of the plate, then TopVia1 down to Metal5 and Metal4
-    yt = yc + side + 0.6 + 0.35 + 0.82
-    xt = CAPX + 1.5
-    rect("TopMetal1", xt - 0.82, yc + side - 1.0, xt + 0.82, yt)
-    via("Metal4", "TopMetal1", xt, yt)
-    rect("Metal4", SPINE[tnet] - 0.15, yt - 0.15, xt, yt + 0.15)
-    via("Metal3", "Metal4", SPINE[tnet], yt)
-    spine_y[tnet].append(yt)
-    yc += side + CAP_GAP
+for caprow in CAPS:
+    x = CAPX
+    for j, (name, tnet, bnet, side) in enumerate(caprow):
+        cell = pcell("cmim", w="%gu" % side, l="%gu" % side)
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, yc))))
+        yb = yc + 1.0 + j
+        rect("Metal5", x - 2.0, yb - 0.3, x - 0.6, yb + 0.3)
+        via("Metal4", "Metal5", x - 1.7, yb)
+        rect("Metal4", SPINE[bnet] - 0.15, yb - 0.15, x - 1.55, yb + 0.15)
+        via("Metal3", "Metal4", SPINE[bnet], yb)
+        spine_y[bnet].append(yb)
+        yt = yc + side + 0.6 + 0.35 + 0.82 + j
+        xt = x + 1.5
+        rect("TopMetal1", xt - 0.82, yc + side - 1.0, xt + 0.82, yt)
+        via("Metal4", "TopMetal1", xt, yt)
+        rect("Metal4", SPINE[tnet] - 0.15, yt - 0.15, xt, yt + 0.15)
+        via("Metal3", "Metal4", SPINE[tnet], yt)
+        spine_y[tnet].append(yt)
+        x += side + CAP_COL
+    yc += max(c[3] for c in caprow) + len(caprow) - 1 + CAP_GAP
 
 for n in spine_nets:
     ys = spine_y[n]
