@@ -233,6 +233,15 @@ SPINE_SP = 0.45
 CAP_GAP = 5.0       # between caps: room for the top plate's tab
 
 
+# Nets by kind, for the order of tracks and spine columns: the filtered bias lines (ng, pg)
+# keep apart from the diodes that feed them and from the control lines, whose edges would
+# otherwise reach them past the filter resistors and the switches' charge dummies; the supply
+# columns stand between them on the spine.
+GROUP = {"ng": 1, "pg": 1, "AVDD": 2, "AVSS": 2, "ip_rgcs": 3, "in_rgcb": 3, "ikeep": 3,
+         "kp": 4, "kq": 4, "ku": 4, "pwr_a": 5, "pwr_ab": 5, "fast_a": 6, "fast_ab": 6}
+GROUP_SP = 0.3      # more space where the kind of net changes
+
+
 def twidth(net):
     return 0.6 if net in POWER else 0.3
 
@@ -287,14 +296,16 @@ def order_tracks(lower, upper):
             break
         cand.pop()
     shared = list(best or [])
-    return ([("lower", n) for n in nl if n not in shared] + [("both", n) for n in shared]
-            + [("upper", n) for n in nu if n not in shared])
+    key = lambda n: GROUP.get(n, 0)
+    return ([("lower", n) for n in sorted(nl, key=key) if n not in shared]
+            + [("both", n) for n in shared]
+            + [("upper", n) for n in sorted(nu, key=key) if n not in shared])
 
 
 tracks = []      # [net, y, x0, x1]
 stubs = []       # (net, x, y, width, track y)
 rings = []
-rows = [it for it in STACK if it[0] == "row"]
+tgo = []         # thick gate oxide over each row's MOS devices
 y = 0.0
 prev = None
 for k, it in enumerate(STACK):
@@ -312,8 +323,12 @@ for k, it in enumerate(STACK):
         upper = row_stubs(nxt, -1) if nxt else []
         chan = {}
         y += CLEAR
+        last = None
         for side, n in order_tracks(lower, upper):
             w = twidth(n)
+            if last is not None and GROUP.get(n, 0) != GROUP.get(last, 0):
+                y += GROUP_SP
+            last = n
             for s_ in ("lower", "upper") if side == "both" else (side,):
                 chan[(s_, n)] = y + w / 2
             tracks.append([n, y + w / 2, None, None])
@@ -336,6 +351,10 @@ for k, it in enumerate(STACK):
                 if dr < 0:
                     stubs.append((net, sx, line + sy, w, cur_chan[("upper", net)]))
         prev = (it[0], devs, flip, mirror, line)
+        mos = [d.box0.moved(pya.DVector(0, line)) for d in devs if d.mos]
+        if mos:
+            tgo.append(pya.DBox(min(b.left for b in mos) - 0.7, min(b.bottom for b in mos) - 0.7,
+                                max(b.right for b in mos) + 0.7, max(b.top for b in mos) + 0.7))
         y = line + max(d.box0.top for d in devs)
 
 HEIGHT = y - RING_SEP
@@ -361,7 +380,16 @@ for r in rings:
     r["net"] = "AVSS" if r["kind"] == "p" else "AVDD"
     if r["kind"] == "n":
         rect("NWell", x0 - 0.8, y0 - 0.8, x1 + 0.8, y1 + 0.8)
-rect("ThickGateOx", -0.8, -0.8, WIDTH + 0.8, HEIGHT + 0.8)
+# rows closer than the oxide's spacing rule share one region
+tgo.sort(key=lambda b: b.bottom)
+merged = [tgo[0]]
+for b in tgo[1:]:
+    if b.bottom - merged[-1].top < 1.0:
+        merged[-1] = merged[-1] + b
+    else:
+        merged.append(b)
+for b in merged:
+    rect("ThickGateOx", b.left, b.bottom, b.right, b.top)
 
 # ---------------------------------------------------------------- straps and tracks
 vias = {}
@@ -385,12 +413,8 @@ count = {}
 for t in tracks:
     count[t[0]] = count.get(t[0], 0) + 1
 cap_nets = [n for r in CAPS for c in r for n in (c[1], c[2])]
-spine_nets = [n for n in POWER] + sorted(
-    {n for n in count if count[n] > 1 or n in PORTS or n in cap_nets} - set(POWER),
-    key=lambda n: (n not in PORTS, n))
-for n in cap_nets:
-    if n not in spine_nets:
-        spine_nets.append(n)
+spine_nets = sorted({n for n in count if count[n] > 1 or n in PORTS} | set(cap_nets),
+                    key=lambda n: (GROUP.get(n, 0), n))
 SPINE = {}
 x = WIDTH + 1.5
 for n in spine_nets:
