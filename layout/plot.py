@@ -1,5 +1,4 @@
-# PNG of the drawn rgc core with the kit's layer colours.
-# klayout -zz -r layout/plot.py -rd gds=build/layout/rgc.gds -rd out=doc/rgc_layout.png
+# plot: PNG of the drawn rgc core
 import os
 import pya
 

@@ -1,6 +1,4 @@
-# rgc layout: the regulated common-gate core drawn on the kit's PCells (library SG13_dev).
-# klayout -zz -r layout/rgc.py -rd out=build/layout/rgc.gds
-# (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
+# rgc: the regulated common-gate core drawn on the kit's PCells (library SG13_dev)
 import itertools
 
 import pya
@@ -129,7 +127,7 @@ def rppd(name, a, b, w, l):
 
 
 def rhigh(name, a, b, w, l, bends):
-    # the PCell's l is one stripe; the extraction counts about 1.18u more for each bend
+    # folded: the PCell's l is one stripe of bends + 1
     return Dev(name, "rhigh", {"a": a, "b": b}, w=w, l=l, b=str(bends), ps="0.18u")
 
 
@@ -201,6 +199,8 @@ RR = [rppd("RDa", "tia_out", "AVDD", "2u", "38.4u"),
       rppd("RDra", "rdr", "AVDD", "2u", "38.4u"),
       rppd("RDrb", "rdr", "tia_ref", "2u", "38.4u"),
       rppd("RDb", "tia_out", "AVDD", "2u", "38.4u"),
+      # stripes between the two lengths read back: the match's (8 l + 7 x 1.18u = 321.8u, 0.6%
+      # over 320u) and the model's (8 l + 7 x 0.68u = 318.3u, 0.5% under); R_FP likewise
       rhigh("RFN", "ip_rgcs", "ng", "0.5u", "39.19u", 7),
       rhigh("RFP", "in_rgcb", "pg", "0.5u", "39.3u", 3)]
 
