@@ -5,8 +5,8 @@ The regulated common-gate core (ip/rgc.spice, every device of it) is drawn by on
 (5 s), and `make layout-png` makes `doc/rgc_layout.png` from it. The script places PCells and
 draws its own gate straps, tracks, spine, ring frames and labels; nothing is routed by a tool.
 
-Size 110.1 x 190.8 um (21,002 um2). `signoff run signoff/rgc.toml` (the core's own analog
-configuration, run once with -j 2, 39 s): DRC clean on the kit's deck (antenna and density rules
+Size 110.1 x 190.8 um (21,002 um2). `signoff run signoff/rgc.toml -j 2` (the core's own analog
+configuration, 36 s): DRC clean on the kit's deck (antenna and density rules
 are not run on a block), LVS matched, capacitance-only extraction with 673 fF of wiring
 capacitance, core_phase_margin met at the four corners, the planted layout fault caught; SIGNOFF
 PASS.
@@ -87,8 +87,9 @@ real bias block feeding both (stab has a dummy gain-pair gate on each). Its meas
    bend, the match 1.18u. Fix: l = 39.19u a stripe (match 321.8u, model 318.3u); R_FP 39.3u.
 2. **Ring corners.** Tap bars abutting at the corners put contacts closer than 0.18 um and left Metal1
    notches. Fix: side bars stop 0.4 um short; one Metal1 frame joins the four bars.
-3. **NWell around its ties.** The NWell ring's ties sit in thick oxide, where the NWell must
-   enclose them by 0.62 um; 0.5 um failed. Fix: NWell 0.8 um beyond the ring.
+3. **NWell around its ties.** With thick oxide over the whole column, the NWell ring's ties sat
+   in it, where the NWell must enclose them by 0.62 um; 0.5 um failed. Fix: NWell 0.8 um beyond
+   the ring.
 4. **Top-plate tabs.** A tab's TopMetal1 pad came 1.4 um from the next cap's plate (1.64 um
    needed). Fix: 5 um between cap rows.
 5. **Straps meeting on a shared track.** Two vias overlapped where straps from both sides met
