@@ -4,18 +4,17 @@
 // and the shim reports "Error: time reversal" when ngspice rejects a step that took the Verilog
 // side more than one tick ahead; with 1 ps ticks that happened at most output edges (by 2 to 8 ps).
 //
-// The plan, section 3 (seq), with the design review's fixes R3 (clock stopped at its input gate
-// asleep, opened asynchronously by en; synchronisers held in reset), R4 (the wake counts start on
-// the analog side's acknowledge, awake) and R5 (ready rises only on an edge where hit_raw is low;
-// the synchronised en drops ready).
-//
 // Sequence, on the gated clock gclk (edges E1, E2, ... after en rises):
 //   en rises (asynchronously)  -> the gate opens in the next clk-low phase; E1 is the first clk
 //                                 rising edge after that (0 to 1 clk period after en)
 //   E2: en_s = 1 (two-flop synchroniser); E3: pwr = 1, fast = 1
 //   awake rises (pwr_a back through lsdn, some ns after pwr); Ea = first edge after it,
-//   Ea+1: aw_s = 1; Ea+1+k: cnt = k; fast = 0 at cnt = FAST_CYCLES; ready = 1 at cnt = WAKE_CYCLES
-//   or at the first later edge where the synchronised hit_raw is low.
+//   Ea+1: aw_s = 1; Ea+1+k: cnt = k; fast = 0 at cnt = FAST_CYCLES; ready = 1 at the first edge
+//   from cnt = WAKE_CYCLES on where the synchronised hit_raw is low, and at cnt = LIMIT_CYCLES
+//   in any case (a discriminator held high must not stall the wake-up).
+//   hit = hit_raw & armed: armed is a latch, cleared while ready = 0, set while ready = 1 and
+//   hit_raw = 0. A pulse that is high when ready rises gives no hit; the next one does, with its
+//   own leading edge (no hit is timed by ready or by the clock).
 //   en falls -> en_s = 0 two edges later: ready = 0, fast = 0; pwr = 0 one edge after that;
 //   then nothing requests the clock, the synchronisers go back into reset and the gate closes.
 //   awake falling while en is high restarts the counts (ready = 0, fast = 1): the analog side has
@@ -27,16 +26,19 @@
 //   en -> ready   = (0 .. T] + (WAKE_CYCLES + 4) T    = 1.90 .. 1.95 us for 34: <= 2.0 us
 //   (one more T where a synchroniser flop resolves late; 35 would reach 2.0 us at the start of that
 //   range, so 34 is the largest count that keeps 50 ns of margin.)
+//   en -> ready, hit_raw high throughout = (0 .. T] + (LIMIT_CYCLES + 4) T = 2.80 .. 2.85 us for
+//   52, 2.90 us with a late synchroniser: within 3 us of en whatever hit_raw does.
 //   awake -> fast = 0 = (FAST_CYCLES + 1) T + (0 .. T] = 1.10 .. 1.15 us for 21: the filter
 //   resistors stay shorted until the bias lines and the gain stage have reached their awake
 //   levels (a 1.1 to 1.2 us fast phase from pwr; the wake-up block bench settles gout within
 //   1 mV 1.18 to 1.36 us after pwr over the four corners), and the charge the switches leave on
 //   the lines when they open is cancelled by their dummies.
 //
-// Clock gate. Asleep the clock keeps running at the pin (the pd bench), and the budget for DVDD is
-// 0.3 uA at fast_hot: the kit Liberty (fast, 1.32 V) gives a gated sg13g2_lgcp_1 or a latch about
-// 0.018 to 0.025 pJ a clk cycle of internal energy, 0.3 to 0.4 uA at 20 MHz, by itself. So no
-// clocked cell may see clk asleep. The gate is written here as a latch whose own enable is gated:
+// Clock gate. Asleep the clock keeps running at the pin, and the power-down current of the DVDD
+// side must stay near its leakage: the kit Liberty (fast, 1.32 V) gives a gated sg13g2_lgcp_1 or
+// a latch about 0.018 to 0.025 pJ a clk cycle of internal energy, 0.3 to 0.4 uA at 20 MHz, by
+// itself. So no clocked cell may see clk asleep. The gate is written here as a latch whose own
+// enable is gated:
 //   gclk = clk & g;  g is a latch of req = en | pwr, transparent while clk is low AND (req | g).
 // Asleep req = g = 0, so the latch is opaque and clk reaches only one input of two simple gates
 // (the AND of gclk and the NOR of the latch enable), whose outputs stay still: no internal node
@@ -48,10 +50,11 @@
 // leave g metastable for that edge (any ICG with an asynchronous enable shares this); the flops it
 // clocks are the synchronisers' first stage and state that is still idle.
 //
-// Reset: rst_n low (asynchronous) clears every flop and the gate latch: all outputs 0.
+// Reset: rst_n low (asynchronous) clears every flop and both latches: all outputs 0.
 module seq #(
     parameter int FAST_CYCLES = 21,  // gclk edges with awake seen until fast = 0 (1 .. WAKE_CYCLES-1)
-    parameter int WAKE_CYCLES = 34   // gclk edges with awake seen until ready = 1
+    parameter int WAKE_CYCLES = 34,  // gclk edges with awake seen until ready may rise
+    parameter int LIMIT_CYCLES = 52  // gclk edges with awake seen until ready rises in any case
 ) (
     input  logic clk,      // 20 MHz, free running
     input  logic rst_n,    // asynchronous reset, low active
@@ -60,10 +63,10 @@ module seq #(
     input  logic awake,    // pwr_a back through lsdn: the analog side's acknowledge, asynchronous
     output logic pwr,      // to lsup: analog blocks powered
     output logic fast,     // to lsup: filter resistors shorted (gear-shifted wake-up)
-    output logic hit,      // hit_raw blanked until ready (combinational: keeps the leading edge)
+    output logic hit,      // hit_raw blanked until armed (combinational: keeps the leading edge)
     output logic ready     // wake-up done
 );
-    localparam int CW = $clog2(WAKE_CYCLES + 1);
+    localparam int CW = $clog2(LIMIT_CYCLES + 1);
 
     // ---- clock gate ----
     logic req, gate_le, g, gclk;
@@ -95,7 +98,7 @@ module seq #(
     // ---- wake sequence ----
     logic [CW-1:0] cnt, cnt_next;
     logic pwr_q, fast_q, ready_q;
-    assign cnt_next = (cnt == CW'(WAKE_CYCLES)) ? cnt : cnt + 1'b1;  // saturates at WAKE_CYCLES
+    assign cnt_next = (cnt == CW'(LIMIT_CYCLES)) ? cnt : cnt + 1'b1;  // saturates at LIMIT_CYCLES
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -119,13 +122,25 @@ module seq #(
             end else begin
                 cnt <= cnt_next;
                 fast_q <= cnt_next < CW'(FAST_CYCLES);
-                ready_q <= ready_q | (cnt_next == CW'(WAKE_CYCLES) && !hr_s);
+                ready_q <= ready_q | (cnt_next >= CW'(WAKE_CYCLES) && !hr_s)
+                                   | (cnt_next == CW'(LIMIT_CYCLES));
             end
         end
+    end
+
+    // ---- hit blanking: armed once hit_raw has been low with ready up ----
+    // The latch's data is en_s, which is high whenever ready is (and falls an edge before it): a
+    // constant 1 there let synthesis turn the reset into logic on the data and the enable, which
+    // races when ready rises under a high hit_raw; with en_s it maps onto a latch with a reset.
+    logic arm_rst_n, armed;
+    assign arm_rst_n = rst_n & ready_q;
+    always_latch begin
+        if (!arm_rst_n) armed <= 1'b0;
+        else if (!hit_raw) armed <= en_s;
     end
 
     assign pwr = pwr_q;
     assign fast = fast_q;
     assign ready = ready_q;
-    assign hit = hit_raw & ready_q;
+    assign hit = hit_raw & armed;
 endmodule

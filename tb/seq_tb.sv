@@ -2,18 +2,20 @@
 // seq_tb: self-checking Icarus bench of the sequencer (iverilog -g2012).
 // Sequences: reset; asleep with the clock running at the pin (no gated edge, no flop moving);
 // wake with en rising while the clock is stopped at its gate (en in the clk-high and the clk-low
-// phase); awake arriving late; hit_raw high across the WAKE_CYCLES point; en dropping (ready falls,
-// pwr one cycle later, clock stops); an en glitch asleep; awake lost while awake; rst_n mid-wake.
+// phase); awake arriving late; hit_raw high across the WAKE_CYCLES point; hit_raw stuck high
+// through the whole wake-up, and high from before the WAKE_CYCLES point until past the limit;
+// hit_raw rising just before ready; en dropping (ready falls, pwr one cycle later, clock stops);
+// an en glitch asleep; awake lost while awake; rst_n mid-wake.
 // The analog side is a delay from pwr to awake. Ends with "seq_tb: N passed, M failed" and
 // exits non-zero on a failure.
 module seq_tb;
-    localparam int FAST = 21, WAKE = 34;  // the RTL's defaults
+    localparam int FAST = 21, WAKE = 34, LIMIT = 52;  // the RTL's defaults
     localparam real T = 50.0;  // 20 MHz
 
     logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, hit_raw = 1'b0, awake = 1'b0;
     logic pwr, fast, hit, ready;
 
-    seq #(.FAST_CYCLES(FAST), .WAKE_CYCLES(WAKE)) dut (.*);
+    seq #(.FAST_CYCLES(FAST), .WAKE_CYCLES(WAKE), .LIMIT_CYCLES(LIMIT)) dut (.*);
 
     always #(T / 2) clk = ~clk;
 
@@ -55,7 +57,9 @@ module seq_tb;
     always @(pwr or fast or hit or ready or clk)
         if (watch_x && (^{pwr, fast, hit, ready}) === 1'bx) check(0, $sformatf("unknown output %b%b%b%b", pwr, fast, hit, ready));
 
-    // a hit while hit_raw is high and ready rising under it (R5) is counted here
+    // every rising edge of hit is counted, and the time of the last one kept
+    realtime t_hit_r;
+    always @(posedge hit) t_hit_r = $realtime;
     int hits = 0;
     always @(posedge hit) hits++;
 
@@ -110,7 +114,7 @@ module seq_tb;
         sleep_quiet({what, " (after)"});
     endtask
 
-    realtime t_drop, t_hr_f;
+    realtime t_drop, t_hr_f, d_ready, t_hr_r;
     int h0;
 
     initial begin
@@ -139,6 +143,7 @@ module seq_tb;
         wait_ready(3000, "wake 1");
         check(t_ready_r - t_en <= 2000.0, $sformatf("wake 1: en -> ready %0.1f ns (max 2000)", t_ready_r - t_en));
         check_wake("wake 1");
+        d_ready = t_ready_r - t_en;
         $display("seq_tb: wake 1: en->pwr %0.1f ns, awake->fast fall %0.1f ns, en->ready %0.1f ns, awake->ready %0.1f ns",
                  t_pwr_r - t_en, t_fast_f - t_aw_r, t_ready_r - t_en, t_ready_r - t_aw_r);
         // hit follows hit_raw with no clock once ready
@@ -198,6 +203,74 @@ module seq_tb;
 
         drop_en("sleep 3");
 
+        // ---- hit_raw stuck high from before en: ready rises on the limit, no hit until it falls ----
+        hit_raw = 1'b1;
+        at_phase(10.0);
+        en = 1'b1;
+        h0 = hits;
+        wait_ready(3200, "hit_raw stuck high");
+        check(t_ready_r - t_en <= 3000.0, $sformatf("hit_raw stuck high: en -> ready %0.1f ns (max 3000)", t_ready_r - t_en));
+        check(t_ready_r - t_en > (LIMIT + 3) * T, $sformatf("hit_raw stuck high: ready %0.1f ns after en, before the limit", t_ready_r - t_en));
+        $display("seq_tb: hit_raw stuck high: en->ready %0.1f ns", t_ready_r - t_en);
+        #500;
+        check(hit === 1'b0 && hits == h0, "hit_raw stuck high: hit rose while hit_raw never fell");
+        hit_raw = 1'b0;
+        #0.001;
+        check(hit === 1'b0, "hit_raw stuck high: hit high after hit_raw fell");
+        #100;
+        hit_raw = 1'b1;
+        #0.001;
+        check(hit === 1'b1, "hit_raw stuck high: hit does not follow the next pulse");
+        check(hits == h0 + 1, "hit_raw stuck high: not one hit for the next pulse");
+        #7;
+        hit_raw = 1'b0;
+        #300;
+        drop_en("sleep 4");
+
+        // ---- hit_raw high from before the WAKE_CYCLES point until past the limit, then low ----
+        at_phase(10.0);
+        en = 1'b1;
+        h0 = hits;
+        #1500;
+        hit_raw = 1'b1;
+        wait_ready(1700, "hit_raw high past the limit");
+        check(t_ready_r - t_en <= 3000.0, $sformatf("hit_raw high past the limit: en -> ready %0.1f ns (max 3000)", t_ready_r - t_en));
+        #400;
+        check(hits == h0, "hit_raw high past the limit: a hit timed by ready");
+        at_phase(5.0);
+        hit_raw = 1'b0;
+        #200;
+        t_hr_r = $realtime;
+        hit_raw = 1'b1;
+        #0.001;
+        check(hits == h0 + 1 && t_hit_r == t_hr_r, "hit_raw high past the limit: the next pulse gives no hit on its own edge");
+        #7;
+        hit_raw = 1'b0;
+        #300;
+        drop_en("sleep 5");
+
+        // ---- hit_raw rising 20 ns before the edge that raises ready (still low at the
+        //      synchroniser's last sample): ready rises, and that pulse gives no hit ----
+        at_phase(10.0);
+        en = 1'b1;
+        h0 = hits;
+        #(d_ready - 20.0);
+        check(ready === 1'b0, "late pulse: ready already up before its expected edge");
+        hit_raw = 1'b1;
+        wait_ready(200, "late pulse");
+        #100;
+        check(hits == h0, "late pulse: a hit timed by ready");
+        hit_raw = 1'b0;
+        #100;
+        t_hr_r = $realtime;
+        hit_raw = 1'b1;
+        #0.001;
+        check(hits == h0 + 1 && t_hit_r == t_hr_r, "late pulse: the next pulse gives no hit on its own edge");
+        #7;
+        hit_raw = 1'b0;
+        #300;
+        drop_en("sleep 6");
+
         // ---- an en glitch of 10 ns in the clk-low phase asleep does not wake ----
         at_phase(30.0);
         en = 1'b1;
@@ -225,7 +298,7 @@ module seq_tb;
         check(t_ready_r - t_en <= 2000.0, $sformatf("after reset: release -> ready %0.1f ns", t_ready_r - t_en));
         check_wake("after reset");
         #200;
-        drop_en("sleep 4");
+        drop_en("sleep 7");
 
         $display("seq_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1);
