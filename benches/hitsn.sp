@@ -1,4 +1,4 @@
-* hitsn: one hit for each photoelectron with the channel's noise present (the second review's S1)
+* hitsn: one hit for each photoelectron with the channel's noise present
 *
 * ngspice devices are silent in transient, so this bench adds the channel's noise as a seeded
 * random voltage in series with the bench SiPM (where the booster's e_n acts on the 100 pF),
@@ -19,9 +19,7 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
 
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn sx 10
+Xs in cath sn sx inb sipm
 * the noise: a seeded Gaussian sequence (2 ns steps, sigma 1 mV before scaling) in series
 Vnz nz 0 dc 0 trrandom(2 2n 0 1m 0)
 * the AC source for the scale, separate (an ac value on the trrandom source spoiled the operating point)
@@ -40,25 +38,21 @@ I09 cath sn dc 0 EXP(0 3.2653u 2.90u 1n 2.90u 50n)
 I10 cath sn dc 0 EXP(0 3.2653u 3.20u 1n 3.20u 50n)
 I11 cath sn dc 0 EXP(0 3.2653u 3.50u 1n 3.50u 50n)
 I12 cath sn dc 0 EXP(0 3.2653u 3.80u 1n 3.80u 50n)
-Xpin_in inb in pinbw
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
+Xi iref AVDD irefpin
 * threshold: 1.39 V below AVDD at the operating point (clear of the baseline at every corner, so
 * the discriminator's operating point is not near its trip), then moved to the baseline plus
 * 10 mV between 51 and 101 ns by the step source through Eth, whose gain the control sets (off
 * the noise source's 2 ns grid: a corner on the same instant as a noise step stopped the run)
-Vth AVDD vths1 dc 1.39
+Vthl thl0 0 dc -1.39
 Vstep nstep 0 PWL(0 0 51n 0 101n 1)
-Eth vths1 vths nstep 0 0
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-Vpwr pwrs 0 {dvdd}
-Rpwr pwrs pwr 100
-Vfast fasts 0 0
-Rfast fasts fast 100
-Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
-Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+Eth thl thl0 nstep 0 0
+Xth vth AVDD thl 0 vthpin ofs=0
+Vone one 0 dc 1
+Vzero zero 0 dc 0
+Xp pwr one DVDD logicpin
+Xf fast zero DVDD logicpin
+Xl1 hit_raw DVDD ldbuf
+Xl2 awake DVDD ldbuf
 
 * Convergence aid: a .nodeset of gout near its baseline (about 1.45 V below AVDD at every corner).
 * Without it the operating point failed at slow_cold (doc/notes/integration.md).
@@ -69,7 +63,7 @@ Xld2 ld2 awake DVDD 0 sg13g2_buf_1
 set num_threads=1
 op
 let base = v(xdut.gout)
-let dth = vddc - 1.39 - base - 10m
+let dth = base + 10m - vddc + 1.39
 set basev = $&base
 set dthv = $&dth
 noise v(xdut.gout) Iph dec 40 10k 1G 1

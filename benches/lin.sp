@@ -4,7 +4,8 @@
 * pulses of 1, 2, 5, 10, 20 and 50 photoelectrons, 1 us apart. Each peak is taken above the
 * baseline just before its pulse; a least-squares line through zero is fitted to peak against
 * photoelectrons, and error_pct is the worst deviation of a peak from that line, in percent of
-* the line's value there.
+* the line's value there. The threshold is set from the operating point to the awake gout
+* baseline plus 10 mV (0.5 PE).
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
@@ -13,9 +14,7 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
 
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
+Xs in cath sn sa sa sipm
 * 3.2653 uA per photoelectron: 160 fC / (50 ns - 1 ns) for the double exponential
 I1 cath sn dc 0 EXP(0 3.2653u 0.2u 1n 0.2u 50n)
 I2 cath sn dc 0 EXP(0 6.5306u 1.2u 1n 1.2u 50n)
@@ -23,22 +22,22 @@ I5 cath sn dc 0 EXP(0 16.327u 2.2u 1n 2.2u 50n)
 I10 cath sn dc 0 EXP(0 32.653u 3.2u 1n 3.2u 50n)
 I20 cath sn dc 0 EXP(0 65.306u 4.2u 1n 4.2u 50n)
 I50 cath sn dc 0 EXP(0 163.27u 5.2u 1n 5.2u 50n)
-Xpin_in inb in pinbw
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-Vth AVDD vths dc 1.4
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-Vpwr pwrs 0 {dvdd}
-Rpwr pwrs pwr 100
-Vfast fasts 0 0
-Rfast fasts fast 100
-Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
-Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+Xi iref AVDD irefpin
+* threshold: AVDD + v(thl), 1.4 V below AVDD for the operating point, then the baseline + 10 mV
+Vthl thl 0 dc -1.4
+Xth vth AVDD thl 0 vthpin ofs=0
+Vone one 0 dc 1
+Vzero zero 0 dc 0
+Xp pwr one DVDD logicpin
+Xf fast zero DVDD logicpin
+Xl1 hit_raw DVDD ldbuf
+Xl2 awake DVDD ldbuf
 
 .control
 set num_threads=1
+op
+let thl = v(xdut.gout) + 10m - v(avdd)
+alter vthl dc = $&thl
 save v(xdut.gout)
 tran 0.1n 5.8u 0 0.25n
 let g = v(xdut.gout)

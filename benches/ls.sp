@@ -2,8 +2,10 @@
 * lsup: in from a DVDD logic source (1 ns edges, 100 ohm); out and outb each load 2 pF (the
 * pwr_a/fast_a switch gates). lsdn: in from an AVDD logic source (1 ns edges, 100 ohm), as the
 * disc output gives it; out loads a kit buffer input. Prints delays (50% to 50%), the static
-* current of each shifter in both states (averaged over quiet windows), and lsup powering up
-* with DVDD = 0 (AVDD ramps in 10 us; out must stay at 0, outb at AVDD).
+* current of each shifter in both states (averaged over quiet windows), lsup powering up with
+* DVDD = 0 (AVDD ramps in 10 us; out must stay at 0, outb at AVDD), and how far the inner nodes
+* are kicked past their rails by the input edges (lsdn's x against DVDD and DVSS, lsup's latch
+* nodes a and b below AVSS), in V.
 Vdd1 AVDD1 0 {vdd}
 Vdv1 DVDD1 0 {dvdd}
 Vin1 ins 0 pwl(0 0 100n 0 101n {dvdd} 300n {dvdd} 301n 0)
@@ -76,5 +78,18 @@ meas tran o3max max v(out3) from=0 to=12u
 echo "lsup_powerup_out_v = $&o3"
 echo "lsup_powerup_outb_v = $&o3b"
 echo "lsup_powerup_out_max_v = $&o3max"
+meas tran xmx max v(xdn.x) from=50n to=1u
+meas tran xmn min v(xdn.x) from=50n to=1u
+meas tran amn min v(xup.a) from=50n to=1u
+meas tran bmn min v(xup.b) from=50n to=1u
+let xo = xmx - v(dvdd2)[0]
+let xu = -xmn
+let lu = -amn
+if bmn lt amn
+  let lu = -bmn
+end
+echo "lsdn_x_over_dvdd_v = $&xo"
+echo "lsdn_x_under_dvss_v = $&xu"
+echo "lsup_latch_under_avss_v = $&lu"
 .endc
 .end

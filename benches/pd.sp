@@ -14,24 +14,24 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref clk rst_n en hit ready AVDD 0 DVDD 0 clupix
 
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
-Xpin_in inb in pinbw
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-Vth AVDD vths dc 1.4
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-Vclk clks 0 PULSE(0 {dvdd} 0 1n 1n 24n 50n)
-Rclk clks clk 100
-Vrst rsts 0 PWL(0 0 50n 0 51n {dvdd})
-Rrst rsts rst_n 100
-Ven ens 0 dc 0
-Ren ens en 100
-Xld1 ld1 hit DVDD 0 sg13g2_buf_1
-Xld2 ld2 ready DVDD 0 sg13g2_buf_1
+Xs in cath sn sa sa sipm
+Xi iref AVDD irefpin
+* threshold: the awake twin's gout baseline plus 10 mV (0.5 PE); the twin has its own supplies,
+* so that its current is not counted
+Xth vth AVDD xref.xa.gout AVDDr vthpin
+Vclkc clkc 0 PULSE(0 1 0 1n 1n 24n 50n)
+Xclk clk clkc DVDD logicpin
+Vrstc rstc 0 PWL(0 0 50n 0 51n 1)
+Xrst rst_n rstc DVDD logicpin
+Venc enc 0 dc 0
+Xen en enc DVDD logicpin
+Xl1 hit DVDD ldbuf
+Xl2 ready DVDD ldbuf
+
+* the awake twin
+Vavddr AVDDr 0 {vdd}
+Vdvddr DVDDr 0 {dvdd}
+Xref AVDDr DVDDr twin
 
 .control
 set num_threads=1

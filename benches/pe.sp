@@ -1,10 +1,10 @@
 * pe: one photoelectron through the awake channel; peak, rise time and SNR at gout
 *
 * The analog top with the bench SiPM, pads and bond wires; pwr = 1 and fast = 0 from bench
-* logic sources (the sequencer's awake state). Figures: peak_mv (gout above its awake
-* baseline), rise_ns (10 to 90% of that peak), snr (peak over the rms noise that .noise
-* integrates at gout from 10 kHz to 1 GHz; an estimate, since ngspice devices are silent in
-* transient).
+* logic sources (the sequencer's awake state). The threshold is set from the operating point to
+* the awake gout baseline plus 10 mV (0.5 PE). Figures: peak_mv (gout above its awake baseline),
+* rise_ns (10 to 90% of that peak), snr (peak over the rms noise that .noise integrates at gout
+* from 10 kHz to 1 GHz; an estimate, since ngspice devices are silent in transient).
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
@@ -13,33 +13,28 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
 
-* bench SiPM: 100 pF, 10 ohm, one photoelectron (160 fC, 1 ns rise, 50 ns decay) at 100 ns
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
+* bench SiPM: one photoelectron (160 fC, 1 ns rise, 50 ns decay) at 100 ns
+Xs in cath sn sa sa sipm
 Iph cath sn dc 0 ac 1 EXP(0 3.2653u 100n 1n 100n 50n)
-Xpin_in inb in pinbw
-* reference current and threshold (referred to AVDD, through 10 k)
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-Vth AVDD vths dc 1.4
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-* sequencer outputs in the awake state, DVDD logic through 100 ohm
-Vpwr pwrs 0 {dvdd}
-Rpwr pwrs pwr 100
-Vfast fasts 0 0
-Rfast fasts fast 100
-* loads on the logic outputs: a kit buffer input each
-Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
-Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+Xi iref AVDD irefpin
+* threshold: AVDD + v(thl), 1.4 V below AVDD for the operating point, then the baseline + 10 mV
+Vthl thl 0 dc -1.4
+Xth vth AVDD thl 0 vthpin ofs=0
+* the sequencer's awake state: pwr = 1, fast = 0
+Vone one 0 dc 1
+Vzero zero 0 dc 0
+Xp pwr one DVDD logicpin
+Xf fast zero DVDD logicpin
+Xl1 hit_raw DVDD ldbuf
+Xl2 awake DVDD ldbuf
 
 .control
 set num_threads=1
 op
 let base = v(xdut.gout)
 set basev = $&base
+let thl = base + 10m - v(avdd)
+alter vthl dc = $&thl
 noise v(xdut.gout) Iph dec 40 10k 1G 1
 setplot noise2
 let vn = onoise_total

@@ -14,27 +14,26 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref clk rst_n en hit ready AVDD 0 DVDD 0 clupix
 
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
+Xs in cath sn sa sa sipm
 I1 cath sn dc 0 EXP(0 3.2653u 1.3u 1n 1.3u 50n)
 I2 cath sn dc 0 EXP(0 3.2653u 2.3u 1n 2.3u 50n)
-Xpin_in inb in pinbw
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-* threshold 0.5 PE above the typical gout baseline (the peak is not judged here)
-Vth AVDD vths dc 1.39
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-Vclk clks 0 PULSE(0 {dvdd} 0 1n 1n 24n 50n)
-Rclk clks clk 100
-Vrst rsts 0 PWL(0 0 50n 0 51n {dvdd})
-Rrst rsts rst_n 100
-Ven ens 0 PWL(0 0 0.1u 0 0.101u {dvdd})
-Ren ens en 100
-Xld1 ld1 hit DVDD 0 sg13g2_buf_1
-Xld2 ld2 ready DVDD 0 sg13g2_buf_1
+Xi iref AVDD irefpin
+* threshold: the awake twin's gout baseline plus 10 mV (0.5 PE); the twin has its own supplies,
+* so that its current is not counted
+Xth vth AVDD xref.xa.gout AVDDr vthpin
+Vclkc clkc 0 PULSE(0 1 0 1n 1n 24n 50n)
+Xclk clk clkc DVDD logicpin
+Vrstc rstc 0 PWL(0 0 50n 0 51n 1)
+Xrst rst_n rstc DVDD logicpin
+Venc enc 0 PWL(0 0 0.1u 0 0.101u 1)
+Xen en enc DVDD logicpin
+Xl1 hit DVDD ldbuf
+Xl2 ready DVDD ldbuf
+
+* the awake twin
+Vavddr AVDDr 0 {vdd}
+Vdvddr DVDDr 0 {dvdd}
+Xref AVDDr DVDDr twin
 
 * Convergence aid: rshunt = 1e11 (10 pA/V from every node to ground, some 50 nA in all against
 * milliamperes). Without it the transient stopped at a clock edge once the channel was awake

@@ -1,11 +1,12 @@
 * wakeb: block-level wake-up of the analog top, gout settling after pwr rises
 *
 * The analog top with the bench SiPM, pads and bond wires, driven by bench logic sources in
-* place of the sequencer (the plan, section 3 seq): asleep at the operating point (pwr = 0,
-* fast = 0); at 0.5 us pwr = 1 and fast = 1; fast = 0 again tfast later (1.15 us: the fast phase
-* the sequencer gives with FAST_CYCLES = 21 at 20 MHz, 1.10 to 1.15 us after awake; DVDD logic, 1 ns edges,
-* 100 ohm). The final value is the awake operating point of a twin of the analog top in the
-* same deck, held awake (pwr = 1, fast = 0) with its own SiPM, pins and reference.
+* place of the sequencer: asleep at the operating point (pwr = 0, fast = 0); at 0.5 us pwr = 1
+* and fast = 1; fast = 0 again tfast later (1.15 us: the fast phase the sequencer gives with
+* FAST_CYCLES = 21 at 20 MHz, 1.10 to 1.15 us after awake; DVDD logic, 1 ns edges, 100 ohm). The
+* final value is the awake operating point of a twin of the analog top in the same deck, held
+* awake (pwr = 1, fast = 0) with its own SiPM, pins and reference; the threshold is the twin's
+* baseline plus 10 mV.
 * settle_us: from pwr rising until gout stays within 1 mV of that final value.
 *
 * The sleep operating point: asleep, `in` is held only by the keeper's nA currents and the
@@ -26,63 +27,38 @@ Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
 
-* bench SiPM: 100 pF, 10 ohm, no light (cathode 30 V through 10 k, 100 nF)
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
-Xpin_in inb in pinbw
-* reference current and threshold (referred to AVDD, through 10 k)
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-Vth AVDD vths dc 1.4
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
+* bench SiPM (dark), reference; threshold: the awake twin's gout baseline plus 10 mV (0.5 PE)
+Xs in cath sn sa sa sipm
+Xi iref AVDD irefpin
+Xth vth AVDD xref.xa.gout AVDD vthpin
 * the sequencer's outputs, DVDD logic through 100 ohm, 1 ns edges
-Vpwr pwrs 0 PWL(0 0 0.5u 0 0.501u {dvdd})
-Rpwr pwrs pwr 100
-Vfast fasts 0 PWL(0 0 0.5u 0 0.501u {dvdd} {0.5u+tfast} {dvdd} {0.501u+tfast} 0)
-Rfast fasts fast 100
-* loads on the logic outputs: a kit buffer input each
-Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
-Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+Vpwrc pwrc 0 PWL(0 0 0.5u 0 0.501u 1)
+Xp pwr pwrc DVDD logicpin
+Vfastc fastc 0 PWL(0 0 0.5u 0 0.501u 1 {0.5u+tfast} 1 {0.501u+tfast} 0)
+Xf fast fastc DVDD logicpin
+Xl1 hit_raw DVDD ldbuf
+Xl2 awake DVDD ldbuf
 
-* the awake twin, for the final value
-Xref inr vthr irefr pwrr fastr hit_rawr awaker AVDD 0 DVDD 0 clupix_afe
-Xhvr cathr sipm_hv
-Csipmr cathr snr 100p
-Rsipmr snr inbr 10
-Xpin_inr inbr inr pinbw
-Irefr 0 irefbr 10u
-Rrefr irefbr 0 10Meg
-Xpin_irr irefbr irefr pinbw
-Vthr AVDD vthsr dc 1.4
-Rthr vthsr vthbr 10k
-Xpin_thr vthbr vthr pinbw
-Vpwrr pwrsr 0 {dvdd}
-Rpwrr pwrsr pwrr 100
-Vfastr fastsr 0 0
-Rfastr fastsr fastr 100
-Xld3 ld3 hit_rawr DVDD 0 sg13g2_buf_1
-Xld4 ld4 awaker DVDD 0 sg13g2_buf_1
+* the awake twin, for the final value and the threshold
+Xref AVDD DVDD twin
 
 * the sleep operating point: `in` near the booster's V_GS (0.61 to 0.79 V over the corners);
 * 100 GOhm from each node to ground, and Newton's iteration limit for the op
-.nodeset v(in)=0.7 v(inr)=0.7
+.nodeset v(in)=0.7 v(xref.in)=0.7
 .option rshunt=1e11 itl1=1000
 
 .control
 set num_threads=1
-save v(xdut.gout) v(xref.gout) v(in) v(inr) v(xref.xrgc.ng) v(xref.ip_rgcs)
+save v(xdut.gout) v(xref.xa.gout) v(in) v(xref.in) v(xref.xa.xrgc.ng) v(xref.xa.ip_rgcs)
 tran 1n 3.5u 0 4n
 let g = v(xdut.gout)
-let fin = v(xref.gout)
+let fin = v(xref.xa.gout)
 let final_v = fin[0]
 echo "final_v = $&final_v"
 * the run is trusted only if the channel slept at the operating point (in near its active
 * level, gout away from its final value) and the twin stayed awake
 let in0 = v(in)[0]
-let dinr = abs(in0 - v(inr)[0])
+let dinr = abs(in0 - v(xref.in)[0])
 let g0 = abs(g[0] - final_v)
 let fspan = vecmax(fin) - vecmin(fin)
 if dinr gt 0.1
@@ -93,7 +69,7 @@ if g0 lt 0.01
   echo "wakeb: gout at the start was already at its final value: the channel did not sleep"
   quit 1
 end
-let lineoff = abs(v(xref.xrgc.ng)[0] - v(xref.ip_rgcs)[0])
+let lineoff = abs(v(xref.xa.xrgc.ng)[0] - v(xref.xa.ip_rgcs)[0])
 if lineoff gt 1m
   echo "wakeb: the twin's sink gate line is not at its diode: the operating point is not a DC solution"
   quit 1
@@ -114,7 +90,7 @@ if dt lt 0
   quit 1
 end
 let settle_us = dt*1e6
-let sleep_in_mv = (in0 - v(inr)[0])*1e3
+let sleep_in_mv = (in0 - v(xref.in)[0])*1e3
 echo "sleep_in_mv = $&sleep_in_mv"
 echo "settle_us = $&settle_us"
 .endc

@@ -73,63 +73,39 @@ Vavdd AVDD 0 {{vdd}}
 Vdvdd DVDD 0 {{dvdd}}
 Xdut in vth iref clk rst_n en hit ready AVDD 0 DVDD 0 clupix
 
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
+Xs in cath sn sa sa sipm
 {sources}
-Xpin_in inb in pinbw
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-* threshold: the awake twin's gout baseline plus 10 mV, referred to AVDD, through 10 k
-Eth vthe AVDD xref.gout AVDD 1
-Vth vths vthe dc 10m
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-Vclk clks 0 PULSE(0 {{dvdd}} 0 1n 1n 24n 50n)
-Rclk clks clk 100
-Vrst rsts 0 PWL(0 0 50n 0 51n {{dvdd}})
-Rrst rsts rst_n 100
-Ven ens 0 PWL(0 0 0.2u 0 0.201u {{dvdd}} 8.2u {{dvdd}} 8.201u 0 10.2u 0 10.201u {{dvdd}} 18.2u {{dvdd}} 18.201u 0)
-Ren ens en 100
-Xld1 ld1 hit DVDD 0 sg13g2_buf_1
-Xld2 ld2 ready DVDD 0 sg13g2_buf_1
+Xi iref AVDD irefpin
+* threshold: the awake twin's gout baseline plus 10 mV (0.5 PE)
+Xth vth AVDD xref.xa.gout AVDD vthpin
+Vclkc clkc 0 PULSE(0 1 0 1n 1n 24n 50n)
+Xclk clk clkc DVDD logicpin
+Vrstc rstc 0 PWL(0 0 50n 0 51n 1)
+Xrst rst_n rstc DVDD logicpin
+Venc enc 0 PWL(0 0 0.2u 0 0.201u 1 8.2u 1 8.201u 0 10.2u 0 10.201u 1 18.2u 1 18.201u 0)
+Xen en enc DVDD logicpin
+Xl1 hit DVDD ldbuf
+Xl2 ready DVDD ldbuf
 
 * the awake twin, whose gout sets the threshold
-Xref inr vthr irefr pwrr fastr hit_rawr awaker AVDD 0 DVDD 0 clupix_afe
-Xhvr cathr sipm_hv
-Csipmr cathr snr 100p
-Rsipmr snr inbr 10
-Xpin_inr inbr inr pinbw
-Irefr 0 irefbr 10u
-Rrefr irefbr 0 10Meg
-Xpin_irr irefbr irefr pinbw
-Vthr AVDD vthsr dc 1.39
-Rthr vthsr vthbr 10k
-Xpin_thr vthbr vthr pinbw
-Vpwrr pwrsr 0 {{dvdd}}
-Rpwrr pwrsr pwrr 100
-Vfastr fastsr 0 0
-Rfastr fastsr fastr 100
-Xld3 ld3 hit_rawr DVDD 0 sg13g2_buf_1
-Xld4 ld4 awaker DVDD 0 sg13g2_buf_1
+Xref AVDD DVDD twin
 
 * Convergence aid for the sleep operating point (asleep, `in` and the filtered bias lines carry
 * only nA): a .nodeset near the booster's V_GS on `in`, and rshunt = 1e11 (10 pA/V from every node
 * to ground; under 0.1 mV across a 1 M filter, alike in both channels). Without them the sleep
 * operating point failed at slow_cold (doc/notes/wake.md).
-.nodeset v(in)=0.7 v(inr)=0.7
+.nodeset v(in)=0.7 v(xref.in)=0.7
 .option rshunt=1e11 itl1=1000
 .csparam vddc={{vdd}}
 .csparam dvddc={{dvdd}}
 .control
 set num_threads=1
-save v(hit) v(ready) v(xref.gout) v(vth)
+save v(hit) v(ready) v(xref.xa.gout) v(vth)
 tran 0.2n 18.6u 0 1n
 compose tp values {tp}
 compose ex values {ex}
 let thr_v = v(vth)[0]
-let base_v = v(xref.gout)[0]
+let base_v = v(xref.xa.gout)[0]
 echo "thr_v = $&thr_v"
 echo "base_v = $&base_v"
 let h = v(hit) gt 0.5*dvddc

@@ -13,7 +13,7 @@ the sequencer (seq) and of the down shifters (lsdn) except their input, and the 
 (lsup) input and its inverted copy inb; every other net is in the AVDD domain. The supplies are
 the nets at the instance's AVDD, AVSS, DVDD and DVSS pins, as simulated (they may ramp).
 Exits non-zero, with a message, when a file is missing or garbled, when the instance, a supply
-or every net of a domain is missing from the saved data, or when a value is NaN.
+or any net of the instance is missing from the saved data, or when a value is NaN.
 """
 import argparse
 import os
@@ -89,12 +89,12 @@ def worst(names, cols, dom, supplies):
 
     hi = {"a": supply(supplies["avdd"]), "d": supply(supplies["dvdd"])}
     lo = {"a": supply(supplies["avss"]), "d": supply(supplies["dvss"])}
+    missing = sorted(n for n in dom if n not in index)
+    if missing:
+        raise RawError("%d net(s) of the macro were not saved: %s"
+                       % (len(missing), " ".join(missing[:8])))
     out = {}
-    seen = {"a": 0, "d": 0}
     for n, d in sorted(dom.items()):
-        if n not in index:
-            continue
-        seen[d] += 1
         v = cols[index[n]]
         h, l = hi[d], lo[d]
         for k in range(len(t)):
@@ -104,8 +104,8 @@ def worst(names, cols, dom, supplies):
             if d not in out or e > out[d][0]:
                 out[d] = (e, n, side, t[k])
     for d, label in (("a", "AVDD"), ("d", "DVDD")):
-        if seen[d] == 0:
-            raise RawError("no net of the %s domain was saved" % label)
+        if d not in out:
+            raise RawError("the macro has no net of the %s domain" % label)
     return out
 
 

@@ -67,7 +67,9 @@ def _logical_lines(path, seen=None):
             parts = s.split(None, 1)
             if len(parts) < 2:
                 raise NetlistError("empty include in %s" % path)
-            name = parts[1].strip().strip("'\"")
+            name = os.path.expandvars(parts[1].strip().strip("'\""))
+            if "$" in name:
+                raise NetlistError("include %s: a variable is not set" % parts[1])
             if not os.path.isabs(name):
                 name = os.path.join(os.path.dirname(path), name)
             out.extend(_logical_lines(name, seen))

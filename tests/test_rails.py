@@ -68,7 +68,7 @@ def run(tmp_path, nets, extra_args=(), deck=DECK, binary=True, raw="rails.raw"):
 def quiet(**over):
     """Every net of the macro inside its rails, then the overrides."""
     nets = {"in": [0.7] * 4, "vth": [1.9] * 4, "xdut.gout": [1.88] * 4,
-            "xdut.pwr_a": [3.3] * 4, "xdut.disc_out": [0.0] * 4, "xdut.xu.a": [0.0] * 4,
+            "xdut.pwr_a": [3.3] * 4, "xdut.pwr_ab": [0.0] * 4, "xdut.disc_out": [0.0] * 4, "xdut.xu.a": [0.0] * 4,
             "xdut.xu.inb": [0.0] * 4, "xdut.xd.x": [1.2] * 4, "hit_raw": [0.0] * 4,
             "pwr": [1.2] * 4, "clk": [0.0] * 4, "xdut.xs.a_clk": [0.0] * 4}
     nets.update(over)
@@ -178,11 +178,11 @@ def test_missing_instance_fails(tmp_path):
     assert r.returncode != 0 and not f
 
 
-def test_no_net_of_a_domain_saved_fails(tmp_path):
-    nets = {k: v for k, v in quiet().items()
-            if k not in ("xdut.xu.inb", "xdut.xd.x", "hit_raw", "pwr", "clk", "xdut.xs.a_clk")}
+def test_a_net_not_saved_fails(tmp_path):
+    nets = {k: v for k, v in quiet().items() if k != "xdut.xd.x"}
     r, f = run(tmp_path, nets)
     assert r.returncode != 0 and not f
+    assert "xdut.xd.x" in r.stderr
 
 
 def test_missing_deck_fails(tmp_path):
