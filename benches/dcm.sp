@@ -24,6 +24,11 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
+* KLU as the linear solver: in a mismatch sample (dcm, tt, sample 22) the operating point with
+* the threshold moved to the baseline + 10 mV failed with the default solver (SPARSE) in gmin and
+* source stepping and in the transient fallback, every node NaN; KLU converged it directly.
+* No .noise runs here (KLU breaks .noise).
+.option klu
 .control
 set num_threads=1
 op

@@ -2,7 +2,7 @@
 *
 * The whole macro (analog top and the sequencer's RTL through d_cosim). en rises at 0.2 us, and
 * ready follows about 1.95 us later unless hit_raw is high then. While blanked: 10 photoelectrons
-* at 0.8 us, and 50 photoelectrons at tb50 (1.5 us), whose discriminator pulse is still high
+* at 0.8 us, and 50 photoelectrons at tb50 (1.6 us), whose discriminator pulse is still high
 * well into the wake-up: neither may give a hit, and ready must not cut a hit out of the
 * second. blank_gap_ns is the time from the end of that pulse at hit_raw to ready: about 100 ns
 * at tt; where it is short or zero, ready has waited for hit_raw to fall. Then 1, 2, 10 and 50
@@ -16,7 +16,7 @@
 .include $ROOT/ip/seq_cosim.spice
 .include $ROOT/ip/clupix.spice
 
-.param tb50=1.5u
+.param tb50=1.6u
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref clk rst_n en hit ready AVDD 0 DVDD 0 clupix
@@ -49,7 +49,12 @@ Xref AVDD DVDD twin
 * to ground; under 0.1 mV across a 1 M filter, alike in both channels). Without them the sleep
 * operating point failed at slow_cold (doc/notes/wake.md).
 .nodeset v(in)=0.7 v(xref.in)=0.7
-.option rshunt=1e11 itl1=1000
+* KLU as the linear solver: with the default one (SPARSE) the sleep operating point failed gmin
+* and source stepping at tt and slow_cold once a 30 fF capacitor was added in lsdn (and fell
+* back to a transient operating point that left the twin 33 to 110 mV off); KLU converged it by
+* dynamic gmin stepping at the four corners with the same solution (twin's gout within 1 nV).
+* No .noise runs here (KLU breaks .noise).
+.option rshunt=1e11 itl1=1000 klu
 .csparam dvddc={dvdd}
 .csparam tb50c={tb50}
 .control

@@ -39,7 +39,12 @@ Xref AVDDr DVDDr twin
 * milliamperes). Without it the transient stopped at a clock edge once the channel was awake
 * ("timestep too small", tt, at 1.35 us and again at 1.80 us after the fast phase was lengthened;
 * doc/notes/integration.md).
-.option rshunt=1e11
+* KLU as the linear solver: with the default one (SPARSE) the sleep operating point of the wake bench failed gmin
+* and source stepping at tt and slow_cold once a 30 fF capacitor was added in lsdn (and fell
+* back to a transient operating point that left the twin 33 to 110 mV off); KLU converged it by
+* dynamic gmin stepping at the four corners with the same solution (twin's gout within 1 nV).
+* No .noise runs here (KLU breaks .noise).
+.option rshunt=1e11 klu
 .csparam vddc={vdd}
 .csparam dvddc={dvdd}
 .control

@@ -1,15 +1,5 @@
-* lsup: Clupix up level shifter, DVDD logic (1.08 to 1.32 V) to AVDD (3.0 to 3.6 V).
-*
-* The plan, section 3 (lsup). A cross-coupled hv PMOS latch (MP1/MP2) with hv NMOS pull-downs
-* (MN1 driven by in, MN2 by its DVDD complement inb from the thin-oxide inverter MLP/MLN).
-* Node a is pulled low when in = 1, node b when in = 0; out = NOT(a), outb = NOT(b), each
-* through three hv inverters tapered x1, x4, x16 for about 2 pF of switch gates on the
-* pwr_a/fast_a lines. No static current: in either state one pull-down is on and the PMOS above
-* it is off.
-*
-* Power-up with DVDD missing: in = inb = 0, both pull-downs off. The latch is skewed toward
-* a = AVDD, b = 0 (out = 0, outb = AVDD): MP1 is twice MP2's width and CA (MIM, a to AVDD)
-* and CB (MIM, b to AVSS) make a follow the rising AVDD and b stay at AVSS.
+* lsup: Clupix up level shifter, DVDD logic (1.08 to 1.32 V) to AVDD (3.0 to 3.6 V). No static
+* current: in either state one pull-down is on and the PMOS above it is off.
 *
 * Junction areas: as/ad/ps/pd are left at 0 so that the kit's model computes them from w and ng.
 *
@@ -19,20 +9,21 @@
 XMLP inb in DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMLN inb in DVSS DVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* ---- latch ----
+* ---- latch: node a pulled low when in = 1, node b when in = 0; out = NOT(a), outb = NOT(b) ----
 * MN1/MN2: hv NMOS 20u/0.45u, ng=4. At slow_cold their gate sees 1.08 V, about 0.2 V over V_th:
 * some 100 uA, several times what the long, narrow PMOS give at V_SG = AVDD, so they win.
 XMN1 a in  AVSS AVSS sg13_hv_nmos w=20u l=0.45u ng=4
 XMN2 b inb AVSS AVSS sg13_hv_nmos w=20u l=0.45u ng=4
-* MP1/MP2: hv PMOS, L = 4u to keep them weak (about 10 uA at V_SG = 3 V); MP1 twice MP2 for the
-* power-up skew (a up, b down).
+* MP1/MP2: hv PMOS, L = 4u to keep them weak (about 10 uA at V_SG = 3 V); MP1 twice MP2 so that,
+* with DVDD missing (in = inb = 0, both pull-downs off), the latch powers up with a = AVDD, b = 0
+* (out = 0: asleep).
 XMP1 a b AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1
 XMP2 b a AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1
-* CA/CB: power-up skew, MIM 7u x 7u (74 fF) each.
+* CA/CB: MIM 7u x 7u (74 fF) each, a to AVDD and b to AVSS: a follows a rising AVDD, b stays low.
 XCA AVDD a cap_cmim w=7u l=7u
 XCB b AVSS cap_cmim w=7u l=7u
 
-* ---- output buffers, AVDD domain, x1 / x4 / x16 (PMOS 2.5 x NMOS width for hv mobility) ----
+* ---- output buffers x1 / x4 / x16 for about 2 pF of switch gates (PMOS 2.5 x NMOS width) ----
 XB1P a1 a AVDD AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1
 XB1N a1 a AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XB2P a2 a1 AVDD AVDD sg13_hv_pmos w=5u l=0.45u ng=1

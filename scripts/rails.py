@@ -12,7 +12,8 @@ test (default xdut) and every subcircuit below it, with its pin nets. DVDD domai
 the sequencer (seq) and of the down shifters (lsdn) except their input, and the up shifters'
 (lsup) input and its inverted copy inb; every other net is in the AVDD domain. The supplies are
 the nets at the instance's AVDD, AVSS, DVDD and DVSS pins, as simulated (they may ramp).
-Exits non-zero, with a message, when a file is missing or garbled, when the instance, a supply
+Exits non-zero, with a message, when the run's log (run.log) shows that an operating point
+converged only by ngspice's transient fallback, when a file is missing or garbled, when the instance, a supply
 or any net of the instance is missing from the saved data, or when a value is NaN.
 """
 import argparse
@@ -21,6 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawfile import RawError, node_name, read_raw  # noqa: E402
+from opcheck import LogError, check_log  # noqa: E402
 from spicenet import Netlist, NetlistError  # noqa: E402
 
 SUPPLY_PINS = ("avdd", "avss", "dvdd", "dvss")
@@ -55,19 +57,23 @@ def domains(net, dut):
             continue
         for local in net.nets(s):
             put(m(local), "a")
+    # DVDD domain: every net of a sequencer or down shifter and of whatever lies inside it
+    # (kit cells), except the down shifter's input; and the up shifter's input inverter
+    owners = []
     for path, s, m in net.walk():
         if not (path == dut or path.startswith(dut + ".")):
             continue
-        if s == "seq":
-            for local in net.nets(s):
-                put(m(local), "d")
-        elif s == "lsdn":
-            for local in net.nets(s):
-                if local != "in":
-                    put(m(local), "d")
+        if s in ("seq", "lsdn"):
+            owners.append((path, m("in") if s == "lsdn" else None))
         elif s == "lsup":
             for local in ("in", "inb"):
                 put(m(local), "d")
+    for path, s, m in net.walk():
+        for owner, keep in owners:
+            if path == owner or path.startswith(owner + "."):
+                for local in net.nets(s):
+                    if m(local) != keep:
+                        put(m(local), "d")
     return dom, supplies
 
 
@@ -121,11 +127,12 @@ def main(argv=None):
         print("rails: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        check_log(os.path.join(args.dir, "run.log"))
         net = Netlist(os.path.join(args.dir, args.deck))
         dom, supplies = domains(net, args.dut.lower())
         names, cols = read_raw(os.path.join(args.dir, args.raw))
         res = worst(names, cols, dom, supplies)
-    except (NetlistError, RawError) as e:
+    except (LogError, NetlistError, RawError) as e:
         print("rails: %s" % e, file=sys.stderr)
         return 1
     for d, label in (("a", "avdd"), ("d", "dvdd")):

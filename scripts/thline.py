@@ -12,7 +12,8 @@ and prints, in mV:
                   the time ready rises (above DVDD/2, after ten) to that final time
     vth_jump_mv   the same distance, largest from ten to ready (the wake-up transient, for reading)
 
-Exits non-zero, with a message, when a file is missing or garbled, when there is not exactly one
+Exits non-zero, with a message, when the run's log (run.log) shows that an operating point
+converged only by ngspice's transient fallback, when a file is missing or garbled, when there is not exactly one
 disc under the instance, when a net or parameter is missing, or when ready never rises or rises
 after the final time.
 """
@@ -22,6 +23,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawfile import RawError, node_name, read_raw  # noqa: E402
+from opcheck import LogError, check_log  # noqa: E402
 from spicenet import Netlist, NetlistError  # noqa: E402
 
 
@@ -110,6 +112,7 @@ def main(argv=None):
         print("thline: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        check_log(os.path.join(args.dir, "run.log"))
         net = Netlist(os.path.join(args.dir, args.deck))
         vnet = disc_vth_net(net, args.dut.lower())
         ten, t1pe, t50 = net.param("ten"), net.param("t1pe"), net.param("t50")
@@ -117,7 +120,7 @@ def main(argv=None):
         t = cols[0]
         res = measure(t, column(names, cols, vnet), column(names, cols, "ready"),
                       column(names, cols, "dvdd"), ten, t1pe, t50)
-    except (NetlistError, RawError, MeasureError) as e:
+    except (LogError, NetlistError, RawError, MeasureError) as e:
         print("thline: %s" % e, file=sys.stderr)
         return 1
     print("thline: the discriminator's vth input is the net %s" % vnet)

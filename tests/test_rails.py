@@ -31,8 +31,12 @@ XB out a AVDD AVDD sg13_hv_pmos w=1u l=1u
 XMHN x in DVSS DVSS sg13_hv_nmos w=2u l=0.45u
 XMLN out x DVSS DVSS sg13_lv_nmos w=1u l=0.13u
 .ends lsdn
+.subckt sg13g2_buf_1 X A VDD VSS
+XN0 net1 A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+XP0 net1 A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+.ends sg13g2_buf_1
 .subckt seq clk pwr hit_raw DVDD DVSS
-Xb a_clk clk DVDD DVSS sg13g2_buf_1
+Xb clk a_clk DVDD DVSS sg13g2_buf_1
 .ends seq
 .subckt top in vth clk pwr hit_raw AVDD AVSS DVDD DVSS
 Xu pwr pwr_a pwr_ab DVDD DVSS AVDD AVSS lsup
@@ -45,12 +49,15 @@ Cd disc_out AVSS 10f
 """
 
 T = [0.0, 1e-9, 2e-9, 3e-9]
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 
 def run(tmp_path, nets, extra_args=(), deck=DECK, binary=True, raw="rails.raw"):
     """nets: {name: [4 values]}; avdd and dvdd default to steady 3.3 V and 1.2 V."""
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / "cells.spice").write_text(CELLS)
+    if not (tmp_path / "run.log").exists():
+        (tmp_path / "run.log").write_text(CLEAN_LOG)
     v = {"avdd": [3.3] * 4, "dvdd": [1.2] * 4}
     v.update(nets)
     names = ["time"] + ["v(%s)" % n for n in v]
@@ -70,7 +77,8 @@ def quiet(**over):
     nets = {"in": [0.7] * 4, "vth": [1.9] * 4, "xdut.gout": [1.88] * 4,
             "xdut.pwr_a": [3.3] * 4, "xdut.pwr_ab": [0.0] * 4, "xdut.disc_out": [0.0] * 4, "xdut.xu.a": [0.0] * 4,
             "xdut.xu.inb": [0.0] * 4, "xdut.xd.x": [1.2] * 4, "hit_raw": [0.0] * 4,
-            "pwr": [1.2] * 4, "clk": [0.0] * 4, "xdut.xs.a_clk": [0.0] * 4}
+            "pwr": [1.2] * 4, "clk": [0.0] * 4, "xdut.xs.a_clk": [0.0] * 4,
+            "xdut.xs.xb.net1": [1.2] * 4}
     nets.update(over)
     return nets
 
@@ -107,6 +115,23 @@ def test_sequencer_pins_and_nets_are_dvdd_domain(tmp_path):
     r, f = run(tmp_path, quiet(**{"clk": [1.5] * 4, "xdut.xs.a_clk": [0.0, 0.0, 1.7, 0.0]}))
     assert r.returncode == 0, r.stderr
     assert f["rail_dvdd_v"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_nets_inside_the_sequencers_cells_are_dvdd_domain(tmp_path):
+    # AVDD missing (0 V) while DVDD is up: a kit cell's inner net at DVDD passes nothing, and
+    # 0.3 V over DVDD counts against DVDD
+    a = tmp_path / "a"
+    b = tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    off = {"avdd": [0.0] * 4, "vth": [0.0] * 4, "in": [0.0] * 4, "xdut.gout": [0.0] * 4,
+           "xdut.pwr_a": [0.0] * 4}
+    ra, fa = run(a, quiet(**off))
+    assert ra.returncode == 0, ra.stderr
+    assert fa["rail_avdd_v"] == pytest.approx(0.0, abs=1e-9)
+    rb, fb = run(b, quiet(**off, **{"xdut.xs.xb.net1": [1.2, 1.5, 1.2, 1.2]}))
+    assert fb["rail_dvdd_v"] == pytest.approx(0.3, abs=1e-9)
+    assert fb["rail_avdd_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_worst_is_picked_in_either_order(tmp_path):
@@ -163,7 +188,16 @@ def test_nan_fails(tmp_path):
     assert r.returncode != 0 and not f
 
 
+def test_transient_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\n")
+    r, f = run(tmp_path, quiet())
+    assert r.returncode != 0 and not f
+    assert "fallback" in r.stderr
+
+
 def test_missing_supply_fails(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "cells.spice").write_text(CELLS)
     nets = quiet()

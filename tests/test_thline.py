@@ -59,6 +59,8 @@ def waves(jump=0.3, pulse=0.8e-3, ready_at=2.5e-6, final=1.9):
 def run(tmp_path, vth_net="xdut.xafe.vthf", deck=DECK, **kw):
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / "cells.spice").write_text(CELLS)
+    if not (tmp_path / "run.log").exists():
+        (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     vth, ready, dvdd = waves(**kw)
     write_raw(tmp_path / "thline.raw",
               ["time", "v(%s)" % vth_net, "v(ready)", "v(dvdd)", "v(vth)"],
@@ -137,6 +139,12 @@ def test_missing_parameter_fails(tmp_path):
 def test_no_disc_fails(tmp_path):
     r, f = run(tmp_path, deck=DECK.replace("Xdut in vth clk ready AVDD 0 DVDD 0 top",
                                            "Xdut in vth AVDD 0 afe_none"))
+    assert r.returncode != 0 and not f
+
+
+def test_transient_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    r, f = run(tmp_path)
     assert r.returncode != 0 and not f
 
 
