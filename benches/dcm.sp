@@ -24,11 +24,13 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
-* KLU as the linear solver: in a mismatch sample (dcm, tt, sample 22) the operating point with
-* the threshold moved to the baseline + 10 mV failed with the default solver (SPARSE) in gmin and
-* source stepping and in the transient fallback, every node NaN; KLU converged it directly.
-* No .noise runs here (KLU breaks .noise).
-.option klu
+* Convergence aid for the mismatch samples: itl1 = 1000, rshunt = 1e11 (10 pA/V from every node
+* to ground) and a .nodeset of gout near its baseline. Without them the operating point failed
+* in 4 of 60 samples (dcm at tt with the threshold moved: every node NaN; linm at slow_hot, three
+* samples, one of them falling back to a transient op 65 mV off the DC solution); KLU alone left
+* three of those four failing (doc/notes/benches.md).
+.option itl1=1000 rshunt=1e11
+.nodeset v(xdut.gout)={vdd-1.45}
 .control
 set num_threads=1
 op

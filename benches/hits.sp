@@ -1,13 +1,15 @@
 * hits: missed or extra hits through the whole macro with its sequencer
 *
-* The whole macro (analog top and the sequencer's RTL through d_cosim). en rises at 0.2 us, and
-* ready follows about 1.95 us later unless hit_raw is high then. While blanked: 10 photoelectrons
-* at 0.8 us, and 50 photoelectrons at tb50 (1.6 us), whose discriminator pulse is still high
-* well into the wake-up: neither may give a hit, and ready must not cut a hit out of the
-* second. blank_gap_ns is the time from the end of that pulse at hit_raw to ready: about 100 ns
-* at tt; where it is short or zero, ready has waited for hit_raw to fall. Then 1, 2, 10 and 50
-* photoelectrons at 2.7, 3.5, 4.3 and 5.1 us must give one hit each. The threshold is the
-* awake gout baseline plus 10 mV (0.5 PE), from an awake twin of the analog top in the same
+* The whole macro (analog top and the sequencer's RTL through d_cosim). en rises at 0.2 us;
+* ready is due 1.95 us later (2.15 us) and rises only on a clock edge where the synchronised
+* hit_raw is low. While blanked: 10 photoelectrons at 0.8 us, and 50 photoelectrons at tb50
+* (1.6 us), whose hit_raw pulse (0.4 to 0.56 us long over the corners) still spans the point
+* where ready is due at tt, slow_hot and fast_hot: there ready waits and rises 2 to 3 clock
+* periods after the pulse ends; at slow_cold the pulse ends just before and ready is on time.
+* Neither pulse may give a hit, and ready must not cut a hit out of the second. blank_gap_ns is
+* the time from the end of that hit_raw pulse to ready, ready_us when ready rose. Then 1, 2, 10
+* and 50 photoelectrons at 2.7, 3.5, 4.3 and 5.1 us must give one hit each. The threshold is
+* the awake gout baseline plus 10 mV (0.5 PE), from an awake twin of the analog top in the same
 * deck (d_cosim allows one analysis a run, so there is no separate operating point). errors
 * counts, over every pulse, |hits in its 150 ns window - expected|, plus every hit edge outside
 * all windows.

@@ -34,16 +34,19 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
-* KLU as the linear solver: in a mismatch sample (dcm, tt, sample 22) the operating point with
-* the threshold moved to the baseline + 10 mV failed with the default solver (SPARSE) in gmin and
-* source stepping and in the transient fallback, every node NaN; KLU converged it directly.
-* No .noise runs here (KLU breaks .noise).
-.option klu
+* Convergence aid for the mismatch samples: itl1 = 1000, rshunt = 1e11 (10 pA/V from every node
+* to ground) and a .nodeset of gout near its baseline. Without them the operating point failed
+* in 4 of 60 samples (dcm at tt with the threshold moved: every node NaN; linm at slow_hot, three
+* samples, one of them falling back to a transient op 65 mV off the DC solution); KLU alone left
+* three of those four failing (doc/notes/benches.md).
+.option itl1=1000 rshunt=1e11
+.nodeset v(xdut.gout)={vdd-1.45}
 .control
 set num_threads=1
 op
 let base = v(xdut.gout)
 let base_mv = base*1e3
+set basemv = $&base_mv
 let thl = base + 10m - v(avdd)
 alter vthl dc = $&thl
 save v(xdut.gout)
@@ -82,7 +85,7 @@ let worst = vecmax(dev)
 let pk1_mv = pk[0]*1e3
 let pk50_mv = pk[5]*1e3
 if vecmin(pk) gt 0
-  echo "base_mv = $&base_mv"
+  echo "base_mv = $basemv"
   echo "pk1_mv = $&pk1_mv"
   echo "pk50_mv = $&pk50_mv"
   echo "error_pct = $&worst"

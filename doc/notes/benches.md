@@ -1,0 +1,87 @@
+# Design notes: the benches, the sequencer's bound, the level shifters' rails
+
+Failures met while reworking the benches, the sequencer and the level shifters, each with its
+cause and fix. All runs are schematic-level ngspice runs through `signoff sim` at the corner
+named; the figures of record are in `doc/runs.rst`.
+
+## Benches
+
+1. **The fixture was written out in every whole-channel deck** (SiPM, pins, reference,
+   threshold, logic sources, loads, the awake twin: pe, lin, wake, startup, hits, hitsn, cycle,
+   pd, power, wakeb). Fix: subcircuits in `benches/bench.inc` (`sipm`, `irefpin`, `vthpin`,
+   `logicpin`, `ldbuf`, `twin`), used by every deck; `scripts/gen_cycle.py` writes the cycle deck
+   with them. Checked at tt before and after with the threshold rule unchanged: pe, lin, wake,
+   startup, hits and hitsn print the same figures (hitsn's simulated noise 1.7765 against
+   1.7762 mV; every other figure to its printed digits); cycle gives 20 edges and no error, as
+   recorded.
+2. **pe and lin held `vth` at AVDD - 1.4 V**, 15.7 mV over the baseline at tt but below it at
+   fast_hot (the disc steered there). Fix: an operating point, then the threshold source altered
+   to the awake baseline plus 10 mV, in pe, lin, linm and dcm; wakeb, pd and power take it from
+   their awake twin (pd and power give the twin its own supplies, so its current is not counted).
+3. **hits: the blanked 50 PE pulse did not end before ready**, as the deck said. It started at
+   1.75 us; its hit_raw pulse lasted 0.44 us (tt), so ready, due at 2.15 us, waited until
+   2.40 us. Tried at 1.5 us: it then ended 207 ns before ready (tt), but its length differs by
+   some 150 ns over the corners (0.41 us at slow_cold, 0.56 us at fast_hot), so no one time ends
+   it about 100 ns before ready at every corner. Kept at 1.6 us, where it spans the point where
+   ready is due at tt, slow_hot and fast_hot (ready waits, rising 107 to 146 ns after the pulse
+   ends) and ends 138 ns before ready at slow_cold (on time); the deck says so and prints
+   `blank_gap_ns` and `ready_us`.
+4. **The rails script's first raw file was 131 MB a run** (wake, tt): `save all` keeps every
+   PSP device's internal nodes (2624 vectors), and the run took 34% longer. Fix:
+   `scripts/savelist.py` writes `.save` lines for the macro's nets from `ip/` (make,
+   `build/benches/macro_save.inc`); the post scripts fail if any net of the deck that was run
+   is missing from the saved data, so a stale list cannot pass.
+5. **Rails put the sequencer's buffer nets in the AVDD domain** (startup, tt, DVDD first: 1.2 V
+   "above" the missing AVDD). Cause: only the sequencer's own nets were moved to the DVDD
+   domain, not those inside its kit cells. Fix: every net at or below a seq or lsdn instance is
+   DVDD domain (lsdn's input excepted); a unit test holds it.
+6. **Transient fallback hidden in a figure** (wake, tt, once lsdn had its capacitor): the sleep
+   operating point failed gmin and source stepping with SPARSE and fell back to a transient one,
+   which left the twin 35 mV off; the deck then printed settle 3.5 us and ready at the count
+   limit, as if the circuit had failed. Fix: KLU in the decks without `.noise` whose operating
+   points failed (wake, hits, cycle, thline, wakeb, pd, power): an op-only copy of the wake deck converged by dynamic gmin stepping at the four
+   corners with KLU (twin's gout 1.8845 / 1.5065 / 1.4407 / 2.2987 V) where SPARSE fell back at
+   tt and slow_cold. `scripts/opcheck.py` (post) now fails any run of the project's benches whose
+   log holds "Transient op started"; rails and thline check the same.
+7. **The NaN in mismatch samples "in lsup's latch".** Reproduced in dcm, tt, sample 22: the first
+   operating point converged; the second, with the threshold moved to the baseline plus 10 mV
+   (the disc's first stage then 30 mV out of balance, d1 - d2), failed every stepping and the
+   transient fallback, and the log's "Last Node Voltages" shows every node NaN. lsup's nodes are
+   only the first in that list (the netlist's order). linm at slow_hot then showed three more
+   samples (8, 28, 30) whose operating point fell back to a transient one, first or second op;
+   in sample 30 that gave gout 1.4657 V where the DC solution is 1.5310 V, and a linearity of
+   3.88% that was the fallback's error. Op-only runs of the four samples: KLU alone converged
+   one of them (dcm 22); KLU with rshunt two; SPARSE with itl1 = 1000, rshunt = 1e11 and a
+   .nodeset of gout near its baseline all four. Cause: Newton's convergence on these samples'
+   matrices, not lsup's latch. Mended in the decks (lin, linm, dcm carry those aids), not in lsup.
+8. **thline's `vth_wake_mv` was refused as unit-less** (0.0004 against a 0.5 mV limit, at tt
+   on today's circuits). Fix: `as_printed` for that bench's figures.
+9. **linm printed no baseline** ("&base_mv: no such variable"): a vector made in the operating
+   point's plot is not visible after `tran`. Fix: carried in a control variable.
+10. **`signoff sim BENCH --corner C` runs a mismatch row's 30 samples**, so the nominal linm and
+    dcm runs went through a scratch configuration (build/) whose rows carry no samples.
+
+## lsdn
+
+11. **x kicked 0.43 V past DVDD** (wake, tt, rails script; 0.36 V on the hit path): a 1 ns,
+    3.3 V edge at the input couples through the gate-drain overlap of MHP (8u) and MHN into x
+    before MHN pulls it down, and x drives thin-oxide gates. Fix: CX, 30 fF of MIM from x to
+    DVSS: 0.137 V (wake, tt), 0.088 V in the ls bench (1 ns edge through 100 ohm); lsdn's
+    trailing edge 0.79 ns at tt.
+
+## seq
+
+12. **ready waited for hit_raw without bound**: a discriminator held high (a release below the
+    baseline, as at a low threshold with a large offset) stalled the wake-up. Fix: a count limit,
+    LIMIT_CYCLES = 52 (ready at most 2.85 us after en, 2.90 us with a late synchroniser), and a
+    latch `armed` that is cleared while ready is low and set once hit_raw is low with ready up:
+    hit = hit_raw & armed, so a pulse that is high when ready rises gives no hit and no hit is
+    timed by ready or by the clock. tb/seq_tb.sv gained hit_raw stuck high from before en, high
+    from before the WAKE_CYCLES point to past the limit, and rising 20 ns before the edge that
+    raises ready; the RTL as it was fails 7 of its checks and the RTL with the limit but without
+    `armed` fails 6.
+13. **Synthesis turned `armed`'s reset into logic** (first form: data 1, reset by ready): Yosys
+    folded the constant and mapped a plain latch with D = ready and GATE = NAND(hit_raw, ready),
+    which races when ready rises under a high hit_raw. Fix: the latch's data is en_s (high
+    whenever ready is); it maps onto sg13g2_dllrq_1 with RESET_B = rst_n & ready and
+    GATE_N = hit_raw.
