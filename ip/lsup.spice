@@ -5,6 +5,14 @@
 *
 .subckt lsup in out outb DVDD DVSS AVDD AVSS
 
+* ---- input keeper ----
+* MKI: hv NMOS 0.5u/20u from in to DVSS, gate a: holds in low while the latch reads 0 (a high),
+* with no current then. With DVDD missing, a follows the rising AVDD and its pull-down's gate-drain
+* overlap lifted the floating in 0.43 V above the missing DVDD (startup, slow_cold, AVDD first);
+* held, it stays at DVSS. About 2 uA at a = 3 V: the sequencer's buffer overrides it when pwr or
+* fast rises, until a falls and turns it off.
+XMKI in a DVSS DVSS sg13_hv_nmos w=0.5u l=20u ng=1
+
 * ---- DVDD inverter (thin oxide; its gates see at most DVDD) ----
 XMLP inb in DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMLN inb in DVSS DVSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -19,9 +27,13 @@ XMN2 b inb AVSS AVSS sg13_hv_nmos w=20u l=0.45u ng=4
 * (out = 0: asleep).
 XMP1 a b AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1
 XMP2 b a AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1
-* CA/CB: MIM 7u x 7u (74 fF) each, a to AVDD and b to AVSS: a follows a rising AVDD, b stays low.
-XCA AVDD a cap_cmim w=7u l=7u
-XCB b AVSS cap_cmim w=7u l=7u
+* CA/CB: MIM 10u x 10u (150 fF) each, a to AVDD and b to AVSS: a follows a rising AVDD, b stays
+* low. They also hold the latch node that its pull-down leaves when the pull-down's gate falls:
+* with 7u x 7u (74 fF) the channel charge of MN1 kicked a 0.34 V below AVSS at fast_hot (wake
+* bench, fast falling), and b 0.28 V (pwr rising). The weak PMOS then takes about twice as long
+* to raise the node (tens of ns, on pwr and fast only).
+XCA AVDD a cap_cmim w=10u l=10u
+XCB b AVSS cap_cmim w=10u l=10u
 
 * ---- output buffers x1 / x4 / x16 for about 2 pF of switch gates (PMOS 2.5 x NMOS width) ----
 XB1P a1 a AVDD AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1
