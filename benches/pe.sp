@@ -28,6 +28,11 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
+* Convergence aid: a .nodeset of gout near its baseline (about 1.45 V below AVDD at every corner)
+* and itl1 = 1000. Without them the first operating point failed at slow_cold (gmin and source
+* stepping, then the transient fallback) once the bench fixture's sources were subcircuits.
+.option itl1=1000
+.nodeset v(xdut.gout)={vdd-1.45}
 .control
 set num_threads=1
 op

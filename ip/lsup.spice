@@ -18,22 +18,23 @@ XMLP inb in DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMLN inb in DVSS DVSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ---- latch: node a pulled low when in = 1, node b when in = 0; out = NOT(a), outb = NOT(b) ----
-* MN1/MN2: hv NMOS 20u/0.45u, ng=4. At slow_cold their gate sees 1.08 V, about 0.2 V over V_th:
-* some 100 uA, several times what the long, narrow PMOS give at V_SG = AVDD, so they win.
-XMN1 a in  AVSS AVSS sg13_hv_nmos w=20u l=0.45u ng=4
-XMN2 b inb AVSS AVSS sg13_hv_nmos w=20u l=0.45u ng=4
-* MP1/MP2: hv PMOS, L = 4u to keep them weak (about 10 uA at V_SG = 3 V); MP1 twice MP2 so that,
-* with DVDD missing (in = inb = 0, both pull-downs off), the latch powers up with a = AVDD, b = 0
-* (out = 0: asleep).
-XMP1 a b AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1
-XMP2 b a AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1
-* CA/CB: MIM 10u x 10u (150 fF) each, a to AVDD and b to AVSS: a follows a rising AVDD, b stays
-* low. They also hold the latch node that its pull-down leaves when the pull-down's gate falls:
-* with 7u x 7u (74 fF) the channel charge of MN1 kicked a 0.34 V below AVSS at fast_hot (wake
-* bench, fast falling), and b 0.28 V (pwr rising). The weak PMOS then takes about twice as long
-* to raise the node (tens of ns, on pwr and fast only).
-XCA AVDD a cap_cmim w=10u l=10u
-XCB b AVSS cap_cmim w=10u l=10u
+* MN1/MN2: hv NMOS 10u/0.45u, ng=2. At slow_cold their gate sees 1.08 V, about 0.2 V over V_th:
+* some 50 uA, five times what the weak PMOS give at V_SG = AVDD, so they win.
+XMN1 a in  AVSS AVSS sg13_hv_nmos w=10u l=0.45u ng=2
+XMN2 b inb AVSS AVSS sg13_hv_nmos w=10u l=0.45u ng=2
+* MP1/MP2: weak hv PMOS (about 10 uA at V_SG = 3 V), MP1 0.5u/2u, MP2 0.35u/2.8u: MP1 twice MP2 so
+* that, with DVDD missing (in = inb = 0, both pull-downs off), the latch powers up with a = AVDD,
+* b = 0 (out = 0: asleep). Short for their strength: each one's gate is the other latch node, and
+* at 1u/4u and 0.5u/4u the falling node's 3.6 V edge, through the gate capacitance, kicked the
+* node held low 0.26 to 0.30 V below AVSS (fast_hot; ls bench 0.28 V); at these sizes 0.15 V.
+XMP1 a b AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1
+XMP2 b a AVDD AVDD sg13_hv_pmos w=0.35u l=2.8u ng=1
+* CA/CB: MIM 7u x 7u (74 fF) each, a to AVDD and b to AVSS: a follows a rising AVDD, b stays
+* low. Not larger: 150 fF also cut the kick above, but doubled the PMOS side's edge (out falling,
+* 10.5 to 19 ns at tt), which skews fast_a against fast_ab and spoils the switch-charge
+* cancellation in the gear-shifted filters (startup settled 0.25 us later at slow_cold).
+XCA AVDD a cap_cmim w=7u l=7u
+XCB b AVSS cap_cmim w=7u l=7u
 
 * ---- output buffers x1 / x4 / x16 for about 2 pF of switch gates (PMOS 2.5 x NMOS width) ----
 XB1P a1 a AVDD AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1

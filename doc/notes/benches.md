@@ -69,9 +69,35 @@ named; the figures of record are in `doc/runs.rst`.
     DVSS: 0.137 V (wake, tt), 0.088 V in the ls bench (1 ns edge through 100 ohm); lsdn's
     trailing edge 0.79 ns at tt.
 
+## lsup
+
+12. **The latch node kicked 0.34 V below AVSS** (wake, fast_hot, rails script: lsf's a when fast
+    fell; b 0.28 V when pwr rose). First taken for the pull-downs' channel charge: CA and CB at
+    150 fF cut it to 0.20 V (wake, fast_hot) but doubled the PMOS side's edge (out falling, 10.5
+    to 19 ns at tt), which skewed fast_a against fast_ab and made the gear-shifted filters settle
+    later (startup, slow_cold: 1.54 us against 1.29 us); MN1/MN2 halved to 10u changed the kick
+    by under 10% (ls bench, tt: 0.227 to 0.218 V). The waveform (startup, fast_hot) showed b
+    falling while a fell, before inb moved: the cause is the cross-coupling, each node's 3.6 V
+    edge reaching the other through the long PMOS's gate capacitance (MP1 1u/4u, MP2 0.5u/4u).
+    Fix: MP1 0.5u/2u and MP2 0.35u/2.8u (same strengths, a quarter and a third of the gate area),
+    CA and CB back at 74 fF, MN1/MN2 kept at 10u: 0.113 / 0.085 / 0.146 V in the ls bench at
+    tt / slow_cold / fast_hot (0.218 / 0.160 / 0.278 V before), out falling in 11.1 ns at tt.
+13. **pwr and fast lifted 0.43 V above a missing DVDD** (startup, slow_cold, AVDD first): with
+    DVDD at 0 the sequencer's buffers leave these nets floating, and the latch node a, which
+    follows the rising AVDD, lifts them through MN1's gate-drain overlap until a junction
+    clamps. Fix: MKI, a 0.5u/20u hv NMOS keeper from in to DVSS gated by a (no current in either
+    state; the buffer overrides it for the few ns until a falls).
+
+## lsdn (input)
+
+14. **The disc's output lifted 0.33 to 0.39 V above a missing AVDD** (startup, DVDD first, tt and
+    slow_cold): the disc's output stage is unpowered and a rising DVDD reaches lsdn's input
+    through MHP's gate capacitance. Fix: MKD, a 0.5u/20u hv NMOS keeper from in to DVSS gated by
+    x (high while in is low).
+
 ## seq
 
-12. **ready waited for hit_raw without bound**: a discriminator held high (a release below the
+15. **ready waited for hit_raw without bound**: a discriminator held high (a release below the
     baseline, as at a low threshold with a large offset) stalled the wake-up. Fix: a count limit,
     LIMIT_CYCLES = 52 (ready at most 2.85 us after en, 2.90 us with a late synchroniser), and a
     latch `armed` that is cleared while ready is low and set once hit_raw is low with ready up:
@@ -80,7 +106,7 @@ named; the figures of record are in `doc/runs.rst`.
     from before the WAKE_CYCLES point to past the limit, and rising 20 ns before the edge that
     raises ready; the RTL as it was fails 7 of its checks and the RTL with the limit but without
     `armed` fails 6.
-13. **Synthesis turned `armed`'s reset into logic** (first form: data 1, reset by ready): Yosys
+16. **Synthesis turned `armed`'s reset into logic** (first form: data 1, reset by ready): Yosys
     folded the constant and mapped a plain latch with D = ready and GATE = NAND(hit_raw, ready),
     which races when ready rises under a high hit_raw. Fix: the latch's data is en_s (high
     whenever ready is); it maps onto sg13g2_dllrq_1 with RESET_B = rst_n & ready and
