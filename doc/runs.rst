@@ -171,3 +171,59 @@ Not run yet
 
 The crossing corners (listed in ``signoff/pending`` as ``crossings``), mismatch beyond the
 threshold row, and anything on a drawn layout.
+
+Benches, rails, threshold line, mismatch and crossings (2026-12-20)
+===================================================================
+
+Runs of the reworked benches on the schematic (no layout), through ``signoff sim`` at the
+corners named, one ngspice job a run, on the circuits of this tree: the gain, disc, bias and
+rgc blocks of the first cut, with lsup and lsdn as changed here (doc/notes/benches.md). Each
+figure is copied from the printed line of the run named. "Today's circuits" means the blocks
+before the mending of gain, disc and bias that goes on elsewhere; the rows that fail on them are
+in ``signoff/pending``.
+
+The bench fixture at tt, before and after
+-----------------------------------------
+
+The fixture (SiPM, pins, reference, threshold, logic sources, loads, awake twin) moved into
+subcircuits of ``benches/bench.inc``; each deck was run at tt before and after with its old
+threshold rule (``signoff sim signoff/clupix.toml BENCH --corner tt``; pd and power as they were,
+from a scratch configuration). Same figures, to the printed digits unless noted:
+
+- pe: peak 18.988 mV, rise 11.113 ns, SNR 10.205.
+- lin: 0.99415 %, 1-PE peak 18.986 mV.
+- wake: settle 1.3394 us, ready 1.9508 us after en, final 1.8845 V.
+- startup: settle 1.2893 us in both orders, ready 1.9008 us, early 0.
+- hits: 0 errors, 4 edges, threshold 1.8945 V (ready moved with the blanked pulse, below).
+- hitsn: 0 errors of 12; simulated noise 1.7765 mV before, 1.7762 mV after.
+- cycle: 0 errors, 20 edges, baseline 1.8845 V (after only; the recorded run gave 0 errors).
+- pd (before): 0.174 uA at tt; power (before): 4.895 mW at tt.
+
+Row benches at the four corners (schematic)
+-------------------------------------------
+
+Threshold from the awake baseline plus 10 mV in every bench. ``signoff sim signoff/clupix.toml
+BENCH --corner C``; tt / slow_cold / slow_hot / fast_hot.
+
+- pe (run pe4): peak 18.96 / 21.20 / 20.59 / 16.98 mV; rise 11.08 / 12.63 / 12.47 / 9.73 ns;
+  SNR (.noise estimate) 10.22 / 13.27 / 10.30 / 8.04. With the old fixed threshold (first cut)
+  the peak was 19.0 / 21.4 / 21.1 / 16.6 mV: the disc's state-dependent load on gout moves it.
+- lin: 1.019 (tt, after the convergence aids) / 1.491 / 0.869 / 1.524 %; 1-PE peak 18.96 /
+  21.21 / 20.58 / 16.98 mV. (First cut, fixed threshold: 0.99 / 1.64 / 3.30 / 0.81 %.)
+- linm (the shorter deck for the mismatch rows, nominal, scratch configuration without samples):
+  1.062 / 1.485 / 0.858 / 1.639 %; 1-PE peak 18.97 / 21.20 / 20.57 / 17.00 mV. Against lin: within
+  0.12 % (absolute) of linearity and 0.03 mV of peak at every corner; 22 to 36 s a run against
+  88 to 130 s.
+- hits (before the lsup and lsdn changes): 0 errors at every corner; ready at 2.2508 / 2.1509 /
+  2.2509 / 2.3008 us (due at 2.15 us); blank_gap_ns 145.6 / 138.1 / 106.6 / 143.6.
+- thline (before the lsup and lsdn changes), today's circuits: g1 18.90 / 21.19 / 20.80 / 16.89 mV;
+  vth_pulse_mv 26.83 / 24.05 / 28.44 / 29.42 (limit 0.5: fails); vth_wake_mv 0.0004 / 0.0007 /
+  0.0018 / 0.0003 (the pin, 10 k against 1 pF, is settled long before ready); vth_jump_mv at
+  wake-up 344.9 / 325.7 / 276.3 / 327.9; errors 1 / 0 / 1 / 1: the 0.6 PE pulse at the 0.5 PE
+  threshold gives no hit at tt, slow_hot and fast_hot (1.0 to 1.4 mV over the threshold at its
+  peak, the pin following the pulse); 1, 3, 12 and 50 PE give one hit each at every corner.
+- ls (run ls6): lsup into 2 pF, rise 2.09 / 2.81 / 3.29 / 1.73 ns, fall 11.1 / 12.0 / 17.1 /
+  10.5 ns; lsdn rise 0.11 / 0.16 / 0.23 / 0.07 ns, fall 0.92 / 1.58 / 1.32 / 0.73 ns; lsup's
+  latch node below AVSS 0.113 / 0.085 / 0.088 / 0.146 V; lsdn's x above DVDD 0.118 / 0.094 /
+  0.106 / 0.124 V, below DVSS 0.055 / 0.057 / 0.061 / 0.048 V; lsup powers up asleep (out under
+  3.5 mV) at every corner; static current at most 13.8 nA (lsdn, fast_hot).
