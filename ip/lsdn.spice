@@ -12,13 +12,14 @@ XMHN x in DVSS DVSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMHP x in DVDD DVDD sg13_hv_pmos w=8u l=0.45u ng=2
 * CX: MIM 4.5u x 4.5u (30 fF) on x. A 1 ns, 3.3 V edge at `in` couples through the gate-drain
 * overlap of MHP and MHN and kicked x 0.43 V past DVDD (tt, wake-up) before MHN took it down; with
-* CX the kick stays under 0.15 V, for about 0.3 ns more on the trailing edge.
+* CX 0.14 V at tt and 0.22 V at fast_hot, for about 0.3 ns more on the trailing edge.
 XCX x DVSS cap_cmim w=4.5u l=4.5u
-* MKD: hv NMOS 0.5u/20u from in to DVSS, gate x: holds in low while x is high, with no current
-* then. With AVDD missing the input's driver is unpowered, and a rising DVDD, carried by MHP's gate
-* capacitance, lifted in 0.33 V (tt) to 0.39 V (slow_cold) above the missing AVDD. Under 1 uA at
-* x = DVDD: the input's driver overrides it on a rising edge, and it is off once x has fallen.
-XMKD in x DVSS DVSS sg13_hv_nmos w=0.5u l=20u ng=1
+* MKD: hv NMOS 0.5u/20u from in to DVSS, gate DVDD: a bleed that holds in low while its AVDD-side
+* driver is unpowered. With AVDD missing, a rising DVDD reaches the floating input through MHP's
+* gate capacitance (28% of DVDD) and lifted it 0.31 V (tt) to 0.39 V (slow_cold) above the
+* missing AVDD; a keeper gated by x did not help, since x stays low while MHP is held off.
+* Under 1 uA, and only while in is high (a hit; awake on the acknowledge line): its driver carries it.
+XMKD in DVDD DVSS DVSS sg13_hv_nmos w=0.5u l=20u ng=1
 * MLP/MLN: thin-oxide output inverter, drives a kit buffer input or the sequencer.
 XMLP out x DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMLN out x DVSS DVSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -90,10 +90,11 @@ named; the figures of record are in `doc/runs.rst`.
 
 ## lsdn (input)
 
-14. **The disc's output lifted 0.33 to 0.39 V above a missing AVDD** (startup, DVDD first, tt and
-    slow_cold): the disc's output stage is unpowered and a rising DVDD reaches lsdn's input
-    through MHP's gate capacitance. Fix: MKD, a 0.5u/20u hv NMOS keeper from in to DVSS gated by
-    x (high while in is low).
+14. **The disc's output lifted 0.31 to 0.39 V above a missing AVDD** (startup, DVDD first, tt and
+    slow_cold): the disc's output stage is unpowered, and a rising DVDD reaches lsdn's input
+    through MHP's gate capacitance (the input followed 28% of DVDD). A first keeper gated by x
+    changed nothing: x stays low while the rising input holds MHP off. Fix: MKD, a 0.5u/20u hv
+    NMOS bleed from in to DVSS gated by DVDD (under 1 uA, only while the input is high).
 
 ## seq
 
