@@ -34,12 +34,14 @@ Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
 * Convergence aid for the mismatch samples: itl1 = 1000, rshunt = 1e11 (10 pA/V from every node
-* to ground) and a .nodeset of gout near its baseline. Without them the operating point failed
-* in 4 of 60 samples (dcm at tt with the threshold moved: every node NaN; linm at slow_hot, three
-* samples, one of them falling back to a transient op 65 mV off the DC solution); KLU alone left
-* three of those four failing (doc/notes/benches.md).
+* to ground) and a .nodeset of gout near its baseline, 1.3 V below AVDD at 3.6 V to 1.5 V below
+* at 3.0 V. Without them the operating point failed in 4 of 60 samples (dcm at tt with the
+* threshold moved: every node NaN; linm at slow_hot, three samples, one of them falling back to a
+* transient op 65 mV off the DC solution); KLU alone left three of those four failing; with the
+* nodeset at 1.45 V below AVDD at every corner one of 30 samples still failed at fast_hot
+* (doc/notes/benches.md).
 .option itl1=1000 rshunt=1e11
-.nodeset v(xdut.gout)={vdd-1.45}
+.nodeset v(xdut.gout)={vdd - 1.3 - (3.6 - vdd)/3}
 .control
 set num_threads=1
 op
