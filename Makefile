@@ -51,7 +51,7 @@ check: all
 
 test: unit check
 
-# The review's R4: start-up with supply gaps of 0 and 5 us (CI runs 1 us), both orders, at tt.
+# Start-up with supply gaps of 0 and 5 us (CI runs 1 us), both orders, at tt.
 startup-gaps: all
 	@mkdir -p build/runs
 	@for g in 0 5u; do signoff sim signoff/clupix.toml startup --corner tt --at gap=$$g \
