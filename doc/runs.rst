@@ -222,8 +222,86 @@ BENCH --corner C``; tt / slow_cold / slow_hot / fast_hot.
   wake-up 344.9 / 325.7 / 276.3 / 327.9; errors 1 / 0 / 1 / 1: the 0.6 PE pulse at the 0.5 PE
   threshold gives no hit at tt, slow_hot and fast_hot (1.0 to 1.4 mV over the threshold at its
   peak, the pin following the pulse); 1, 3, 12 and 50 PE give one hit each at every corner.
-- ls (run ls6): lsup into 2 pF, rise 2.09 / 2.81 / 3.29 / 1.73 ns, fall 11.1 / 12.0 / 17.1 /
-  10.5 ns; lsdn rise 0.11 / 0.16 / 0.23 / 0.07 ns, fall 0.92 / 1.58 / 1.32 / 0.73 ns; lsup's
-  latch node below AVSS 0.113 / 0.085 / 0.088 / 0.146 V; lsdn's x above DVDD 0.118 / 0.094 /
-  0.106 / 0.124 V, below DVSS 0.055 / 0.057 / 0.061 / 0.048 V; lsup powers up asleep (out under
-  3.5 mV) at every corner; static current at most 13.8 nA (lsdn, fast_hot).
+- ls (run ls7, final lsup and lsdn): lsup into 2 pF, rise 2.09 / 2.81 / 3.29 / 1.73 ns, fall
+  11.1 / 12.0 / 17.1 / 10.5 ns; lsdn rise 0.04 / 0.10 / 0.15 / -0.02 ns (50% to 50% of unequal
+  swings), fall 0.79 / 1.33 / 1.10 / 0.63 ns; lsup's latch node below AVSS 0.114 / 0.085 / 0.088
+  / 0.147 V; lsdn's x above DVDD 0.090 / 0.076 / 0.082 / 0.077 V; lsup powers up asleep (out
+  under 3.5 mV) at every corner; static current at most 13.8 nA (lsdn, fast_hot).
+- wake (run wake5; lsup final, lsdn before its input bleed was gated by DVDD): settle 1.338 /
+  1.348 / 1.497 / 1.332 us; ready 1.951 us after en; rail_avdd_v 0.488 / 0.595 / 0.484 / 0.376 V
+  (gout above AVDD: fails the 0.3 V row on today's circuits); rail_dvdd_v 0.167 / 0.127 / 0.133
+  / 0.215 V (met). Next worst AVDD-domain nets: the disc's o3 (up to 0.42 V below AVSS), lsup's
+  latch nodes (at most 0.165 V).
+- startup (run startup7, final lsup and lsdn, KLU), both orders: settle 1.288 / 1.314 / @SH@ /
+  @FH@ us; early 0 and ready 1.901 us after the later supply; rail_avdd_v 0.470 / 0.514 / @SHA@ /
+  @FHA@ V (the disc's o3 below AVSS when the channel wakes: fails); rail_dvdd_v 0.171 / 0.204 /
+  @SHD@ / @FHD@ V (met). With DVDD first the disc's output now stays within 0.22 V of the
+  missing AVDD (0.39 V at slow_cold before lsdn's bleed).
+- pd (run pd_fast_hot, sequencer with the count limit and armed latch as kit cells, twin on its
+  own supplies): 0.714 uA at fast_hot (AVDD 0.180, DVDD 0.534 uA; the first cut gave 0.673).
+- power (run power_tt): @POWER@.
+
+Mismatch rows (30 fixed-seed samples, schematic)
+------------------------------------------------
+
+``signoff sim signoff/clupix.toml linm --corner C --samples 30`` and ``dcm --corner tt
+--samples 30`` (``make mismatch`` runs the same rows).
+
+- linm at slow_hot (run linm_slow_hot_s30b, before the nodeset followed the supply): every
+  sample converged; linearity 0.66 to 1.35 %, sigma 0.15 % (row: at most 5 %, met); 1-PE peak
+  20.36 to 20.74 mV (16 to 24, met); gout baseline 1285 to 1600 mV, sigma 67.9 mV.
+  @LINMSH@
+- linm at fast_hot: @LINMFH@
+- dcm at tt (run dcm_tt_s30): gout baseline 1816.5 to 1980.5 mV, sigma 42.3 mV (row: sigma at
+  most 10 mV: fails; 3 sigma 127 mV against 30); tia_out - tia_ref -14.7 to +14.7 mV, sigma
+  8.62 mV: the replica's tracking alone gives 29 mV of sigma at gout (times 3.4), about half of
+  the baseline's variance. The first cut's mismatch runs at slow_hot, with the fixed threshold,
+  gave up to 5.23 % of linearity; with the threshold at each sample's own baseline plus 10 mV the
+  worst is 1.35 %.
+
+make crossings (schematic)
+--------------------------
+
+Each block's shortest bench once at the six crossings of ``signoff/runs/crossings.toml``
+(``signoff sim signoff/runs/crossings.toml BENCH --corner ss_cold_hi,ff_hot_lo,ss_hot_bcs,
+ss_cold_bcs,ff_hot_wcs,ff_cold_wcs``; ``make crossings`` runs all seven), with lsup and lsdn as
+changed here. Columns: ss_cold_hi / ff_hot_lo / ss_hot_bcs / ss_cold_bcs / ff_hot_wcs /
+ff_cold_wcs.
+
+- pe: peak 21.27 / 16.94 / 17.04 / none / 20.49 / 21.05 mV (row 16 to 24: met where measured);
+  rise 12.55 / 9.83 / 9.76 / none / 12.35 / 12.62 ns; SNR 13.13 / 8.15 / 8.03 / none / 10.30 /
+  13.33. **At ss_cold_bcs the operating point did not converge** (gmin and source stepping and
+  the transient fallback failed, three times): no figure there.
+- stab: phase margin 66.5 / 62.0 / 61.4 / 67.4 / 61.4 / 67.4 deg main, 82.9 / 82.3 / 82.7 / 81.4 /
+  83.7 / 82.6 deg replica (row at least 45: met).
+- fe: tia_out 2.336 / 1.877 / 1.877 / 1.974 / 2.229 / 2.332 V (at least 1.35: met); least
+  V_DS - V_Dsat 0.443 / 0.194 / 0.288 / 0.445 / 0.195 / 0.347 V (at least 0.1: met); asleep `in`
+  minus awake with 16 nA and 1.6 uA of dark current within -0.007 to +0.043 V and 0.086 to
+  0.134 V (met). **With no dark current at ss_cold_bcs the sleeping `in` sat 0.443 V below its
+  awake level** (row within 0.1 V: missed; 0.006 to 0.042 V in magnitude elsewhere); not looked
+  into here (rgc's keeper, or the sweep's first point settling elsewhere).
+- gainb: pair gm/I_D 18.2 (ss_hot_bcs) to 24.8 /V (at least 18: met); main-side PMOS
+  V_DS - V_Dsat 0.134 V at least (met).
+- hyst: rising trip -0.225 to -0.425 mV from vth (within 0.5 mV: met); falling trip -6.98 /
+  -8.98 / **-9.28** / -6.98 / -8.93 / -6.73 mV: at ss_hot_bcs the release is 0.7 mV above the
+  baseline at the lowest threshold (row: 1 mV; missed), with no offset.
+- ls: lsup powers up asleep at every crossing (out at most 3.5 mV).
+- wakeb: settle 1.211 / 1.182 / 1.184 / 1.181 / 1.203 / none us after pwr (at most 1.7: met where
+  measured). **At ff_cold_wcs the sleep operating point fell back to a transient one** and the
+  deck refused the run (the twin's sink line was not at its diode).
+
+make matching (schematic, 30 samples at tt)
+-------------------------------------------
+
+``signoff sim signoff/runs/matching.toml dcm hyst --samples 30`` (``make matching``).
+
+- dcm, the replica's tracking, tia_out - tia_ref awake: mean +1.0 mV, sigma 8.57 mV, worst
+  -14.7 / +14.7 mV (row: mean plus and minus 3 sigma within 8.8 mV; -24.7 to +26.7 mV: fails). The
+  gout baseline in the same runs: mean 1876.0 mV, sigma 42.6 mV, 1816.5 to 1980.6 mV.
+- hyst (the disc's bench; bias, disc and lsdn): hysteresis mean 7.71 mV, sigma 0.115 mV, 7.45 to
+  7.90 mV (row: at most 5.9 mV in every sample; fails in all 30); falling trip from vth mean
+  -7.80 mV, sigma 0.92 mV, worst -9.78 mV (row: release at least 1 mV above the baseline, -9 mV;
+  fails in samples 15, 19 and 22); rising trip from vth (the offset) mean -0.08 mV, sigma
+  0.885 mV, -2.08 to +1.78 mV. In sample 19 the 1-PE transient's output never fell again (its
+  release lies 0.2 mV above the baseline), so that run gave no transient figures and signoff
+  counted it as not measured.

@@ -52,11 +52,14 @@ named; the figures of record are in `doc/runs.rst`.
    in sample 30 that gave gout 1.4657 V where the DC solution is 1.5310 V, and a linearity of
    3.88% that was the fallback's error. Op-only runs of the four samples: KLU alone converged
    one of them (dcm 22); KLU with rshunt two; SPARSE with itl1 = 1000, rshunt = 1e11 and a
-   .nodeset of gout near its baseline all four. At fast_hot, with the nodeset at 1.45 V below
+   .nodeset of gout near its baseline all four. At fast_hot, with that nodeset at 1.45 V below
    AVDD, sample 6 still fell back (first op; its baseline sits 1.255 V below AVDD); a nodeset
-   1.3 V below AVDD converged it, so the nodeset now follows the supply (1.3 V below at 3.6 V to
-   1.5 V below at 3.0 V). Cause: Newton's convergence on these samples' matrices, not lsup's
-   latch. Mended in the decks (lin, linm, dcm carry those aids), not in lsup.
+   that follows the supply converged it but let samples 16 and 28 fall back (5 mV off the DC
+   solution each). Op-only runs of those three: nodesets on `in`, tia_out and tia_ref as well
+   converged all three (KLU with the `in` nodeset alone: two of three). Cause: Newton's
+   convergence on these samples' matrices (the rgc's gate-stopper resistor reports voltages
+   over its model's vmax during the stepping), not lsup's latch. Mended in the decks (lin,
+   linm, dcm carry those aids), not in lsup.
 8. **thline's `vth_wake_mv` was refused as unit-less** (0.0004 against a 0.5 mV limit, at tt
    on today's circuits). Fix: `as_printed` for that bench's figures.
 9. **linm printed no baseline** ("&base_mv: no such variable"): a vector made in the operating
