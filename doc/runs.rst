@@ -232,14 +232,15 @@ BENCH --corner C``; tt / slow_cold / slow_hot / fast_hot.
   (gout above AVDD: fails the 0.3 V row on today's circuits); rail_dvdd_v 0.167 / 0.127 / 0.133
   / 0.215 V (met). Next worst AVDD-domain nets: the disc's o3 (up to 0.42 V below AVSS), lsup's
   latch nodes (at most 0.165 V).
-- startup (run startup7, final lsup and lsdn, KLU), both orders: settle 1.288 / 1.314 / @SH@ /
-  @FH@ us; early 0 and ready 1.901 us after the later supply; rail_avdd_v 0.470 / 0.514 / @SHA@ /
-  @FHA@ V (the disc's o3 below AVSS when the channel wakes: fails); rail_dvdd_v 0.171 / 0.204 /
-  @SHD@ / @FHD@ V (met). With DVDD first the disc's output now stays within 0.22 V of the
+- startup (run startup7, final lsup and lsdn, KLU), both orders: settle 1.288 / 1.314 / 1.483 /
+  1.282 us; early 0 and ready 1.901 us after the later supply; rail_avdd_v 0.470 / 0.514 / 0.440 /
+  0.407 V (the disc's o3 below AVSS when the channel wakes: fails); rail_dvdd_v 0.171 / 0.204 /
+  0.152 / 0.173 V (met). With DVDD first the disc's output now stays within 0.22 V of the
   missing AVDD (0.39 V at slow_cold before lsdn's bleed).
 - pd (run pd_fast_hot, sequencer with the count limit and armed latch as kit cells, twin on its
   own supplies): 0.714 uA at fast_hot (AVDD 0.180, DVDD 0.534 uA; the first cut gave 0.673).
-- power (run power_tt): @POWER@.
+- power (run power_tt, kit-cell sequencer, twin on its own supplies): 4.917 mW at tt (AVDD 4.907,
+  DVDD 0.011 mW); 4.895 mW before, when the fixed threshold let the 1 PE pulses pass unseen.
 
 Mismatch rows (30 fixed-seed samples, schematic)
 ------------------------------------------------
@@ -305,3 +306,21 @@ make matching (schematic, 30 samples at tt)
   0.885 mV, -2.08 to +1.78 mV. In sample 19 the 1-PE transient's output never fell again (its
   release lies 0.2 mV above the baseline), so that run gave no transient figures and signoff
   counted it as not measured.
+
+CPU time and CI
+---------------
+
+CPU time (user seconds of ``signoff sim`` with one ngspice job, on this machine shared by four
+workers; schematic) of each bench at its slowest corner run here: pe under 30 (87 for four
+corners); lin 131 (tt); linm 36 a nominal run (tt), 28 to 34 a mismatch sample; dcm about 10 a
+sample; wake 114 (tt); startup 260 for both orders (tt); hits 167 (slow_cold); hitsn 391 (tt;
+corners not rerun here); thline 251 (tt); cycle 487 (tt); pd 185 (fast_hot, with the twin; 118
+before at tt); power 742 (tt, with the twin; 561 before); ls 28 a corner.
+
+The project's own rows add to ``signoff run signoff/clupix.toml``: thline at four corners
+(about 630 s), linm with 30 samples at slow_hot and fast_hot (about 1850 s), dcm with 30
+samples at tt (about 300 s), the twins in pd and power (about 250 s), the post scripts (about
+1 s a run): about 3000 CPU seconds, some 6.5 minutes on 8 cores if they pack well, on top of
+the 869 s that CI took before (about 21 minutes in all, schematic). The longest single run is
+still power (742 s) and then cycle (487 s). Shortening linm's mismatch runs (fewer pulses or a
+coarser step between them) is the first place to save if the extracted core needs the room.
