@@ -39,10 +39,11 @@ named; the figures of record are in `doc/runs.rst`.
    operating point failed gmin and source stepping with SPARSE and fell back to a transient one,
    which left the twin 35 mV off; the deck then printed settle 3.5 us and ready at the count
    limit, as if the circuit had failed. Fix: KLU in the decks without `.noise` whose operating
-   points failed (wake, startup, hits, cycle, thline, wakeb, pd, power): an op-only copy of the wake deck converged by dynamic gmin stepping at the four
-   corners with KLU (twin's gout 1.8845 / 1.5065 / 1.4407 / 2.2987 V) where SPARSE fell back at
-   tt and slow_cold. `scripts/opcheck.py` (post) now fails any run of the project's benches whose
-   log holds "Transient op started"; rails and thline check the same.
+   points failed (wake, startup, hits, cycle, thline, wakeb, pd, power): an op-only copy of the
+   wake deck converged by dynamic gmin stepping at the four corners with KLU (twin's gout 1.8845
+   / 1.5065 / 1.4407 / 2.2987 V) where SPARSE fell back at tt and slow_cold (1.8520 and 1.3933 V,
+   wrong). `scripts/opcheck.py` (post) now fails any run of the project's benches whose log holds
+   "Transient op started"; rails and thline check the same.
 7. **The NaN in mismatch samples "in lsup's latch".** Reproduced in dcm, tt, sample 22: the first
    operating point converged; the second, with the threshold moved to the baseline plus 10 mV
    (the disc's first stage then 30 mV out of balance, d1 - d2), failed every stepping and the
