@@ -34,13 +34,12 @@ Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
 * Convergence aid for the mismatch samples: itl1 = 1000, rshunt = 1e11 (10 pA/V from every node
-* to ground) and .nodesets near the awake levels: `in` 0.7 V, tia_out and tia_ref 1.2 V below
-* AVDD, gout 1.3 V below AVDD at 3.6 V to 1.5 V below at 3.0 V. With fewer of these aids the
-* operating point failed or fell back to a transient one (up to 65 mV off the DC solution) in
-* 1 to 3 samples of 30 at tt, slow_hot or fast_hot (doc/notes/benches.md).
+* to ground) and a .nodeset of gout near its baseline. With these, 89 of the 90 samples of the
+* mismatch rows converged (fast_hot sample 6 fell back to a transient operating point, which
+* opcheck refuses); nodesets on in, tia_out and tia_ref as well, or one that follows the supply,
+* converged that sample but lost others (doc/notes/benches.md).
 .option itl1=1000 rshunt=1e11
-.nodeset v(in)=0.7 v(xdut.tia_out)={vdd-1.2} v(xdut.tia_ref)={vdd-1.2}
-.nodeset v(xdut.gout)={vdd - 1.3 - (3.6 - vdd)/3}
+.nodeset v(xdut.gout)={vdd-1.45}
 .control
 set num_threads=1
 op

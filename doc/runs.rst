@@ -248,12 +248,16 @@ Mismatch rows (30 fixed-seed samples, schematic)
 ``signoff sim signoff/clupix.toml linm --corner C --samples 30`` and ``dcm --corner tt
 --samples 30`` (``make mismatch`` runs the same rows).
 
-- linm at slow_hot (run linm_slow_hot_s30b, before the nodeset followed the supply): every
-  sample converged; linearity 0.66 to 1.35 %, sigma 0.15 % (row: at most 5 %, met); 1-PE peak
-  20.36 to 20.74 mV (16 to 24, met); gout baseline 1285 to 1600 mV, sigma 67.9 mV.
-  @LINMSH@
-- linm at fast_hot: @LINMFH@
-- dcm at tt (run dcm_tt_s30): gout baseline 1816.5 to 1980.5 mV, sigma 42.3 mV (row: sigma at
+- linm at slow_hot (run linm_slow_hot_s30b, the committed deck): every sample converged;
+  linearity 0.66 to 1.35 %, sigma 0.15 % (row: at most 5 %, met); 1-PE peak 20.36 to 20.74 mV
+  (16 to 24, met); gout baseline 1285 to 1600 mV, sigma 67.9 mV.
+- linm at fast_hot (run linm_fast_hot_s30, the committed deck): sample 6 fell back to a
+  transient operating point and was refused (the rows print "not measured"); the other 29:
+  linearity 0.95 to 1.84 %, sigma 0.21 %; 1-PE peak 16.89 to 17.08 mV; baseline 2242 to 2376 mV,
+  sigma 35.1 mV. With nodesets on in, tia_out and tia_ref as well (run linm_fh_s30d) all 30
+  converged: 0.95 to 1.85 %, 16.87 to 17.08 mV (met); that set lost three samples at slow_hot
+  and one of dcm at tt instead (doc/notes/benches.md).
+- dcm at tt (run dcm_tt_s30, the committed deck, every sample converged): gout baseline 1816.5 to 1980.5 mV, sigma 42.3 mV (row: sigma at
   most 10 mV: fails; 3 sigma 127 mV against 30); tia_out - tia_ref -14.7 to +14.7 mV, sigma
   8.62 mV: the replica's tracking alone gives 29 mV of sigma at gout (times 3.4), about half of
   the baseline's variance. The first cut's mismatch runs at slow_hot, with the fixed threshold,

@@ -51,16 +51,18 @@ named; the figures of record are in `doc/runs.rst`.
    only the first in that list (the netlist's order). linm at slow_hot then showed three more
    samples (8, 28, 30) whose operating point fell back to a transient one, first or second op;
    in sample 30 that gave gout 1.4657 V where the DC solution is 1.5310 V, and a linearity of
-   3.88% that was the fallback's error. Op-only runs of the four samples: KLU alone converged
-   one of them (dcm 22); KLU with rshunt two; SPARSE with itl1 = 1000, rshunt = 1e11 and a
-   .nodeset of gout near its baseline all four. At fast_hot, with that nodeset at 1.45 V below
-   AVDD, sample 6 still fell back (first op; its baseline sits 1.255 V below AVDD); a nodeset
-   that follows the supply converged it but let samples 16 and 28 fall back (5 mV off the DC
-   solution each). Op-only runs of those three: nodesets on `in`, tia_out and tia_ref as well
-   converged all three (KLU with the `in` nodeset alone: two of three). Cause: Newton's
-   convergence on these samples' matrices (the rgc's gate-stopper resistor reports voltages
-   over its model's vmax during the stepping), not lsup's latch. Mended in the decks (lin,
-   linm, dcm carry those aids), not in lsup.
+   3.88% that was the fallback's error. Op-only runs of the four samples: KLU alone converged one
+   (dcm 22); KLU with rshunt two; SPARSE with itl1 = 1000, rshunt = 1e11 and a .nodeset of gout
+   near its baseline all four. Cause: Newton's convergence on these samples' matrices (the rgc's
+   gate-stopper resistor reports voltages over its model's vmax during the stepping), not lsup.
+   Mended in the decks (lin, linm, dcm carry those aids), not in lsup. Not closed: with them
+   fast_hot sample 6 still falls back (opcheck refuses it). Two other sets were run on all 90
+   samples: a gout nodeset that follows the supply lost 4 (fast_hot 16, 28; slow_hot 18, one
+   more); nodesets on in, tia_out and tia_ref as well lost 4 (slow_hot 9, 18, 27; dcm tt 9)
+   while converging fast_hot 6. The first set (89 of 90) is kept. Seen on the way: the same
+   seed gave different draws when only the .nodeset lines differed (slow_hot, seed 10: baseline
+   1600.2 mV in one deck, 1422.0 mV in the other), so a sample number names a draw only for one
+   deck text.
 8. **thline's `vth_wake_mv` was refused as unit-less** (0.0004 against a 0.5 mV limit, at tt
    on today's circuits). Fix: `as_printed` for that bench's figures.
 9. **linm printed no baseline** ("&base_mv: no such variable"): a vector made in the operating
