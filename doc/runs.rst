@@ -208,10 +208,12 @@ BENCH --corner C``; tt / slow_cold / slow_hot / fast_hot.
 - pe (run pe4): peak 18.96 / 21.20 / 20.59 / 16.98 mV; rise 11.08 / 12.63 / 12.47 / 9.73 ns;
   SNR (.noise estimate) 10.22 / 13.27 / 10.30 / 8.04. With the old fixed threshold (first cut)
   the peak was 19.0 / 21.4 / 21.1 / 16.6 mV: the disc's state-dependent load on gout moves it.
-- lin: 1.019 (tt, after the convergence aids) / 1.491 / 0.869 / 1.524 %; 1-PE peak 18.96 /
-  21.21 / 20.58 / 16.98 mV. (First cut, fixed threshold: 0.99 / 1.64 / 3.30 / 0.81 %.)
-- linm (the shorter deck for the mismatch rows, nominal, scratch configuration without samples):
-  1.062 / 1.485 / 0.858 / 1.639 %; 1-PE peak 18.97 / 21.20 / 20.57 / 17.00 mV. Against lin: within
+- lin: 1.019 (tt, the committed deck) / 1.491 / 0.869 / 1.524 % (the other corners with KLU in
+  place of today's convergence aids; at tt both gave 1.02 %); 1-PE peak 18.96 / 21.21 / 20.58 /
+  16.98 mV. (First cut, fixed threshold: 0.99 / 1.64 / 3.30 / 0.81 %.)
+- linm (the shorter deck for the mismatch rows, nominal, scratch configuration without samples,
+  with KLU in place of today's convergence aids; 1.062 % at tt with them):
+  1.031 / 1.485 / 0.858 / 1.639 %; 1-PE peak 18.97 / 21.20 / 20.57 / 17.00 mV. Against lin: within
   0.12 % (absolute) of linearity and 0.03 mV of peak at every corner; 22 to 36 s a run against
   88 to 130 s.
 - hits (before the lsup and lsdn changes): 0 errors at every corner; ready at 2.2508 / 2.1509 /
@@ -238,7 +240,7 @@ BENCH --corner C``; tt / slow_cold / slow_hot / fast_hot.
   0.152 / 0.173 V (met). With DVDD first the disc's output now stays within 0.22 V of the
   missing AVDD (0.39 V at slow_cold before lsdn's bleed).
 - pd (run pd_fast_hot, sequencer with the count limit and armed latch as kit cells, twin on its
-  own supplies): 0.714 uA at fast_hot (AVDD 0.180, DVDD 0.534 uA; the first cut gave 0.673).
+  own supplies; lsdn's bleed still gated by x, which asleep changes nothing, its input being low): 0.714 uA at fast_hot (AVDD 0.180, DVDD 0.534 uA; the first cut gave 0.673).
 - power (run power_tt, kit-cell sequencer, twin on its own supplies): 4.917 mW at tt (AVDD 4.907,
   DVDD 0.011 mW); 4.895 mW before, when the fixed threshold let the 1 PE pulses pass unseen.
 
