@@ -27,6 +27,7 @@ build/kit.inc:
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/runs.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py
@@ -51,7 +52,7 @@ check: all
 
 test: unit check
 
-# The review's R4: start-up with supply gaps of 0 and 5 us (CI runs 1 us), both orders, at tt.
+# Start-up with supply gaps of 0 and 5 us (CI runs 1 us), both orders, at tt.
 startup-gaps: all
 	@mkdir -p build/runs
 	@for g in 0 5u; do signoff sim signoff/clupix.toml startup --corner tt --at gap=$$g \

@@ -171,3 +171,162 @@ Not run yet
 
 The crossing corners (listed in ``signoff/pending`` as ``crossings``), mismatch beyond the
 threshold row, and anything on a drawn layout.
+
+Benches, rails, threshold line, mismatch and crossings (2026-12-20)
+===================================================================
+
+Runs of the reworked benches on the schematic (no layout), through ``signoff sim`` at the
+corners named, one ngspice job a run, on the circuits of this tree: the gain, disc, bias and
+rgc blocks of the first cut, with lsup and lsdn as changed here (doc/notes/benches.md). Each
+figure is copied from the printed line of the run named. "Today's circuits" means the blocks
+before the mending of gain, disc and bias that goes on elsewhere; the rows that fail on them are
+in ``signoff/pending``.
+
+The bench fixture at tt, before and after
+-----------------------------------------
+
+The fixture (SiPM, pins, reference, threshold, logic sources, loads, awake twin) moved into
+subcircuits of ``benches/bench.inc``; each deck was run at tt before and after with its old
+threshold rule (``signoff sim signoff/clupix.toml BENCH --corner tt``; pd and power as they were,
+from a scratch configuration). Same figures, to the printed digits unless noted:
+
+- pe: peak 18.988 mV, rise 11.113 ns, SNR 10.205.
+- lin: 0.99415 %, 1-PE peak 18.986 mV.
+- wake: settle 1.3394 us, ready 1.9508 us after en, final 1.8845 V.
+- startup: settle 1.2893 us in both orders, ready 1.9008 us, early 0.
+- hits: 0 errors, 4 edges, threshold 1.8945 V (ready moved with the blanked pulse, below).
+- hitsn: 0 errors of 12; simulated noise 1.7765 mV before, 1.7762 mV after.
+- cycle: 0 errors, 20 edges, baseline 1.8845 V (after only; the recorded run gave 0 errors).
+- pd (before): 0.174 uA at tt; power (before): 4.895 mW at tt.
+
+Row benches at the four corners (schematic)
+-------------------------------------------
+
+Threshold from the awake baseline plus 10 mV in every bench. ``signoff sim signoff/clupix.toml
+BENCH --corner C``; tt / slow_cold / slow_hot / fast_hot.
+
+- pe (run pe4): peak 18.96 / 21.20 / 20.59 / 16.98 mV; rise 11.08 / 12.63 / 12.47 / 9.73 ns;
+  SNR (.noise estimate) 10.22 / 13.27 / 10.30 / 8.04. With the old fixed threshold (first cut)
+  the peak was 19.0 / 21.4 / 21.1 / 16.6 mV: the disc's state-dependent load on gout moves it.
+- lin: 1.019 (tt, the committed deck) / 1.491 / 0.869 / 1.524 % (the other corners with KLU in
+  place of today's convergence aids; at tt both gave 1.02 %); 1-PE peak 18.96 / 21.21 / 20.58 /
+  16.98 mV. (First cut, fixed threshold: 0.99 / 1.64 / 3.30 / 0.81 %.)
+- linm (the shorter deck for the mismatch rows, nominal, scratch configuration without samples,
+  with KLU in place of today's convergence aids; 1.062 % at tt with them):
+  1.031 / 1.485 / 0.858 / 1.639 %; 1-PE peak 18.97 / 21.20 / 20.57 / 17.00 mV. Against lin: within
+  0.12 % (absolute) of linearity and 0.03 mV of peak at every corner; 22 to 36 s a run against
+  88 to 130 s.
+- hits (before the lsup and lsdn changes): 0 errors at every corner; ready at 2.2508 / 2.1509 /
+  2.2509 / 2.3008 us (due at 2.15 us); blank_gap_ns 145.6 / 138.1 / 106.6 / 143.6.
+- thline (before the lsup and lsdn changes), today's circuits: g1 18.90 / 21.19 / 20.80 / 16.89 mV;
+  vth_pulse_mv 26.83 / 24.05 / 28.44 / 29.42 (limit 0.5: fails); vth_wake_mv 0.0004 / 0.0007 /
+  0.0018 / 0.0003 (the pin, 10 k against 1 pF, is settled long before ready); vth_jump_mv at
+  wake-up 344.9 / 325.7 / 276.3 / 327.9; errors 1 / 0 / 1 / 1: the 0.6 PE pulse at the 0.5 PE
+  threshold gives no hit at tt, slow_hot and fast_hot (1.0 to 1.4 mV over the threshold at its
+  peak, the pin following the pulse); 1, 3, 12 and 50 PE give one hit each at every corner.
+- ls (run ls7, final lsup and lsdn): lsup into 2 pF, rise 2.09 / 2.81 / 3.29 / 1.73 ns, fall
+  11.1 / 12.0 / 17.1 / 10.5 ns; lsdn rise 0.04 / 0.10 / 0.15 / -0.02 ns (50% to 50% of unequal
+  swings), fall 0.79 / 1.33 / 1.10 / 0.63 ns; lsup's latch node below AVSS 0.114 / 0.085 / 0.088
+  / 0.147 V; lsdn's x above DVDD 0.090 / 0.076 / 0.082 / 0.077 V; lsup powers up asleep (out
+  under 3.5 mV) at every corner; static current at most 13.8 nA (lsdn, fast_hot).
+- wake (run wake5; lsup final, lsdn before its input bleed was gated by DVDD): settle 1.338 /
+  1.348 / 1.497 / 1.332 us; ready 1.951 us after en; rail_avdd_v 0.488 / 0.595 / 0.484 / 0.376 V
+  (gout above AVDD: fails the 0.3 V row on today's circuits); rail_dvdd_v 0.167 / 0.127 / 0.133
+  / 0.215 V (met). Next worst AVDD-domain nets: the disc's o3 (up to 0.42 V below AVSS), lsup's
+  latch nodes (at most 0.165 V).
+- startup (run startup7, final lsup and lsdn, KLU), both orders: settle 1.288 / 1.314 / 1.483 /
+  1.282 us; early 0 and ready 1.901 us after the later supply; rail_avdd_v 0.470 / 0.514 / 0.440 /
+  0.407 V (the disc's o3 below AVSS when the channel wakes: fails); rail_dvdd_v 0.171 / 0.204 /
+  0.152 / 0.173 V (met). With DVDD first the disc's output now stays within 0.22 V of the
+  missing AVDD (0.39 V at slow_cold before lsdn's bleed).
+- pd (run pd_fast_hot, sequencer with the count limit and armed latch as kit cells, twin on its
+  own supplies; lsdn's bleed still gated by x, which asleep changes nothing, its input being low): 0.714 uA at fast_hot (AVDD 0.180, DVDD 0.534 uA; the first cut gave 0.673).
+- power (run power_tt, kit-cell sequencer, twin on its own supplies): 4.917 mW at tt (AVDD 4.907,
+  DVDD 0.011 mW); 4.895 mW before, when the fixed threshold let the 1 PE pulses pass unseen.
+
+Mismatch rows (30 fixed-seed samples, schematic)
+------------------------------------------------
+
+``signoff sim signoff/clupix.toml linm --corner C --samples 30`` and ``dcm --corner tt
+--samples 30`` (``make mismatch`` runs the same rows).
+
+- linm at slow_hot (run linm_slow_hot_s30b, the committed deck): every sample converged;
+  linearity 0.66 to 1.35 %, sigma 0.15 % (row: at most 5 %, met); 1-PE peak 20.36 to 20.74 mV
+  (16 to 24, met); gout baseline 1285 to 1600 mV, sigma 67.9 mV.
+- linm at fast_hot (run linm_fast_hot_s30, the committed deck): sample 6 fell back to a
+  transient operating point and was refused (the rows print "not measured"); the other 29:
+  linearity 0.95 to 1.84 %, sigma 0.21 %; 1-PE peak 16.89 to 17.08 mV; baseline 2242 to 2376 mV,
+  sigma 35.1 mV. With nodesets on in, tia_out and tia_ref as well (run linm_fh_s30d) all 30
+  converged: 0.95 to 1.85 %, 16.87 to 17.08 mV (met); that set lost three samples at slow_hot
+  and one of dcm at tt instead (doc/notes/benches.md).
+- dcm at tt (run dcm_tt_s30, the committed deck, every sample converged): gout baseline 1816.5 to 1980.5 mV, sigma 42.3 mV (row: sigma at
+  most 10 mV: fails; 3 sigma 127 mV against 30); tia_out - tia_ref -14.7 to +14.7 mV, sigma
+  8.62 mV: the replica's tracking alone gives 29 mV of sigma at gout (times 3.4), about half of
+  the baseline's variance. The first cut's mismatch runs at slow_hot, with the fixed threshold,
+  gave up to 5.23 % of linearity; with the threshold at each sample's own baseline plus 10 mV the
+  worst is 1.35 %.
+
+make crossings (schematic)
+--------------------------
+
+Each block's shortest bench once at the six crossings of ``signoff/runs/crossings.toml``
+(``signoff sim signoff/runs/crossings.toml BENCH --corner ss_cold_hi,ff_hot_lo,ss_hot_bcs,
+ss_cold_bcs,ff_hot_wcs,ff_cold_wcs``; ``make crossings`` runs all seven), with lsup and lsdn as
+changed here. Columns: ss_cold_hi / ff_hot_lo / ss_hot_bcs / ss_cold_bcs / ff_hot_wcs /
+ff_cold_wcs.
+
+- pe: peak 21.27 / 16.94 / 17.04 / none / 20.49 / 21.05 mV (row 16 to 24: met where measured);
+  rise 12.55 / 9.83 / 9.76 / none / 12.35 / 12.62 ns; SNR 13.13 / 8.15 / 8.03 / none / 10.30 /
+  13.33. **At ss_cold_bcs the operating point did not converge** (gmin and source stepping and
+  the transient fallback failed, three times): no figure there.
+- stab: phase margin 66.5 / 62.0 / 61.4 / 67.4 / 61.4 / 67.4 deg main, 82.9 / 82.3 / 82.7 / 81.4 /
+  83.7 / 82.6 deg replica (row at least 45: met).
+- fe: tia_out 2.336 / 1.877 / 1.877 / 1.974 / 2.229 / 2.332 V (at least 1.35: met); least
+  V_DS - V_Dsat 0.443 / 0.194 / 0.288 / 0.445 / 0.195 / 0.347 V (at least 0.1: met); asleep `in`
+  minus awake with 16 nA and 1.6 uA of dark current within -0.007 to +0.043 V and 0.086 to
+  0.134 V (met). **With no dark current at ss_cold_bcs the sleeping `in` sat 0.443 V below its
+  awake level** (row within 0.1 V: missed; 0.006 to 0.042 V in magnitude elsewhere); not looked
+  into here (rgc's keeper, or the sweep's first point settling elsewhere).
+- gainb: pair gm/I_D 18.2 (ss_hot_bcs) to 24.8 /V (at least 18: met); main-side PMOS
+  V_DS - V_Dsat 0.134 V at least (met).
+- hyst: rising trip -0.225 to -0.425 mV from vth (within 0.5 mV: met); falling trip -6.98 /
+  -8.98 / **-9.28** / -6.98 / -8.93 / -6.73 mV: at ss_hot_bcs the release is 0.7 mV above the
+  baseline at the lowest threshold (row: 1 mV; missed), with no offset.
+- ls: lsup powers up asleep at every crossing (out at most 3.5 mV).
+- wakeb: settle 1.211 / 1.182 / 1.184 / 1.181 / 1.203 / none us after pwr (at most 1.7: met where
+  measured). **At ff_cold_wcs the sleep operating point fell back to a transient one** and the
+  deck refused the run (the twin's sink line was not at its diode).
+
+make matching (schematic, 30 samples at tt)
+-------------------------------------------
+
+``signoff sim signoff/runs/matching.toml dcm hyst --samples 30`` (``make matching``).
+
+- dcm, the replica's tracking, tia_out - tia_ref awake: mean +1.0 mV, sigma 8.57 mV, worst
+  -14.7 / +14.7 mV (row: mean plus and minus 3 sigma within 8.8 mV; -24.7 to +26.7 mV: fails). The
+  gout baseline in the same runs: mean 1876.0 mV, sigma 42.6 mV, 1816.5 to 1980.6 mV.
+- hyst (the disc's bench; bias, disc and lsdn): hysteresis mean 7.71 mV, sigma 0.115 mV, 7.45 to
+  7.90 mV (row: at most 5.9 mV in every sample; fails in all 30); falling trip from vth mean
+  -7.80 mV, sigma 0.92 mV, worst -9.78 mV (row: release at least 1 mV above the baseline, -9 mV;
+  fails in samples 15, 19 and 22); rising trip from vth (the offset) mean -0.08 mV, sigma
+  0.885 mV, -2.08 to +1.78 mV. In sample 19 the 1-PE transient's output never fell again (its
+  release lies 0.2 mV above the baseline), so that run gave no transient figures and signoff
+  counted it as not measured.
+
+CPU time and CI
+---------------
+
+CPU time (user seconds of ``signoff sim`` with one ngspice job, on this machine shared by four
+workers; schematic) of each bench at its slowest corner run here: pe under 30 (87 for four
+corners); lin 131 (tt); linm 36 a nominal run (tt), 28 to 34 a mismatch sample; dcm about 10 a
+sample; wake 114 (tt); startup 260 for both orders (tt); hits 167 (slow_cold); hitsn 391 (tt;
+corners not rerun here); thline 251 (tt); cycle 487 (tt); pd 185 (fast_hot, with the twin; 118
+before at tt); power 742 (tt, with the twin; 561 before); ls 28 a corner.
+
+The project's own rows add to ``signoff run signoff/clupix.toml``: thline at four corners
+(about 630 s), linm with 30 samples at slow_hot and fast_hot (about 1850 s), dcm with 30
+samples at tt (about 300 s), the twins in pd and power (about 250 s), the post scripts (about
+1 s a run): about 3000 CPU seconds, some 6.5 minutes on 8 cores if they pack well, on top of
+the 869 s that CI took before (about 21 minutes in all, schematic). The longest single run is
+still power (742 s) and then cycle (487 s). Shortening linm's mismatch runs (fewer pulses or a
+coarser step between them) is the first place to save if the extracted core needs the room.
