@@ -45,6 +45,9 @@ Cth vth 0 1p
 Xd gout vth dout in_disc pwr_a pwr_ab AVDD AVSS disc
 * dout loaded by an lsdn-sized gate
 XLd 0 dout 0 0 sg13_hv_nmos w=1u l=0.45u
+* rshunt: 10 pA/V from every node; the comparator near its trip and the servo's nA nodes made the
+* operating point fail without it at some corners (doc/notes/gain.md)
+.option rshunt=1e11 itl1=1000
 .control
 set num_threads=1
 op
@@ -128,11 +131,14 @@ op
 let vthchk=v(vth)-v(gout)
 echo "vth_minus_gout_v = $&vthchk"
 ac dec 40 1k 3g
-meas ac gdb find vdb(gout) at=1k
-meas ac f3 when vdb(gout)=gdb-3
+meas ac gdb find vdb(gout) at=100k
+meas ac glo find vdb(gout) at=1k
+meas ac f3 when vdb(gout)=gdb-3 fall=1 from=1meg
 let gain_ss=10^(gdb/20)
 let tau_ns=1e9/(2*3.14159265*f3)
-echo "gain_dc = $&gain_ss"
+let gain_1k=10^(glo/20)
+echo "gain_100k = $&gain_ss"
+echo "gain_1k = $&gain_1k"
 echo "gout_f3db_mhz = $&f3"
 echo "gout_pole_ns = $&tau_ns"
 noise v(gout) Vto dec 20 10k 1g

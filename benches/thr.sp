@@ -1,11 +1,12 @@
 * thr: discriminator threshold error, referred to gout (bias + disc + lsdn, schematic)
 * The rising trip (where lsdn's output crosses DVDD/2 as gout rises) minus vth. gout rises as a
-* quasi-static ramp, 30 mV in 30 us (1 mV/us: the 15 ns comparator delay moves the trip 0.015 mV),
+* quasi-static ramp, 30 mV in 30 us (1 mV/us: the 27 ns comparator delay moves the trip 0.03 mV),
 * not a .dc sweep: the hysteresis makes the trip a fold that .dc continuation fails on in some
 * mismatch samples, while the transient passes it.
 * iref: 10 uA with 10 Meg, 1 nH + 1 pF at the pin. vth: a source referred to AVDD through 10 k
-* (1 nH, 1 pF pad), at the planned gout baseline (AVDD - 1.4 V) plus 10 mV (0.5 PE). gout is
-* driven through 14 k, the gain stage's output resistance. pwr_a/pwr_ab come from lsup, driven
+* (1 nH, 1 pF pad), at the gout baseline (AVDD - 1.37 V at tt, where the gain stage's servo holds
+* it) plus 10 mV (0.5 PE). gout is driven through 14 k, the gain stage's output resistance, and
+* passes vth at about 16 us. pwr_a/pwr_ab come from lsup, driven
 * by a bench logic source (1 ns edges through 100 ohm); lsdn's output drives a kit buffer input.
 * Prints error_mv (signed, mV). A sweep that finds no trip prints nothing, and the run fails.
 Vdd AVDD 0 {vdd}
@@ -28,24 +29,21 @@ XL4 ip_rgcs ip_rgcs 0 0 sg13_hv_nmos w=2u l=4u
 XL5 ip_gain ip_gain 0 0 sg13_hv_nmos w=7.5u l=4u
 XL6 ikeep ikeep 0 0 sg13_hv_nmos w=1u l=20u
 * threshold pin
-Vth AVDD vths 1.39
+Vth AVDD vths 1.36
 Rth vths vthp 10k
 Lth vthp vth 1n
 Cth vth 0 1p
 * gout driven through 14 k
-Vg gs 0 pwl(0 {vdd-1.405} 1u {vdd-1.405} 31u {vdd-1.375})
+Vg gs 0 pwl(0 {vdd-1.375} 1u {vdd-1.375} 31u {vdd-1.345})
 Rg gs gout 14k
 Xd gout vth dout in_disc pwr_a pwr_ab AVDD 0 disc
 Xs dout hit DVDD 0 lsdn
 * kit buffer ports: X A VDD VSS
 Xbuf hbuf hit DVDD 0 sg13g2_buf_1
 .include $ROOT/build/kit.inc
-* convergence aids: without them about 1 run in 6 of the mismatch set fails its operating point
-* at the iref pin (gmin and source stepping both fail). The pin is held at its usual level
-* (1.69 V at tt) for the transient's operating point only and released at t = 0 (the ramp starts
-* at 1 us), and rshunt adds 0.1 nA/V at each node (0.2 nA into 10 k or 14 k: 3 uV, 0.003 mV).
-.ic v(irefp)=1.7 v(iref)=1.7
-.option rshunt=1e10
+* rshunt: 10 pA/V from every node (0.1 nA into 10 k or 14 k: 1 uV). Without it the operating
+* point of some mismatch samples needed ngspice's transient fallback (doc/notes/disc.md).
+.option rshunt=1e11 itl1=1000
 .control
 set num_threads=1
 tran 10n 31u
@@ -53,6 +51,10 @@ let dhalf=v(dvdd)[0]/2
 set dh=$&dhalf
 meas tran h0 find v(hit) at=1u
 echo "thr_hit_before_ramp_v = $&h0"
+if h0 gt $dh
+  echo "thr: the output was high before the ramp reached vth"
+  quit 1
+end
 meas tran vr find v(gout) when v(hit)=$dh rise=1 td=1u
 meas tran vt find v(vth) when v(hit)=$dh rise=1 td=1u
 meas tran pa find v(pwr_a) at=1u

@@ -1,87 +1,141 @@
 * disc: Clupix leading-edge discriminator (AVDD domain, sg13_hv devices).
 *
-* The plan, section 3 (disc) and section 4 (threshold). A continuous-time comparator:
-* - first stage: hv PMOS pair M1 (gout) / M2 (vth), n-wells tied to the common source cs, on a
+* gout and the threshold each pass an hv NMOS source follower (MFG, MFV: a matched pair) before
+* the comparator, so the comparator's state-dependent input capacitance never reaches the 14 k
+* gout node; the followers' own input capacitance does not change with the comparator's state.
+* The threshold pin reaches its follower through RVT with CVT to AVDD: the node holds still
+* during a pulse and follows AVDD ripple as gout does.
+* - first stage: hv PMOS pair M1 (gof) / M2 (vof), n-wells tied to the common source cs, on a
 *   60 uA tail; hv NMOS diode loads M3 (d1) / M4 (d2). d2 rises when gout > vth.
 * - push-pull second stage: M6 (gate d2) sinks from o2; M7 (gate d1, a copy of M6) feeds the PMOS
 *   diode M8, whose copy M5 sources into o2. When gout > vth, M6 pulls harder and M5 gives less.
 * - a third stage M9/M10 (o3, switching where o2 passes its balance level) and two inverters:
 *   out, AVDD-level logic, high when gout > vth.
-* - hysteresis on the falling trip only: while out = 1, MH sources I_h (1/16 of the tail) into d2
-*   (as if M2 carried I_h more), so gout must fall to vth - I_h/gm1 to turn out off; while
-*   out = 0, I_h is steered to AVSS and the rising trip stays at vth.
-* Bias: in_disc (10 uA sunk) is drawn from the PMOS diode MPD; the tail and MH copy it.
-* Asleep (pwr_a = 0): the PMOS gate line goes to AVDD (no current), d1/d2 to AVSS, o2 to AVDD,
-* so out = 0 (lsdn never sees a floating input) and nothing conducts. About 190 uA awake (the 60 uA tail and two 55 uA push-pull branches set the 1-PE delay).
+* - hysteresis on the falling trip: while out = 1, MH sources I_h into d2, so gout must fall
+*   below vth by about I_h/gm1 (over the followers' gain) to turn out off.
+* - re-trigger hold-off: for about 150 ns after out falls, MHO sources I_H into d1, which holds
+*   the rising trip well above vth while the pulse's tail and its noise pass the release point;
+*   then the rising trip returns to vth. The small hysteresis keeps the release point above the
+*   baseline at the lowest threshold; the hold-off keeps one hit a photoelectron under noise.
+* Bias: in_disc (10 uA sunk) is drawn from the PMOS diode MPD; the tail, the followers' line,
+* MH, MHO and the hold-off timer copy it.
+* Asleep (pwr_a = 0): the PMOS gate line goes to AVDD (no current), the followers' NMOS line,
+* d1 and d2 to AVSS, o2 to AVDD, the timer node to AVDD, so out = 0 (lsdn never sees a floating
+* input) and nothing conducts.
 *
 * Junction areas: as/ad/ps/pd are left at 0 so that the kit's model computes them from w and ng.
 *
 .subckt disc gout vth out in_disc pwr_a pwr_ab AVDD AVSS
 
 * ---- bias: PMOS diode fed by in_disc ----
-* MPD: 8u/2u, ng=1; L = 2u for matching with the tail and MH.
+* MPD: 8u/2u, ng=1; L = 2u for matching with the tail, MH and MHO.
 XMPD in_disc in_disc AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1
 * MKP: asleep (pwr_a = 0) the PMOS gate line goes to AVDD.
 XMKP in_disc pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 
+* ---- threshold line: RC to AVDD ----
+* RVT: rppd 1u x 75u, about 20 k; with the 10 k pin source and CVT the node's time constant is
+* about 0.2 us: a pulse's coupling through the follower's gate is held, and AVDD ripple above
+* the pad's corner reaches the node through CVT as it reaches gout through the load resistor.
+XRVT vth vtf AVSS rppd w=1u l=75u
+* CVT: MIM 65.8u x 65.8u = 6.5 pF to AVDD.
+XCVT vtf AVDD cap_cmim w=65.8u l=65.8u
+
+* ---- input followers: matched hv NMOS on gout and on the threshold ----
+* MFG/MFV: 20u/15u (300 um2): 0.4 mV sigma each (7 mV um); strong inversion at 20 uA, so the
+* gate capacitance that gout sees is mostly C_gs, bootstrapped by the follower's gain (about
+* 0.83 with body effect), and does not depend on the comparator's state.
+XMFG AVDD gout gof AVSS sg13_hv_nmos w=80u l=3u ng=4
+XMFV AVDD vtf vof AVSS sg13_hv_nmos w=80u l=3u ng=4
+* MFSG/MFSV: 20 uA sinks, 24u/12u (288 um2); their mismatch reaches the input as
+* dVt x gm_sink/gm_follower, so they are as large as the followers.
+XMFSG gof nf AVSS AVSS sg13_hv_nmos w=136u l=8.5u ng=8
+XMFSV vof nf AVSS AVSS sg13_hv_nmos w=136u l=8.5u ng=8
+* MNF: the sinks' diode, 12u/12u (half a sink), fed 10 uA by MPF (a copy of MPD).
+XMPF nf in_disc AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1
+XMNF nf nf AVSS AVSS sg13_hv_nmos w=34u l=8.5u ng=2
+* MKF: asleep the sinks' line goes to AVSS.
+XMKF nf pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+
 * ---- first stage: PMOS pair, NMOS diode loads (a preamplifier of gain gm1/gm3, about 4) ----
 * MT: tail 60 uA = 6 x MPD (6 fingers of 8u/2u): 30 uA a side sets gm1 and so the speed of the
-* diode-loaded first stage (its pole is C(d1)/gm3, about 4 ns).
-XMT cs in_disc AVDD AVDD sg13_hv_pmos w=48u l=2u ng=6
-* M1/M2: 120u/1u, ng=6: W*L = 120 um2 (4.5 mV um: 0.41 mV sigma a device). L = 1u, not the
-* minimum: at L = 0.5u the kit's 3 nm length mismatch and the V_th roll-off added as much again
-* (thr with 50 samples gave 1.4 mV sigma). 30 uA each is weak inversion (gm/I_D about 17 /V),
-* n-well tied to cs (no body effect). No larger: the pair's gate capacitance is part of the
-* 5 ns gout pole.
-XM1 d1 gout cs cs sg13_hv_pmos w=120u l=1u ng=6
-XM2 d2 vth  cs cs sg13_hv_pmos w=120u l=1u ng=6
-* M3/M4: diode loads 16u/6.25u: W*L = 100 um2, strong inversion so gm3/gm1 is about 0.27 and
-* their mismatch (7 mV um) adds 0.27 x 0.7 mV at the input. Diode loads keep d1/d2 within tens
-* of mV of their balance, so a decision needs no slewing of the first stage.
-XM3 d1 d1 AVSS AVSS sg13_hv_nmos w=16u l=6.25u ng=1
-XM4 d2 d2 AVSS AVSS sg13_hv_nmos w=16u l=6.25u ng=1
+* diode-loaded first stage.
+XMT cs in_disc AVDD AVDD sg13_hv_pmos w=80u l=2u ng=10
+* M1/M2: 160u/2u, ng=8 (320 um2): 0.25 mV sigma a device (4.5 mV um); L = 2u keeps the kit's
+* 3 nm length mismatch at 0.15%. 30 uA each is weak inversion (gm/I_D about 20 /V); n-well tied
+* to cs (no body effect). Their gate capacitance is driven by the followers, not by gout.
+XM1 d1 gof cs AVDD sg13_hv_pmos w=480u l=1.5u ng=24
+XM2 d2 vof cs AVDD sg13_hv_pmos w=480u l=1.5u ng=24
+* M3/M4: diode loads 24u/8u (192 um2), gm3/gm1 about 0.3: their mismatch adds 0.3 x 0.7 mV at
+* the input. V_GS stays low enough (moderate inversion) that the pair keeps saturated with its
+* gates at the followers' level (about 0.4 V at slow_cold).
+XM3 d1 d1 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
+XM4 d2 d2 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
 
 * ---- push-pull second stage ----
 * M6 (gate d2) sinks from o2; M7 (gate d1) feeds the PMOS diode M8, whose copy M5 sources into
-* o2. gout > vth: I(M2) > I(M1), M6 pulls harder than M5 gives, o2 falls. M6 = M7 and M5 = M8,
-* so o2 balances exactly where I(M1) = I(M2): no systematic offset.
-* M6/M7: 12u/3u (about 1.5 x the load current, 30 uA): W*L = 36 um2; their mismatch reaches the
-* input divided by the first stage's gain (about 0.3 mV sigma). Shorter than the loads to keep
-* the d1/d2 capacitance, and so the first stage's pole, small (about 4 ns).
-XM6 o2 d2 AVSS AVSS sg13_hv_nmos w=16u l=3u ng=1
-XM7 p8 d1 AVSS AVSS sg13_hv_nmos w=16u l=3u ng=1
-* M8/M5: PMOS mirror 1:1, 24u/2u, ng=2: W*L = 48 um2, moderate inversion (V_SG about 1 V) so both
-* stay saturated with o2 near p8; their mismatch is about 0.2 mV at the input.
-XM8 p8 p8 AVDD AVDD sg13_hv_pmos w=24u l=2u ng=2
-XM5 o2 p8 AVDD AVDD sg13_hv_pmos w=24u l=2u ng=2
-* RO: rppd 0.5u x 230u = 120 k from o2 to p8, the level o2 takes at balance (o2 = p8 when
-* I(M1) = I(M2), so no current flows in RO there and the trip is unmoved). It holds o2 within
-* a few hundred mV of balance while the comparator waits, so a decision needs no long slew of
-* o2. The o2 gain (gm6 x RO, about 40 per mV at the input) keeps the third stage's own error
-* (about 12 mV at o2) to about 0.3 mV at the input.
+* o2. M6 = M7 and M5 = M8, so o2 balances exactly where I(M1) = I(M2): no systematic offset.
+* M6/M7: 24u/4u (96 um2): their mismatch reaches the input divided by the first stage's gain.
+XM6 o2 d2 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
+XM7 p8 d1 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
+* M8/M5: PMOS mirror 1:1, 48u/2u, ng=4 (96 um2), moderate inversion so both stay saturated with
+* o2 near p8.
+XM8 p8 p8 AVDD AVDD sg13_hv_pmos w=96u l=4u ng=8
+XM5 o2 p8 AVDD AVDD sg13_hv_pmos w=96u l=4u ng=8
+* RO: rppd 0.5u x 230u = 120 k from o2 to p8, the level o2 takes at balance (no current flows
+* in RO there, so the trip is unmoved). It holds o2 within a few hundred mV of balance while the
+* comparator waits, so a decision needs no long slew of o2.
 XRO o2 p8 AVSS rppd w=0.5u l=230u
 
 * ---- third stage and output ----
-* M9 (gate o2) / M10 (gate d1): quarter-width copies of M5/M8 and M7 at the same lengths, so o3
-* switches exactly where o2 passes the balance level of the second stage (o2 = p8, where
-* I(M1) = I(M2)): the rising trip stays at vth whatever the finite gain of o2. o3 rises when
-* gout > vth. About 9 uA.
-XM9 o3 o2 AVDD AVDD sg13_hv_pmos w=6u l=2u ng=1
-XM10 o3 d1 AVSS AVSS sg13_hv_nmos w=4u l=3u ng=1
-* MOAP/MOAN: o3b = NOT(o3).
-* MOBP/MOBN: out = NOT(o3b), drives lsdn and the steering gates.
+* M9 (gate o2) / M10 (gate d1): quarter-width copies of M5/M8 and of M7, at the same
+* lengths, so o3 switches where o2 passes the second stage's balance level: the rising trip
+* stays at vth whatever the finite gain of o2. o3 rises when gout > vth.
+XM9 o3 o2 AVDD AVDD sg13_hv_pmos w=24u l=4u ng=2
+XM10 o3 d1 AVSS AVSS sg13_hv_nmos w=12u l=8u ng=1
+* MOAP/MOAN: o3b = NOT(o3). MOBP/MOBN: out = NOT(o3b), drives lsdn and the steering gates.
 XMOAP o3b o3 AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMOAN o3b o3 AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMOBP out o3b AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMOBN out o3b AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+
 * ---- hysteresis ----
-* MH: I_h = 10 uA x 2.2/8 = 2.75 uA, 2.2u/2u: h = I_h/gm1, about 7 mV at tt and 8 mV at slow_hot
-* (3.5 sigma of the 2.2 mV rms noise at gout there), so that one photoelectron falling through
-* the threshold at 0.2 mV/ns gives one edge.
-XMH hs in_disc AVDD AVDD sg13_hv_pmos w=2.2u l=2u ng=1
+* MH: I_h about 1.4 uA, 1.1u/2u: h = I_h/gm1 over the followers' gain, about 3 to 4 mV at gout,
+* so that the release at the lowest threshold (baseline + 10 mV) stays above the baseline with
+* a 3-sigma offset; the hold-off, not h, keeps noise at the release from re-triggering.
+XMH hs in_disc AVDD AVDD sg13_hv_pmos w=1.5u l=2u ng=1
 * MHS1: on while out = 1 (o3b low): I_h into d2. MHS2: on while out = 0: I_h to AVSS.
 XMHS1 d2 o3b hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHS2 AVSS out hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+
+* ---- re-trigger hold-off ----
+* MHO: I_H about 10 uA (a copy of MPD): while it flows into d1 the rising trip sits about
+* 15 to 20 mV above vth at gout, above the 1-PE peak's excess over the lowest threshold.
+XMHO ho in_disc AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2
+* MHO1: on while the timer runs (hob low): I_H into d1. MHO3: otherwise (hon low) I_H goes to
+* AVSS, so MHO's drain is never left floating.
+XMHO1 d1 hob ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMHO3 AVSS hon ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+* timer: the falling edge of out (o3b rising) couples through CP into pk; RP returns pk to AVSS
+* within about 5 ns, so MRN discharges rb once, at the edge. In a steady state MRN is off and rb
+* sits at AVDD, so the hold-off never takes part in an operating point: only the edge starts it.
+* MRP (about 0.6 uA, 2u/8u against MPD's 8u/2u) then charges CR and the gates on rb, and rb passes
+* the inverter's threshold about 150 ns later (0.1 pF x 1.5 V / 0.6 uA), ending the hold-off.
+* CP: MIM 5.8u x 5.8u, about 50 fF. RP: rhigh 0.5u x 37u, about 100 k.
+XCP o3b pk cap_cmim w=5.8u l=5.8u
+XRP pk AVSS AVSS rhigh w=0.5u l=37u
+* MRN: 2u/0.45u, discharges rb (about 0.1 pF) within 2 ns of the edge.
+XMRN rb pk AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMRP rb in_disc AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1
+* CR: MIM 6.5u x 6.5u, about 63 fF.
+XCR rb AVSS cap_cmim w=6.5u l=6.5u
+* inverters: hon = NOT(rb) (high during the hold-off), hob = NOT(hon).
+XMIAP hon rb AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMIAN hon rb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMIBP hob hon AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMIBN hob hon AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+* MKR: asleep rb goes to AVDD, so no hold-off is pending at wake-up.
+XMKR rb pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- power-down ----
 * MKD1/MKD2: d1, d2 to AVSS asleep; MKO: o2 to AVDD asleep; MKO3: o3 to AVSS asleep (out = 0).
