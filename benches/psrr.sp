@@ -5,7 +5,8 @@
 * 10 k, 1 nH and 1 pF, set to the awake gout baseline plus 10 mV. The figure is the transfer
 * from AVDD to the difference that the discriminator compares: gout against its own vth input
 * node (after the pin and the on-chip threshold filter). Prints the worst gain in dB over
-* 10 kHz to 10 MHz and the frequency where it occurs, and the gain at 1 MHz.
+* 10 kHz to 10 MHz and the frequency where it occurs, and the worst gain to the difference of the
+* two follower outputs that the comparator's pair sees.
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
@@ -41,14 +42,14 @@ op
 let drop = v(avdd) - v(xdut.gout) - 10m
 alter vth dc = $&drop
 op
-let chk = (v(xdut.vthd) - v(xdut.gout))*1e3
+let chk = (v(xdut.xdisc.vtf) - v(xdut.gout))*1e3
 echo "vth_minus_gout_mv = $&chk"
 if abs(chk - 10) gt 1
   echo "psrr: the threshold did not land 10 mV above the baseline"
   quit 1
 end
 ac dec 40 10k 10meg
-let hd = v(xdut.gout) - v(xdut.vthd)
+let hd = v(xdut.gout) - v(xdut.xdisc.vtf)
 let gdb = db(hd)
 let f = real(frequency)
 let worst_db = vecmax(gdb)
@@ -62,9 +63,10 @@ while k lt n
   let k = k + 1
 end
 let fw_khz = fw/1e3
-meas ac g1m find vdb(xdut.gout) at=1meg
-let h1 = db(hd)
+let hc = v(xdut.xdisc.gof) - v(xdut.xdisc.vof)
+let cdb = vecmax(db(hc))
 echo "psrr_worst_db = $&worst_db"
 echo "psrr_worst_khz = $&fw_khz"
+echo "psrr_comparator_worst_db = $&cdb"
 .endc
 .end

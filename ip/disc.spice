@@ -11,8 +11,9 @@
 *   diode M8, whose copy M5 sources into o2. When gout > vth, M6 pulls harder and M5 gives less.
 * - a third stage M9/M10 (o3, switching where o2 passes its balance level) and two inverters:
 *   out, AVDD-level logic, high when gout > vth.
-* - hysteresis on the falling trip: while out = 1, MH sources I_h into d2, so gout must fall
-*   below vth by about I_h/gm1 (over the followers' gain) to turn out off.
+* - hysteresis on the falling trip: while a hit lasts (out = 1, for up to about 5 us), MH
+*   sources I_h into d2, so gout must fall below vth by about I_h/gm1 (over the followers' gain)
+*   to turn out off.
 * - re-trigger hold-off: for about 150 ns after out falls, MHO sources I_H into d1, which holds
 *   the rising trip well above vth while the pulse's tail and its noise pass the release point;
 *   then the rising trip returns to vth. The small hysteresis keeps the release point above the
@@ -99,14 +100,30 @@ XMOAN o3b o3 AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMOBP out o3b AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMOBN out o3b AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* ---- hysteresis ----
-* MH: I_h about 1.4 uA, 1.1u/2u: h = I_h/gm1 over the followers' gain, about 3 to 4 mV at gout,
-* so that the release at the lowest threshold (baseline + 10 mV) stays above the baseline with
-* a 3-sigma offset; the hold-off, not h, keeps noise at the release from re-triggering.
+* ---- hysteresis, while a hit lasts ----
+* MH: I_h about 2.5 uA, 1.5u/2u: h = I_h/gm1 over the followers' gain, about 3.5 to 4.5 mV at
+* gout, so that the release at the lowest threshold (baseline + 10 mV) stays above the baseline
+* with a 3-sigma offset; the hold-off, not h, keeps noise at the release from re-triggering.
 XMH hs in_disc AVDD AVDD sg13_hv_pmos w=1.5u l=2u ng=1
-* MHS1: on while out = 1 (o3b low): I_h into d2. MHS2: on while out = 0: I_h to AVSS.
-XMHS1 d2 o3b hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMHS2 AVSS out hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+* MHS1: on while hy is low: I_h into d2. MHS2: otherwise (hyb low) I_h goes to AVSS.
+XMHS1 d2 hy hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMHS2 AVSS hyb hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+* hy: the rising edge of out couples through CPH into pkh; RPH returns pkh to AVSS within about
+* 5 ns, so MHN discharges hy once, at the edge. MHF pulls hy back to AVDD as soon as out falls;
+* if out stays high, MHR (about 60 nA, 0.5u/20u) recharges CH and ends the hysteresis after
+* about 5 us. In a steady state hy sits at AVDD, so no operating point holds a latch: the
+* comparator has one DC solution at any input, and a hit cannot hold out high for ever.
+* CPH: MIM 5.8u x 5.8u, about 50 fF. RPH: rhigh 0.5u x 37u, about 100 k.
+XCPH out pkh cap_cmim w=5.8u l=5.8u
+XRPH pkh AVSS AVSS rhigh w=0.5u l=37u
+XMHN hy pkh AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMHF hy out AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMHR hy in_disc AVDD AVDD sg13_hv_pmos w=0.5u l=20u ng=1
+* CH: MIM 11.5u x 11.5u, about 0.2 pF.
+XCH hy AVSS cap_cmim w=11.5u l=11.5u
+* hyb = NOT(hy).
+XMHIP hyb hy AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMHIN hyb hy AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ---- re-trigger hold-off ----
 * MHO: I_H about 10 uA (a copy of MPD): while it flows into d1 the rising trip sits about

@@ -32,9 +32,10 @@
 * >= 18 /V at slow_hot (kit model, device sweep), so 2/gm <= 0.56 k, under 16% of RS.
 XMA da  tia_out sa AVSS sg13_hv_nmos w=400u l=0.45u ng=20
 XMB gout tref   sb AVSS sg13_hv_nmos w=400u l=0.45u ng=20
-* RS: rppd 2u x 20.2u = 2.62 k (259 ohm/sq). The body effect (n about 1.2) multiplies RS:
-* gain = RLB/(n RS + 2/gm) = 14 k/(3.15 k + 0.47 k) = 3.4 at signal frequencies (gainb step).
-XRS sa sb AVSS rppd w=2u l=20.2u
+* RS: rppd 2u x 19.4u = 2.52 k (259 ohm/sq). The body effect (n about 1.2) multiplies RS:
+* gain = RLB/(n RS + 2/gm) = 14 k/(3.02 k + 0.47 k) = 4.0 at DC, 3.5 at signal frequencies (gainb
+* step); 2.52 k rather than 2.62 k centres the 1-PE peak in its window with the followers' load.
+XRS sa sb AVSS rppd w=2u l=19.4u
 * RLB: rppd 2u x 108u = 14 k, the same width as RS so that the gain is a ratio of squares.
 XRLB AVDD gout AVSS rppd w=2u l=108u
 * RLA: RLB/4 = 3.5 k on the main side keeps the main drain 0.4 V below AVDD (PMOS headroom).
@@ -164,4 +165,8 @@ XMQK qg fast_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * MKQ1/MKQ2: asleep the PMOS diode q1 goes to AVDD and the NMOS diode q3 to AVSS.
 XMKQ1 q1 pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMKQ2 q3 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+* Operating-point guess for the servo's integrator node (near its value at every corner, about
+* 1 V below AVDD): trg is driven only by nA, so without it the operating point's gmin and source
+* stepping held trg far from its solution until late and failed at some corners (doc/notes/gain.md).
+.nodeset v(trg)=2.2
 .ends gain
