@@ -29,9 +29,9 @@ Rfast fasts fast 100
 Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
 Xld2 ld2 awake DVDD 0 sg13g2_buf_1
 
-* rshunt: 10 pA/V from every node; the comparator and the servo's nA nodes made the operating
-* point fail without it at some corners (doc/notes/gain.md)
-.option rshunt=1e11 itl1=1000
+* rshunt: 100 pA/V from every node (it moves the servo's balance, and so gout, by under 1 mV, alike
+* in every sample); the operating point of the whole channel failed without it (doc/notes/gain.md)
+.option rshunt=1e10 itl1=1000
 .control
 set num_threads=1
 op

@@ -33,11 +33,11 @@ Vpe gp0 gb pwl(0 0 20n 0 20n 0m 20.5n 0.035326m 21n 0.24031m 21.5n 0.67977m 22n 
 * hold-off steps after the pulse (gout above the baseline): 25 mV at 450 ns (trips), back to 0
 * at 600-610 ns (releases), 15 mV (5 mV over vth) from 760 ns: out rises again only once the
 * hold-off ends. Then back to 0 at 1150-1160 ns and 25 mV (15 mV over vth) from 1310 ns. Last,
-* the falling trip: 25 mV from 1800 ns, then down to 0 at 10 mV/us from 1900 ns (the hysteresis
-* holds for about 5 us after out rises, so the trip is a transient measure; the comparator's delay
-* at this slope lowers the figure by about 0.6 mV).
+* the falling trip: 25 mV from 1800 ns, then down to 0 at 20 mV/us from 1900 ns (the hysteresis
+* holds for 2 to 3 us after out rises, so the trip is a transient measure; the comparator's delay
+* at this slope lowers the figure by about 1 mV).
 Vho gs gp0 pwl(0 0 450n 0 452n 25m 600n 25m 610n 0 760n 0 762n 15m 1150n 15m 1160n 0 1310n 0
-+ 1312n 25m 1650n 25m 1660n 0 1800n 0 1802n 25m 1900n 25m 4400n 0)
++ 1312n 25m 1650n 25m 1660n 0 1800n 0 1802n 25m 1900n 25m 3150n 0)
 Rg gs gout 14k
 Cg gout 0 200f
 Xd gout vth dout in_disc pwr_a pwr_ab AVDD 0 disc
@@ -76,7 +76,7 @@ let rise_mv=$rmv
 let rise_hit_mv=$rhmv
 echo "rise_trip_mv = $&rise_mv"
 echo "rise_trip_hit_mv = $&rise_hit_mv"
-tran 0.05n 4500n 0 0.5n
+tran 0.05n 3300n 0 0.5n
 meas tran tg when v(gout)=$vtv rise=1
 meas tran td when v(dout)=$ah rise=1
 meas tran th when v(hit)=$dh rise=1

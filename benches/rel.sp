@@ -5,9 +5,11 @@
 * vth: a source referred to AVDD through 10 k (1 nH, 1 pF pad) at that baseline plus 10 mV
 * (0.5 PE, the lowest threshold), then a bench source vos in series with the disc's vth input
 * standing for the disc's 3-sigma offset (from the thr mismatch runs), once with each sign.
-* tia_out steps up 10 mV (gout about 34 mV: out rises), then falls back in 15 us (about
-* 2.3 mV/us at gout); the release is gout where lsdn's output falls. Prints release_pos_mv and
-* release_neg_mv (release minus baseline, offset +vos and -vos) and release_min_mv, the lower.
+* tia_out steps up 10 mV (gout about 34 mV: out rises), then falls back in 1.5 us (about
+* 23 mV/us at gout), so the release comes while the hysteresis holds (2 to 3 us after out rises);
+* the comparator's delay at that slope lowers the figure by about 1.5 mV. The release is gout
+* where lsdn's output falls. Prints release_lo_mv and release_hi_mv (release minus baseline, the
+* disc's threshold lowered and raised by vos) and release_min_mv, the lower.
 .param vto={vdd-1.4}
 .param vos=3.3m
 Vdd AVDD 0 {vdd}
@@ -29,7 +31,7 @@ Xb iref ip_rgcs in_rgcb ikeep ip_gain in_gain in_disc pwr_a pwr_ab AVDD AVSS bia
 XL1 in_rgcb in_rgcb AVDD AVDD sg13_hv_pmos w=4u l=2u
 XL4 ip_rgcs ip_rgcs AVSS AVSS sg13_hv_nmos w=2u l=4u
 XL6 ikeep ikeep AVSS AVSS sg13_hv_nmos w=1u l=20u
-Vto to 0 pwl(0 {vto} 1u {vto} 1.02u {vto+10m} 3u {vto+10m} 18u {vto})
+Vto to 0 pwl(0 {vto} 1u {vto} 1.02u {vto+10m} 1.2u {vto+10m} 2.7u {vto} 4u {vto})
 Rto to tia_out 2.5k
 Vtr tr 0 {vto}
 Rtr tr tia_ref 2.5k
@@ -54,24 +56,26 @@ let drop = v(avdd) - base - 10m
 set basev = $&base
 set dropv = $&drop
 let vosv = v(vthq) - v(vth)
+let vosmv = vosv*1e3
+set vosmvs = $&vosmv
 set vosp = $&vosv
 let vosn = -vosv
 set vosm = $&vosn
 alter vth dc = $dropv
 let dh = v(dvdd)/2
 set dhv = $&dh
-* offset +vos
-tran 10n 18u
-meas tran hh find v(hit) at=2.9u
-meas tran vr find v(gout) when v(hit)=$dhv fall=1 td=3u
+* the disc's threshold lowered by vos
+tran 2n 4u
+meas tran hh find v(hit) at=1.19u
+meas tran vr find v(gout) when v(hit)=$dhv fall=1 td=1.2u
 let rp = (vr - $basev)*1e3
 set relp = $&rp
 set hhp = $&hh
-* offset -vos
+* raised by vos
 alter vos dc = $vosm
-tran 10n 18u
-meas tran hh find v(hit) at=2.9u
-meas tran vr find v(gout) when v(hit)=$dhv fall=1 td=3u
+tran 2n 4u
+meas tran hh find v(hit) at=1.19u
+meas tran vr find v(gout) when v(hit)=$dhv fall=1 td=1.2u
 let rn = (vr - $basev)*1e3
 set reln = $&rn
 set hhn = $&hh
@@ -83,8 +87,9 @@ let rmin = $relp
 if $reln lt $relp
   let rmin = $reln
 end
-echo "release_pos_mv = $relp"
-echo "release_neg_mv = $reln"
+echo "vos_mv = $vosmvs"
+echo "release_lo_mv = $relp"
+echo "release_hi_mv = $reln"
 echo "release_min_mv = $&rmin"
 .endc
 .end

@@ -11,7 +11,7 @@
 *   diode M8, whose copy M5 sources into o2. When gout > vth, M6 pulls harder and M5 gives less.
 * - a third stage M9/M10 (o3, switching where o2 passes its balance level) and two inverters:
 *   out, AVDD-level logic, high when gout > vth.
-* - hysteresis on the falling trip: while a hit lasts (out = 1, for up to about 5 us), MH
+* - hysteresis on the falling trip: while a hit lasts (out = 1, for up to about 3 us), MH
 *   sources I_h into d2, so gout must fall below vth by about I_h/gm1 (over the followers' gain)
 *   to turn out off.
 * - re-trigger hold-off: for about 150 ns after out falls, MHO sources I_H into d1, which holds
@@ -19,9 +19,9 @@
 *   then the rising trip returns to vth. The small hysteresis keeps the release point above the
 *   baseline at the lowest threshold; the hold-off keeps one hit a photoelectron under noise.
 * Bias: in_disc (10 uA sunk) is drawn from the PMOS diode MPD; the tail, the followers' line,
-* MH, MHO and the hold-off timer copy it.
+* MH and MHO copy it.
 * Asleep (pwr_a = 0): the PMOS gate line goes to AVDD (no current), the followers' NMOS line,
-* d1 and d2 to AVSS, o2 to AVDD, the timer node to AVDD, so out = 0 (lsdn never sees a floating
+* d1 and d2 to AVSS, o2 to AVDD, so out = 0 (lsdn never sees a floating
 * input) and nothing conducts.
 *
 * Junction areas: as/ad/ps/pd are left at 0 so that the kit's model computes them from w and ng.
@@ -101,26 +101,28 @@ XMOBP out o3b AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMOBN out o3b AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ---- hysteresis, while a hit lasts ----
-* MH: I_h about 2.5 uA, 1.5u/2u: h = I_h/gm1 over the followers' gain, about 3.5 to 4.5 mV at
+* MH: I_h about 2 uA, 1.2u/2u: h = I_h/gm1 over the followers' gain, about 3.5 to 4.5 mV at
 * gout, so that the release at the lowest threshold (baseline + 10 mV) stays above the baseline
 * with a 3-sigma offset; the hold-off, not h, keeps noise at the release from re-triggering.
-XMH hs in_disc AVDD AVDD sg13_hv_pmos w=1.5u l=2u ng=1
+XMH hs in_disc AVDD AVDD sg13_hv_pmos w=1.2u l=2u ng=1
 * MHS1: on while hy is low: I_h into d2. MHS2: otherwise (hyb low) I_h goes to AVSS.
 XMHS1 d2 hy hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHS2 AVSS hyb hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 * hy: the rising edge of out couples through CPH into pkh; RPH returns pkh to AVSS within about
-* 5 ns, so MHN discharges hy once, at the edge. MHF pulls hy back to AVDD as soon as out falls;
-* if out stays high, MHR (about 60 nA, 0.5u/20u) recharges CH and ends the hysteresis after
-* about 5 us. In a steady state hy sits at AVDD, so no operating point holds a latch: the
-* comparator has one DC solution at any input, and a hit cannot hold out high for ever.
-* CPH: MIM 5.8u x 5.8u, about 50 fF. RPH: rhigh 0.5u x 37u, about 100 k.
+* 15 ns, so MHN discharges hy once, at the edge. MHF pulls hy back to AVDD as soon as out falls;
+* if out stays high, RH recharges CH and ends the hysteresis after about 3 us (RH CH ln 2). In a
+* steady state hy sits at AVDD through RH, so no operating point holds a latch: the comparator
+* has one DC solution at any input, and a hit cannot hold out high for ever. A resistor, not a
+* current source, charges CH, so hy has a firm DC level while an operating point is solved.
+* CPH: MIM 5.8u x 5.8u, about 50 fF. RPH: rhigh 0.5u x 74u, about 200 k.
 XCPH out pkh cap_cmim w=5.8u l=5.8u
-XRPH pkh AVSS AVSS rhigh w=0.5u l=37u
-XMHN hy pkh AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XRPH pkh AVSS AVSS rhigh w=0.5u l=74u
+* MHN: 10u/0.45u, discharges CH (3 pF) within about 7 ns of the edge.
+XMHN hy pkh AVSS AVSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMHF hy out AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMHR hy in_disc AVDD AVDD sg13_hv_pmos w=0.5u l=20u ng=1
-* CH: MIM 11.5u x 11.5u, about 0.2 pF.
-XCH hy AVSS cap_cmim w=11.5u l=11.5u
+* RH: rhigh 0.5u x 533u, about 1.45 M. CH: MIM 44.7u x 44.7u, about 3 pF.
+XRH AVDD hy AVSS rhigh w=0.5u l=533u
+XCH hy AVSS cap_cmim w=44.7u l=44.7u
 * hyb = NOT(hy).
 XMHIP hyb hy AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHIN hyb hy AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -134,25 +136,23 @@ XMHO ho in_disc AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2
 XMHO1 d1 hob ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHO3 AVSS hon ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 * timer: the falling edge of out (o3b rising) couples through CP into pk; RP returns pk to AVSS
-* within about 5 ns, so MRN discharges rb once, at the edge. In a steady state MRN is off and rb
-* sits at AVDD, so the hold-off never takes part in an operating point: only the edge starts it.
-* MRP (about 0.6 uA, 2u/8u against MPD's 8u/2u) then charges CR and the gates on rb, and rb passes
-* the inverter's threshold about 150 ns later (0.1 pF x 1.5 V / 0.6 uA), ending the hold-off.
-* CP: MIM 5.8u x 5.8u, about 50 fF. RP: rhigh 0.5u x 37u, about 100 k.
+* within about 10 ns, so MRN discharges rb once, at the edge. In a steady state MRN is off and rb
+* sits at AVDD through RR, so the hold-off never takes part in an operating point: only the edge
+* starts it. RR then recharges CR, and rb passes the inverter's threshold about 150 ns later
+* (RR CR ln 2), ending the hold-off.
+* CP: MIM 5.8u x 5.8u, about 50 fF. RP: rhigh 0.5u x 74u, about 200 k.
 XCP o3b pk cap_cmim w=5.8u l=5.8u
-XRP pk AVSS AVSS rhigh w=0.5u l=37u
-* MRN: 2u/0.45u, discharges rb (about 0.1 pF) within 2 ns of the edge.
-XMRN rb pk AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMRP rb in_disc AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1
-* CR: MIM 6.5u x 6.5u, about 63 fF.
-XCR rb AVSS cap_cmim w=6.5u l=6.5u
+XRP pk AVSS AVSS rhigh w=0.5u l=74u
+* MRN: 4u/0.45u, discharges CR within about 3 ns of the edge.
+XMRN rb pk AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1
+* RR: rhigh 0.5u x 150u, about 410 k. CR: MIM 16.3u x 16.3u, about 0.4 pF.
+XRR AVDD rb AVSS rhigh w=0.5u l=150u
+XCR rb AVSS cap_cmim w=16.3u l=16.3u
 * inverters: hon = NOT(rb) (high during the hold-off), hob = NOT(hon).
 XMIAP hon rb AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMIAN hon rb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMIBP hob hon AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMIBN hob hon AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-* MKR: asleep rb goes to AVDD, so no hold-off is pending at wake-up.
-XMKR rb pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- power-down ----
 * MKD1/MKD2: d1, d2 to AVSS asleep; MKO: o2 to AVDD asleep; MKO3: o3 to AVSS asleep (out = 0).

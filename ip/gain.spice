@@ -165,8 +165,9 @@ XMQK qg fast_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * MKQ1/MKQ2: asleep the PMOS diode q1 goes to AVDD and the NMOS diode q3 to AVSS.
 XMKQ1 q1 pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMKQ2 q3 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-* Operating-point guess for the servo's integrator node (near its value at every corner, about
-* 1 V below AVDD): trg is driven only by nA, so without it the operating point's gmin and source
-* stepping held trg far from its solution until late and failed at some corners (doc/notes/gain.md).
-.nodeset v(trg)=2.2
+* Operating-point guess for the servo's integrator node, about 1 V below AVDD at every corner
+* (vdd is the supply parameter of every bench): trg is driven only by nA, so without it the
+* operating point's gmin and source stepping held trg far from its solution until late and failed
+* at some corners (doc/notes/gain.md). A guess only: the solution does not depend on it.
+.nodeset v(trg)={vdd-1}
 .ends gain
