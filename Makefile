@@ -26,6 +26,7 @@ build/kit.inc:
 	  "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $@
 
 include mk/seq.mk
+include mk/gaindisc.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py

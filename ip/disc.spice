@@ -5,8 +5,8 @@
 * gout node; the followers' own input capacitance does not change with the comparator's state.
 * The threshold pin reaches its follower through RVT with CVT to AVDD: the node holds still
 * during a pulse and follows AVDD ripple as gout does.
-* - first stage: hv PMOS pair M1 (gof) / M2 (vof), n-wells tied to the common source cs, on a
-*   60 uA tail; hv NMOS diode loads M3 (d1) / M4 (d2). d2 rises when gout > vth.
+* - first stage: hv PMOS pair M1 (gof) / M2 (vof), n-wells on AVDD, on a 100 uA tail; hv NMOS
+*   diode loads M3 (d1) / M4 (d2). d2 rises when gout > vth.
 * - push-pull second stage: M6 (gate d2) sinks from o2; M7 (gate d1, a copy of M6) feeds the PMOS
 *   diode M8, whose copy M5 sources into o2. When gout > vth, M6 pulls harder and M5 gives less.
 * - a third stage M9/M10 (o3, switching where o2 passes its balance level) and two inverters:
@@ -43,43 +43,48 @@ XRVT vth vtf AVSS rppd w=1u l=75u
 XCVT vtf AVDD cap_cmim w=65.8u l=65.8u
 
 * ---- input followers: matched hv NMOS on gout and on the threshold ----
-* MFG/MFV: 20u/15u (300 um2): 0.4 mV sigma each (7 mV um); strong inversion at 20 uA, so the
-* gate capacitance that gout sees is mostly C_gs, bootstrapped by the follower's gain (about
-* 0.83 with body effect), and does not depend on the comparator's state.
+* MFG/MFV: 80u/3u (240 um2): 0.45 mV sigma each (7 mV um), 40 uA each. Their input capacitance
+* grows with their area and sets part of the gout pole (480 um2 slowed it from 5.9 to 7.8 ns), so
+* the threshold error is bought back in the comparator's own devices. It does not depend on the
+* comparator's state (the 1-PE peak moves under 1% with the threshold, iso bench).
 XMFG AVDD gout gof AVSS sg13_hv_nmos w=80u l=3u ng=4
 XMFV AVDD vtf vof AVSS sg13_hv_nmos w=80u l=3u ng=4
-* MFSG/MFSV: 20 uA sinks, 24u/12u (288 um2); their mismatch reaches the input as
-* dVt x gm_sink/gm_follower, so they are as large as the followers.
+* MFSG/MFSV: 40 uA sinks, 136u/8.5u (1156 um2); their mismatch reaches the input as
+* dVt x gm_sink/gm_follower. W/L 16 keeps V_Dsat low: at slow_cold the followers' outputs sit
+* near 0.6 V.
 XMFSG gof nf AVSS AVSS sg13_hv_nmos w=136u l=8.5u ng=8
 XMFSV vof nf AVSS AVSS sg13_hv_nmos w=136u l=8.5u ng=8
-* MNF: the sinks' diode, 12u/12u (half a sink), fed 10 uA by MPF (a copy of MPD).
+* MNF: the sinks' diode, 34u/8.5u (a quarter of a sink), fed 10 uA by MPF (a copy of MPD).
 XMPF nf in_disc AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1
 XMNF nf nf AVSS AVSS sg13_hv_nmos w=34u l=8.5u ng=2
 * MKF: asleep the sinks' line goes to AVSS.
 XMKF nf pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* ---- first stage: PMOS pair, NMOS diode loads (a preamplifier of gain gm1/gm3, about 4) ----
-* MT: tail 60 uA = 6 x MPD (6 fingers of 8u/2u): 30 uA a side sets gm1 and so the speed of the
-* diode-loaded first stage.
+* ---- first stage: PMOS pair, NMOS diode loads (a preamplifier of gain gm1/gm3, about 2.5) ----
+* MT: tail 100 uA = 10 x MPD (10 fingers of 8u/2u): 50 uA a side sets gm1 and so the speed of the
+* diode-loaded first stage, whose nodes carry the large loads and second-stage devices.
 XMT cs in_disc AVDD AVDD sg13_hv_pmos w=80u l=2u ng=10
-* M1/M2: 160u/2u, ng=8 (320 um2): 0.25 mV sigma a device (4.5 mV um); L = 2u keeps the kit's
-* 3 nm length mismatch at 0.15%. 30 uA each is weak inversion (gm/I_D about 20 /V); n-well tied
-* to cs (no body effect). Their gate capacitance is driven by the followers, not by gout.
+* M1/M2: 480u/1.5u, ng=24 (720 um2): 0.17 mV sigma a device (4.5 mV um); 50 uA each is weak
+* inversion. Their gate capacitance is driven by the followers, not by gout. n-wells on AVDD:
+* tied to cs, the gate-to-well capacitance was bootstrapped only while the gout side conducted,
+* and the gout pole moved 10% with the threshold; the followers' level shift leaves the tail
+* room for the body effect.
 XM1 d1 gof cs AVDD sg13_hv_pmos w=480u l=1.5u ng=24
 XM2 d2 vof cs AVDD sg13_hv_pmos w=480u l=1.5u ng=24
-* M3/M4: diode loads 24u/8u (192 um2), gm3/gm1 about 0.3: their mismatch adds 0.3 x 0.7 mV at
-* the input. V_GS stays low enough (moderate inversion) that the pair keeps saturated with its
-* gates at the followers' level (about 0.4 V at slow_cold).
+* M3/M4: diode loads 48u/8u, ng=4 (384 um2), gm3/gm1 about 0.4: their mismatch adds
+* 0.4 x 0.5 mV at the input. V_GS stays low enough (moderate inversion) that the pair keeps
+* saturated with its gates at the followers' level (about 0.6 V at slow_cold).
 XM3 d1 d1 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
 XM4 d2 d2 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
 
 * ---- push-pull second stage ----
 * M6 (gate d2) sinks from o2; M7 (gate d1) feeds the PMOS diode M8, whose copy M5 sources into
 * o2. M6 = M7 and M5 = M8, so o2 balances exactly where I(M1) = I(M2): no systematic offset.
-* M6/M7: 24u/4u (96 um2): their mismatch reaches the input divided by the first stage's gain.
+* M6/M7: copies of the loads, 48u/8u (384 um2): their mismatch reaches the input divided by the
+* first stage's gain.
 XM6 o2 d2 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
 XM7 p8 d1 AVSS AVSS sg13_hv_nmos w=48u l=8u ng=4
-* M8/M5: PMOS mirror 1:1, 48u/2u, ng=4 (96 um2), moderate inversion so both stay saturated with
+* M8/M5: PMOS mirror 1:1, 96u/4u, ng=8 (384 um2), moderate inversion so both stay saturated with
 * o2 near p8.
 XM8 p8 p8 AVDD AVDD sg13_hv_pmos w=96u l=4u ng=8
 XM5 o2 p8 AVDD AVDD sg13_hv_pmos w=96u l=4u ng=8

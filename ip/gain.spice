@@ -6,7 +6,7 @@
 * differential current is (tia_out - tia_ref)/(RS + 2/gm). hv PMOS sources feed each drain: MPA
 * (90 uA) on the main side, MPB (110 uA) on gout, less the servo's sink (about 20 uA).
 * RLB = 14 k on the replica-side drain (gout, rises with light) and RLA = RLB/4 on the main side.
-* Gain = RLB/(RS + 2/gm), about 3.4: a ratio of two rppd resistors of one width.
+* Gain = RLB/(RS + 2/gm), about 3.5: a ratio of two rppd resistors of one width.
 *
 * Baseline servo: the gout baseline is AVDD - RBR x 10 uA (RBR = 10 RLB, the 10 uA in_gain
 * line from the bias block), whatever the mismatch of the tails, the sources and the replica's

@@ -1,0 +1,64 @@
+# gain: design notes (gain stage, baseline servo, bias)
+
+Runs are schematic-level ngspice runs through `signoff sim` at the corner named (hand runs of
+the same decks where a note says so). Figures of the current circuit are in `doc/runs.rst`.
+
+## What changed and why
+
+- **Baseline held by a servo.** The `gout` baseline is AVDD - R_L (I_tail - I_bleed + I_sink),
+  and 30 mismatch samples of the first cut (bench `base`, tt) gave a sigma of 64 mV: the tail
+  current (5.7 uA sigma, 71 mV at gout), the bleed (1.9 uA, 21 mV), the replica's tracking
+  `tia_out - tia_ref` (7.1 mV sigma, 2.6 V/V to gout: 18 mV) and the rest (14 mV). The replica's
+  tracking alone is above the 10 mV sigma that a 30 mV 3-sigma spread allows and lies in the rgc,
+  which stays as drawn, so no ratio of currents in the gain stage can meet it: the baseline is
+  now held by a slow servo. A transconductor (MSA/MSB, a few nA of tail) integrates
+  `gout - vref` on CI; its node trg steers a bounded sink (MC1/MC2, 0 to 40 uA, 20 uA nominal) at
+  `gout`. `vref` = AVDD - RBR x 10 uA, with RBR = 140 k rppd (10 x R_L) on the bias block's
+  in_gain line, so the baseline tracks R_L over process and temperature as before. During the
+  fast phase a second tail (20 uA) makes the loop settle within the phase; afterwards the unity
+  gain is about 2 kHz.
+- **Bias: one larger reference mirror.** vref's spread is that of the in_gain copy of iref: the
+  NMOS reference diode and its copies are now 24u/12u (0.3% sigma of current instead of about
+  1.8%).
+- **Supply rejection.** The tia_ref filter capacitor CREF returns to AVDD; vref's capacitor, the
+  integrator CI and the sink's reference line all follow AVDD.
+- **No overshoot at wake-up.** The drain sources' PMOS diode is now fed by MNB, a copy of the
+  tails' diode, not by the bias block's separate line, so the sources cannot conduct before the
+  tails do.
+- **Peak centred.** RS 2.62 k -> 2.52 k (the followers' load slowed the gout pole).
+
+## Design failures met, with cause and fix
+
+1. **Servo first cut: trim source with its gate on the integrator.** A PMOS trim source into
+   `gout` driven straight from the integrator node converged its operating point only by
+   ngspice's transient fallback at tt (gainb), which then left trg at AVDD (the servo had not
+   settled in the pseudo-transient) and gout 0.27 V off. Cause, found by removing parts in hand
+   runs: a node left floating between the fast tail's drain switch (off) and its current source;
+   then, with that fixed, the unbounded actuator: while gmin stepping held trg (driven only by
+   nA) near ground, the trim source was fully on. Fix: the fast tail's gate is switched instead
+   of its drain, and the actuator is a steered sink with a bounded range (MC1/MC2).
+2. **Whole-channel operating points still failed at some corners** (pe at slow_cold, ss_cold_hi,
+   tt, ss_cold_bcs, one or another after each change). Hand runs of the failing decks: opening
+   the servo loop, or moving the follower's gate off gout, or raising the servo's slow tail to
+   270 nA, or replacing the up shifter's latch by a behavioural model, each made the failing case
+   converge; none made all of them converge. Causes: trg is driven only by nA, so gmin and source
+   stepping hold it far from its solution until late, and the channel's other bistable or
+   high-gain parts (the up shifters' latches, the comparator) make the continuation fail. Fixes:
+   a `.nodeset` of trg at about 1 V below AVDD inside the gain cell (a guess only), and in the
+   whole-channel decks of these blocks `.option rshunt=1e10 itl1=1000` (100 pA/V from every node;
+   it moves the servo's balance and gout by under 1 mV, alike in a deck and its awake twin). With
+   both, every failing case converged directly. rshunt = 1e11 was not enough at ss_cold_hi.
+3. **gout pole slowed from 5.1 ns to 7.8 ns** with 480 um2 input followers (gainb, tt): their
+   input capacitance is close to proportional to their area and is not bootstrapped at signal
+   frequencies. Followers of 240 um2 give 5.9 ns; the threshold error was then brought down in
+   the comparator's own devices (doc/notes/disc.md).
+
+## Open
+
+- The servo's slow tail is a few nA: its gm, and so the loop's unity gain (about 2 kHz), spreads
+  with process and temperature; not measured over corners.
+- A 50-PE pulse shifts the baseline by about 1 mV for some tens of us (the servo's response to
+  the pulse's area); not measured.
+- Supply rejection above about 3 MHz (doc/runs.rst): the gout node's capacitance to AVSS (the
+  pair's drain junctions, the follower's gate) and tia_out's, inside the rgc, keep gout from
+  following AVDD there.
