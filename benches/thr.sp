@@ -41,9 +41,9 @@ Xs dout hit DVDD 0 lsdn
 * kit buffer ports: X A VDD VSS
 Xbuf hbuf hit DVDD 0 sg13g2_buf_1
 .include $ROOT/build/kit.inc
-* rshunt: 10 pA/V from every node (0.1 nA into 10 k or 14 k: 1 uV). Without it the operating
-* point of some mismatch samples needed ngspice's transient fallback (doc/notes/disc.md).
-.option rshunt=1e11 itl1=1000
+* rshunt: 100 pA/V from every node (1 nA into 10 k or 14 k: 10 uV). Without it the operating
+* point of some mismatch samples failed (1 in 200 with 10 pA/V; doc/notes/disc.md).
+.option rshunt=1e10 itl1=1000
 .control
 set num_threads=1
 tran 10n 31u

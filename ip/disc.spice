@@ -94,11 +94,12 @@ XM5 o2 p8 AVDD AVDD sg13_hv_pmos w=96u l=4u ng=8
 XRO o2 p8 AVSS rppd w=0.5u l=230u
 
 * ---- third stage and output ----
-* M9 (gate o2) / M10 (gate d1): quarter-width copies of M5/M8 and of M7, at the same
-* lengths, so o3 switches where o2 passes the second stage's balance level: the rising trip
-* stays at vth whatever the finite gain of o2. o3 rises when gout > vth.
-XM9 o3 o2 AVDD AVDD sg13_hv_pmos w=24u l=4u ng=2
-XM10 o3 d1 AVSS AVSS sg13_hv_nmos w=12u l=8u ng=1
+* M9 (gate o2) / M10 (gate d1): eighth-width copies of M5/M8 and of M7, at the same lengths,
+* so o3 switches where o2 passes the second stage's balance level: the rising trip stays at vth
+* whatever the finite gain of o2. o3 rises when gout > vth. Not wider: at wake-up o2 falls
+* about 1 V and M9's gate-drain capacitance kicked o3 0.5 V below AVSS at quarter width.
+XM9 o3 o2 AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
+XM10 o3 d1 AVSS AVSS sg13_hv_nmos w=6u l=8u ng=1
 * MOAP/MOAN: o3b = NOT(o3). MOBP/MOBN: out = NOT(o3b), drives lsdn and the steering gates.
 XMOAP o3b o3 AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMOAN o3b o3 AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -113,15 +114,24 @@ XMH hs in_disc AVDD AVDD sg13_hv_pmos w=1.2u l=2u ng=1
 * MHS1: on while hy is low: I_h into d2. MHS2: otherwise (hyb low) I_h goes to AVSS.
 XMHS1 d2 hy hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHS2 AVSS hyb hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-* hy: the rising edge of out couples through CPH into pkh; RPH returns pkh to AVSS within about
+* hy: the rising edge of out couples through CPH (from eh, below) into pkh; RPH returns pkh to AVSS within about
 * 15 ns, so MHN discharges hy once, at the edge. MHF pulls hy back to AVDD as soon as out falls;
 * if out stays high, RH recharges CH and ends the hysteresis after about 3 us (RH CH ln 2). In a
 * steady state hy sits at AVDD through RH, so no operating point holds a latch: the comparator
 * has one DC solution at any input, and a hit cannot hold out high for ever. A resistor, not a
 * current source, charges CH, so hy has a firm DC level while an operating point is solved.
 * CPH: MIM 5.8u x 5.8u, about 50 fF. RPH: rhigh 0.5u x 74u, about 200 k.
-XCPH out pkh cap_cmim w=5.8u l=5.8u
+XCPH eh pkh cap_cmim w=5.8u l=5.8u
 XRPH pkh AVSS AVSS rhigh w=0.5u l=74u
+* eh: out delayed by two minimum inverters. MHC holds pkh at AVSS while o3b is high: o3b rises
+* three gate delays before eh falls, so the falling edge finds pkh clamped and cannot kick it
+* below AVSS (it went 2.6 V below at wake-up without this); on the rising edge o3b has fallen
+* first and pkh is free.
+XMEH1P ehb out AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMEH1N ehb out AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMEH2P eh ehb AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMEH2N eh ehb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMHC pkh o3b AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 * MHN: 10u/0.45u, discharges CH (3 pF) within about 7 ns of the edge.
 XMHN hy pkh AVSS AVSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMHF hy out AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
@@ -140,14 +150,21 @@ XMHO ho in_disc AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2
 * AVSS, so MHO's drain is never left floating.
 XMHO1 d1 hob ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHO3 AVSS hon ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-* timer: the falling edge of out (o3b rising) couples through CP into pk; RP returns pk to AVSS
+* timer: the falling edge of out (o3b rising) couples through CP (from ep, below) into pk; RP returns pk to AVSS
 * within about 10 ns, so MRN discharges rb once, at the edge. In a steady state MRN is off and rb
 * sits at AVDD through RR, so the hold-off never takes part in an operating point: only the edge
 * starts it. RR then recharges CR, and rb passes the inverter's threshold about 150 ns later
 * (RR CR ln 2), ending the hold-off.
 * CP: MIM 5.8u x 5.8u, about 50 fF. RP: rhigh 0.5u x 74u, about 200 k.
-XCP o3b pk cap_cmim w=5.8u l=5.8u
+XCP ep pk cap_cmim w=5.8u l=5.8u
 XRP pk AVSS AVSS rhigh w=0.5u l=74u
+* ep: o3b delayed by two minimum inverters. MPC holds pk at AVSS while o3 is high: o3 rises
+* three gate delays before ep falls, so that edge cannot kick pk below AVSS.
+XMEP1P epb o3b AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMEP1N epb o3b AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMEP2P ep epb AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMEP2N ep epb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPC pk o3 AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 * MRN: 4u/0.45u, discharges CR within about 3 ns of the edge.
 XMRN rb pk AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1
 * RR: rhigh 0.5u x 150u, about 410 k. CR: MIM 16.3u x 16.3u, about 0.4 pF.

@@ -12,8 +12,9 @@
 * line from the bias block), whatever the mismatch of the tails, the sources and the replica's
 * tracking. A transconductor (MSA/MSB on the tail MQT, PMOS mirror MSLA/MSLB) integrates
 * gout - vref on CI; trg steers a bounded sink (MC1/MC2) at gout. Slow: about 7 nA of tail,
-* unity gain about 2 kHz, so a pulse's tail and the noise are untouched; while fast_a = 1 the
-* tail MQF adds 20 uA and the loop settles within the fast phase (about 1 MHz).
+* unity gain about 2 kHz, so a pulse's tail and the noise are untouched; while fast_a = 1 a
+* second transconductor on 20 uA joins trg through a switch and the loop settles within the fast
+* phase (about 1 MHz).
 *
 * Bias: ip_gain (10 uA sourced) feeds the NMOS diode MND. The tails copy it (ratio 20) through
 * filtered gate lines; MNB copies it 1:1 into the PMOS diode MPD, whose filtered line feeds MPA
@@ -156,15 +157,37 @@ XMQ2 q1 q1 AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1
 XMQ3 q3 q1 AVDD AVDD sg13_hv_pmos w=0.5u l=80u ng=1
 XMQ4 q3 q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
 XMQT st q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
-* fast tail, 20 uA while fast_a = 1: MQF (15u/4u, twice MND), its gate switched: MQS (2u/0.45u)
-* joins it to MND while fast_a = 1, MQK holds it at AVSS otherwise. A switch in the drain would
-* leave a floating node between two off devices in the slow mode.
-XMQF st qg AVSS AVSS sg13_hv_nmos w=15u l=4u ng=2
-XMQS ip_gain fast_a qg AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+* fast transconductor, on only while fast_a = 1: its own pair MFA/MFB (10u/2u) and PMOS mirror
+* MFLA/MFLB (12u/4u: its diode sits near trg's level, about 0.95 V below AVDD, so the two halves
+* see alike drain voltages; at 5u/4u the fast loop settled 3 mV off the slow one) on the tail
+* MQF (20 uA), its output tf joined to trg by the PMOS switch MSW
+* (gate fast_ab) with the half-size dummy MSWd. Sharing the slow transconductor's pair and mirror
+* at 20 uA, the fast phase ended with the mirror's diode still charged for 20 uA: its discharge
+* was sourced into trg (about 0.15 pC, 50 mV on trg) and gout settled 17 to 24 mV below its final
+* value, recovering only with the slow loop (wake bench, tt); fading the tail over 0.2 us did not
+* help. The switch opens first and leaves only its channel charge on CI (about 1 fC).
+XMFA fm  gsv     sf AVSS sg13_hv_nmos w=10u l=2u ng=1
+XMFB tf  in_gain sf AVSS sg13_hv_nmos w=10u l=2u ng=1
+XMFLA fm fm AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
+XMFLB tf fm AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
+XMSW tf fast_ab trg AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMSWd trg fast_a trg AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+* MFU: holds tf at AVDD while the fast transconductor is off (no node left hanging).
+XMFU tf fast_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+* MQF: the fast tail, 15u/4u, copies its own diode MNF2 (1.5u/4u, 2 uA from MPF2, 4u/2u on the
+* sources' diode pdg, which comes up within the fast phase) ten times. Its gate is switched: MQS
+* joins it to MNF2 while fast_a = 1, MQK holds it at AVSS otherwise. The diode is its own: with
+* the tails' diode ip_gain there, the two switches' overlap shorted ip_gain to AVSS for a moment
+* when fast_a fell, the tails' filtered lines fell, and gout rose to AVDD for microseconds.
+XMPF2 nf2 pdg AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1
+XMNF2 nf2 nf2 AVSS AVSS sg13_hv_nmos w=1.5u l=4u ng=1
+XMQF sf qg AVSS AVSS sg13_hv_nmos w=15u l=4u ng=2
+XMQS nf2 fast_a qg AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMQK qg fast_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-* MKQ1/MKQ2: asleep the PMOS diode q1 goes to AVDD and the NMOS diode q3 to AVSS.
+* MKQ1..3: asleep the PMOS diode q1 goes to AVDD and the NMOS diodes q3 and nf2 to AVSS.
 XMKQ1 q1 pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMKQ2 q3 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMKQ3 nf2 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Operating-point guess for the servo's integrator node, about 1 V below AVDD at every corner
 * (vdd is the supply parameter of every bench): trg is driven only by nA, so without it the
 * operating point's gmin and source stepping held trg far from its solution until late and failed
