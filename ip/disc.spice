@@ -182,4 +182,9 @@ XMKD1 d1 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMKD2 d2 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMKO o2 pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMKO3 o3 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+* MKOd/MKO3d: dummies on the complementary control line (drain = source = the node): at wake-up
+* the control edges coupled through MKO and MKO3 into the small nodes o2 and o3 (o2 0.34 V above
+* AVDD, o3 0.5 V below AVSS, wake bench, tt); each dummy couples the opposite edge.
+XMKOd o2 pwr_ab o2 AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMKO3d o3 pwr_a o3 AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 .ends disc

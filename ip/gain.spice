@@ -157,17 +157,20 @@ XMQ2 q1 q1 AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1
 XMQ3 q3 q1 AVDD AVDD sg13_hv_pmos w=0.5u l=80u ng=1
 XMQ4 q3 q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
 XMQT st q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
-* fast transconductor, on only while fast_a = 1: its own pair MFA/MFB (10u/2u) and PMOS mirror
-* MFLA/MFLB (12u/4u: its diode sits near trg's level, about 0.95 V below AVDD, so the two halves
-* see alike drain voltages; at 5u/4u the fast loop settled 3 mV off the slow one) on the tail
-* MQF (20 uA), its output tf joined to trg by the PMOS switch MSW
-* (gate fast_ab) with the half-size dummy MSWd. Sharing the slow transconductor's pair and mirror
-* at 20 uA, the fast phase ended with the mirror's diode still charged for 20 uA: its discharge
-* was sourced into trg (about 0.15 pC, 50 mV on trg) and gout settled 17 to 24 mV below its final
+* fast transconductor, on only while fast_a = 1: its own pair MFA/MFB and PMOS mirror MFLA/MFLB
+* (12u/4u) on the tail MQF (20 uA), its output tf joined to trg by the PMOS switch MSW (gate
+* fast_ab) with the half-size dummy MSWd. Sharing the slow transconductor's pair and mirror at
+* 20 uA, the fast phase ended with the mirror's diode still charged for 20 uA: its discharge was
+* sourced into trg (about 0.15 pC, 50 mV on trg) and gout settled 17 to 24 mV below its final
 * value, recovering only with the slow loop (wake bench, tt); fading the tail over 0.2 us did not
 * help. The switch opens first and leaves only its channel charge on CI (about 1 fC).
+* MFA/MFB: 10u/2u and 9.8u/2u. Each transconductor balances a little off vref (its drains and
+* mirror sit at unlike voltages), and whatever the fast one leaves, the slow one corrects only over
+* about 100 us: equal halves left gout 1.3 to 2.3 mV off its final value after the fast phase.
+* MFB 2% narrower brings the two balance points within 0.35 mV of each other at the four corners
+* (gainb, operating points with fast_a high and low).
 XMFA fm  gsv     sf AVSS sg13_hv_nmos w=10u l=2u ng=1
-XMFB tf  in_gain sf AVSS sg13_hv_nmos w=10u l=2u ng=1
+XMFB tf  in_gain sf AVSS sg13_hv_nmos w=9.8u l=2u ng=1
 XMFLA fm fm AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
 XMFLB tf fm AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
 XMSW tf fast_ab trg AVDD sg13_hv_pmos w=1u l=0.45u ng=1

@@ -56,8 +56,19 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    lengthened to about 3 us and the bench's ramp made 20 mV/us; the rel bench's ramp likewise
    releases within 1.5 us.
 
+5. **The edge detectors' nodes went 2.6 V below AVSS** at wake-up (wake bench, rails, tt): each
+   coupling capacitor passes the opposite edge too. Fix: each detector is driven through two
+   inverters and its node is clamped to AVSS by an NMOS on a signal that changes three gate
+   delays before that opposite edge (o3 for the hold-off's, o3b for the hysteresis').
+6. **thr, 1 of 200 mismatch samples failed its operating point** (sample 17, the transient
+   fallback failed too) with rshunt = 1e11; with 1e10 it converged (0.61 mV). The bench now uses
+   1e10 (10 uV at the 10 k and 14 k sources).
+
 ## Open
 
+- At wake-up the second stage's o2 rises about 0.34 V above AVDD and o3 falls about 0.5 V below
+  AVSS for a few ns as the comparator powers up (wake bench, tt); the cause is not found yet (the
+  third stage's width is not it: halved, the dip stayed).
 - The comparator's delay (50 to 60 ns at 10 mV of overdrive) is longer than the first cut's
   (15 ns): the larger devices that the threshold error needs load its internal nodes.
 - The hold-off runs 150 to 260 ns over the corners (rhigh's spread), the hysteresis timer 2 to

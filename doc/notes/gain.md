@@ -48,7 +48,22 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    whole-channel decks of these blocks `.option rshunt=1e10 itl1=1000` (100 pA/V from every node;
    it moves the servo's balance and gout by under 1 mV, alike in a deck and its awake twin). With
    both, every failing case converged directly. rshunt = 1e11 was not enough at ss_cold_hi.
-3. **gout pole slowed from 5.1 ns to 7.8 ns** with 480 um2 input followers (gainb, tt): their
+3. **Wake-up: gout 195 mV low after the fast phase** (wake bench, tt, with the servo's fast tail
+   fed from the nA q1 line): that line, pulled to AVDD asleep, needed microseconds to come down
+   through the fast tail's diode gate, so the fast tail never came on. Fix: its diode fed from
+   the sources' diode pdg (10 uA).
+4. **Wake-up: gout rose to AVDD when the fast phase ended** (tt): the fast tail's gate switches
+   (one to the tails' diode, one to AVSS) overlapped as fast_a fell and shorted the tails' diode
+   ip_gain to AVSS for a moment; the tails' lines, then filtered, held the dip. Fix: the fast tail
+   has its own diode (MNF2).
+5. **Wake-up: gout settled 17 to 24 mV low after the fast phase** (tt): the servo's one pair and
+   mirror served both phases, and when the 20 uA tail went off, the mirror's diode discharged
+   through the mirror into trg (about 0.15 pC, trg +50 mV); the slow loop then needed about
+   100 us. A 0.2 us fade of the tail did not help. Fix: a separate fast transconductor, joined to
+   trg by a switch that opens at the end of the phase (trg then moved 0.07 mV). Its mirror at
+   5u/4u sat 0.2 V from trg's level and the fast loop settled 3 mV off the slow one (gout 4 mV
+   above its final value at 2 us); at 12u/4u, 2.3 mV.
+6. **gout pole slowed from 5.1 ns to 7.8 ns** with 480 um2 input followers (gainb, tt): their
    input capacitance is close to proportional to their area and is not bootstrapped at signal
    frequencies. Followers of 240 um2 give 5.9 ns; the threshold error was then brought down in
    the comparator's own devices (doc/notes/disc.md).
