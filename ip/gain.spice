@@ -12,9 +12,9 @@
 * line from the bias block), whatever the mismatch of the tails, the sources and the replica's
 * tracking. A transconductor (MSA/MSB on the tail MQT, PMOS mirror MSLA/MSLB) integrates
 * gout - vref on CI; trg steers a bounded sink (MC1/MC2) at gout. Slow: about 7 nA of tail,
-* unity gain about 2 kHz, so a pulse's tail and the noise are untouched; while fast_a = 1 a
+* unity gain about 4 kHz, so a pulse's tail and the noise are untouched; while fast_a = 1 a
 * second transconductor on 20 uA joins trg through a switch and the loop settles within the fast
-* phase (about 1 MHz).
+* phase (about 2 MHz).
 *
 * Bias: ip_gain (10 uA sourced) feeds the NMOS diode MND. The tails copy it (ratio 20) through
 * filtered gate lines; MNB copies it 1:1 into the PMOS diode MPD, whose filtered line feeds MPA
@@ -121,9 +121,10 @@ XMSRPd tref fast_a  tref AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 * within 0.1 us at wake-up.
 XRBR AVDD in_gain AVSS rppd w=2u l=1080u
 XCBR in_gain AVDD cap_cmim w=16u l=16u
-* RSI: rhigh 0.5u x 37u (about 100 k) from gout to the servo's input: the servo's gate is no
-* load at signal frequencies (pole of 100 k with the gate near 16 MHz).
-XRSI gout gsv AVSS rhigh w=0.5u l=37u
+* RSI: rhigh 0.5u x 18.5u (about 50 k) from gout to the servo's inputs: their gates (about
+* 0.25 pF) are no load at signal frequencies, and the pole (about 13 MHz) stays above the fast
+* loop's crossover.
+XRSI gout gsv AVSS rhigh w=0.5u l=18.5u
 * MSA/MSB: the servo's pair, 20u/3u (60 um2): 1.3 mV sigma of offset; weak inversion in the
 * slow mode, moderate in the fast one.
 XMSA sm  gsv   st AVSS sg13_hv_nmos w=20u l=3u ng=1
@@ -132,9 +133,10 @@ XMSB trg in_gain st AVSS sg13_hv_nmos w=20u l=3u ng=1
 * gout above vref raises trg and the servo's sink current.
 XMSLA sm sm AVDD AVDD sg13_hv_pmos w=10u l=6u ng=1
 XMSLB trg sm AVDD AVDD sg13_hv_pmos w=10u l=6u ng=1
-* CI: the integrator, MIM 57.7u x 57.7u = 5 pF to AVDD: trg and the steering pair's other gate
-* (pgt) both follow AVDD, so ripple does not steer the sink.
-XCI trg AVDD cap_cmim w=57.7u l=57.7u
+* CI: the integrator, MIM 40.8u x 40.8u = 2.5 pF to AVDD: trg and the steering pair's other gate
+* (pgt) both follow AVDD, so ripple does not steer the sink. Not larger: with 5 pF the fast loop
+* was still moving gout by 8 mV per 100 ns when the fast phase ended at slow_hot (wake bench).
+XCI trg AVDD cap_cmim w=31.6u l=31.6u
 * steered sink: MC1/MC2 share 40 uA (MCT on the filtered tail line ngtb, 4 x MND); MC1 sinks
 * its part from gout, MC2 returns the rest to AVDD. trg against pgt steers it: 20 uA nominal,
 * 0 to 40 uA at most whatever trg does (about 0.28 V at gout either way, the baseline's mismatch
@@ -164,13 +166,13 @@ XMQT st q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
 * sourced into trg (about 0.15 pC, 50 mV on trg) and gout settled 17 to 24 mV below its final
 * value, recovering only with the slow loop (wake bench, tt); fading the tail over 0.2 us did not
 * help. The switch opens first and leaves only its channel charge on CI (about 1 fC).
-* MFA/MFB: 10u/2u and 9.8u/2u. Each transconductor balances a little off vref (its drains and
+* MFA/MFB: 10u/2u and 9.82u/2u. Each transconductor balances a little off vref (its drains and
 * mirror sit at unlike voltages), and whatever the fast one leaves, the slow one corrects only over
 * about 100 us: equal halves left gout 1.3 to 2.3 mV off its final value after the fast phase.
 * MFB 2% narrower brings the two balance points within 0.35 mV of each other at the four corners
 * (gainb, operating points with fast_a high and low).
 XMFA fm  gsv     sf AVSS sg13_hv_nmos w=10u l=2u ng=1
-XMFB tf  in_gain sf AVSS sg13_hv_nmos w=9.8u l=2u ng=1
+XMFB tf  in_gain sf AVSS sg13_hv_nmos w=9.82u l=2u ng=1
 XMFLA fm fm AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
 XMFLB tf fm AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
 XMSW tf fast_ab trg AVDD sg13_hv_pmos w=1u l=0.45u ng=1
