@@ -171,3 +171,69 @@ Not run yet
 
 The crossing corners (listed in ``signoff/pending`` as ``crossings``), mismatch beyond the
 threshold row, and anything on a drawn layout.
+
+Gain stage, discriminator and bias (second cut)
+-----------------------------------------------
+
+Schematic-level runs through ``signoff sim``. "merged" means a scratch tree (under build/, not
+committed) holding this branch's ip/gain, disc and bias with the benches, lsup, lsdn and
+configuration of the benches branch at its commit cdce7d3, so that the whole-channel rows were
+run with the decks the lead will merge; the other runs use this branch's own benches.
+
+Threshold error, ``make thr200`` (thr, 200 samples, tt): 199 samples gave a mean of +0.08 mV,
+sigma 0.83 mV, mean - 3 sigma -2.41 mV, mean + 3 sigma +2.58 mV (limit +-4), extremes -2.33 and
++2.77 mV; sample 17 failed its operating point (rshunt 1e11) and gave +0.61 mV with rshunt 1e10,
+which the bench now uses. The disc at that run lacked the later edge-detector clamps, the
+narrower third stage and the power-down dummies (none of which acts on the rising trip). Earlier
+30-sample runs: 1.28 mV sigma (first followers), 1.10, 0.98 (larger comparator devices).
+
+Wake-up (merged, wake, the final circuits): settle_us 1.49 / 1.66 / 1.34 / 1.34 us (tt /
+slow_cold / slow_hot / fast_hot; limit 2), end error -0.54 / -0.87 / +0.55 / -0.06 mV; gout's
+largest value 3.3001 V at tt (AVDD + 0.1 mV: the first cut's 0.5 V overshoot is gone). The
+benches branch's rails row still fails: worst AVDD-domain net 0.51 / 0.57 / 0.49 V below AVSS at
+the disc's o3 (tt, slow_cold, slow_hot) and 0.61 V at its pk (fast_hot, at 1.22 us); DVDD side
+0.17 / 0.13 / 0.13 / 0.21 V (met). Open (doc/notes/disc.md).
+
+1-PE peak and linearity (merged, pe and lin, the circuit before the last servo change, which
+acts only during the fast phase and on the servo's input resistor): peak 19.74 / 21.86 / 21.11 /
+17.71 mV, rise 12.6 / 13.8 / 14.2 / 11.5 ns, noise 1.53 / 1.36 / 1.64 / 1.69 mV, SNR 12.9 / 16.1
+/ 12.9 / 10.5; linearity 1.12 / (operating-point fallback) / 0.61 / 1.03 %. With the final
+circuit (merged): pe at tt 19.55 mV, 12.8 ns, SNR 13.0 (pe at the other corners fell back to a
+transient operating point, below); lin 0.56% (slow_hot) and 0.95% (fast_hot), 1-PE peak in lin
+20.88 and 17.55 mV; lin at tt and slow_cold fell back (opcheck fails them).
+
+Peak at the crossings (this branch's pe with rshunt 1e10 and the threshold at baseline + 10 mV,
+the circuit with RS 2.52 k and 240 um2 followers): ss_cold_hi 22.09, ff_hot_lo 17.52,
+ss_hot_bcs 17.54, ss_cold_bcs 17.34, ff_hot_wcs 21.36, ff_cold_wcs 21.96 mV; with the corners
+17.52 to 22.09 mV over all ten (window 17.0 to 23.0: met).
+
+Release point (rel, lowest threshold, disc offset +-3.3 mV at its vth input, ramp within the
+hysteresis window; the comparator's delay lowers the figure by about 1.5 mV): release_min 1.72 /
+2.05 / 1.13 / 1.68 mV above the baseline (at least 1: met), with the threshold raised 8.30 /
+8.64 / 7.72 / 7.99 mV.
+
+Discriminator (hyst, before the last disc changes): rising trip -0.03 / -0.03 / -0.03 / -0.08 mV,
+hysteresis 4.7 / 4.3 / 5.2 / 5.0 mV (transient, 20 mV/us, including about 1 mV of delay),
+hold-off (time to a second trip with 15 mV over vth, delay included) 171 / 234 / 206 / 144 ns,
+1-PE delay 54 / 49 / 63 / 58 ns.
+
+Gain isolation (iso, 1-PE peak with the threshold 300 mV below to 200 mV above the baseline):
+largest change 0.23% (slow_hot), 0.14% (fast_hot); at tt 0.37% over the settings whose operating
+point converged (the 200 mV one fell back), slow_cold not measured (fallbacks). Earlier runs of
+the same bench: 0.60% and 0.37% (tt, slow_hot). The first cut's gout pole moved 10% with the
+threshold (gainb-type AC), now 1%.
+
+Supply rejection (psrr, AVDD to gout minus the disc's threshold node): worst -7.6 / (fallback)
+/ -6.0 / -8.7 dB, each at 10 MHz; -21.4 dB worst below 2.5 MHz at tt (first cut: +9.8 dB at
+4 MHz). Missed above about 3 MHz: the gout node's capacitance to AVSS (-9 dB there alone) and
+tia_out's lag inside the rgc (-15 dB at gout). Open.
+
+Baseline spread (base, 30 samples, tt): first cut 64 mV sigma (tail 71, bleed 21, the replica's
+tracking 18, the rest 14 mV by regression). Not run on the final circuit (see the report).
+
+Operating points: with the servo and the new disc the whole-channel operating point falls back
+to ngspice's transient solution at some corner or another in decks without aids; hand runs show
+the up shifter's latch (a behavioural stand-in made every failing case converge) and the
+servo's nA node as the two parts. The gain cell carries a nodeset of its integrator node; this
+branch's whole-channel decks use rshunt 1e10; the benches branch's decks with KLU converged
+(lin, slow_cold, hand run).

@@ -12,7 +12,7 @@
 * line from the bias block), whatever the mismatch of the tails, the sources and the replica's
 * tracking. A transconductor (MSA/MSB on the tail MQT, PMOS mirror MSLA/MSLB) integrates
 * gout - vref on CI; trg steers a bounded sink (MC1/MC2) at gout. Slow: about 7 nA of tail,
-* unity gain about 4 kHz, so a pulse's tail and the noise are untouched; while fast_a = 1 a
+* unity gain about 7 kHz, so a pulse's tail and the noise are untouched; while fast_a = 1 a
 * second transconductor on 20 uA joins trg through a switch and the loop settles within the fast
 * phase (about 2 MHz).
 *
@@ -133,9 +133,10 @@ XMSB trg in_gain st AVSS sg13_hv_nmos w=20u l=3u ng=1
 * gout above vref raises trg and the servo's sink current.
 XMSLA sm sm AVDD AVDD sg13_hv_pmos w=10u l=6u ng=1
 XMSLB trg sm AVDD AVDD sg13_hv_pmos w=10u l=6u ng=1
-* CI: the integrator, MIM 40.8u x 40.8u = 2.5 pF to AVDD: trg and the steering pair's other gate
+* CI: the integrator, MIM 31.6u x 31.6u = 1.5 pF to AVDD: trg and the steering pair's other gate
 * (pgt) both follow AVDD, so ripple does not steer the sink. Not larger: with 5 pF the fast loop
-* was still moving gout by 8 mV per 100 ns when the fast phase ended at slow_hot (wake bench).
+* was still moving gout by 8 mV per 100 ns when the fast phase ended at slow_hot, with 2.5 pF by
+* 3 mV (wake bench).
 XCI trg AVDD cap_cmim w=31.6u l=31.6u
 * steered sink: MC1/MC2 share 40 uA (MCT on the filtered tail line ngtb, 4 x MND); MC1 sinks
 * its part from gout, MC2 returns the rest to AVDD. trg against pgt steers it: 20 uA nominal,

@@ -16,7 +16,7 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   `gout`. `vref` = AVDD - RBR x 10 uA, with RBR = 140 k rppd (10 x R_L) on the bias block's
   in_gain line, so the baseline tracks R_L over process and temperature as before. During the
   fast phase a second tail (20 uA) makes the loop settle within the phase; afterwards the unity
-  gain is about 2 kHz.
+  gain is about 7 kHz.
 - **Bias: one larger reference mirror.** vref's spread is that of the in_gain copy of iref: the
   NMOS reference diode and its copies are now 24u/12u (0.3% sigma of current instead of about
   1.8%).
@@ -63,17 +63,28 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    trg by a switch that opens at the end of the phase (trg then moved 0.07 mV). Its mirror at
    5u/4u sat 0.2 V from trg's level and the fast loop settled 3 mV off the slow one (gout 4 mV
    above its final value at 2 us); at 12u/4u, 2.3 mV.
-6. **gout pole slowed from 5.1 ns to 7.8 ns** with 480 um2 input followers (gainb, tt): their
+6. **Wake-up: the fast loop still moving at the end of the fast phase** (slow_hot: gout 14 mV
+   from its final value, then 3 mV with CI at 2.5 pF; the replica settles late there and the
+   loop follows it). Fix: CI 1.5 pF and the servo's input resistor 50 k (its pole kept above the
+   fast crossover); the slow loop's unity gain rises to about 7 kHz.
+7. **Wake-up: the two transconductors' balance points 0.3 mV apart** (operating points with
+   fast_a high and low, four corners) still left slow_cold at -1.1 mV after the phase, the rest
+   being the gear-shift switches' charge. Fix: MFB 9.82u (three tries: 9.8u, 9.84u, 9.82u), which
+   moves the fast balance about +0.2 mV.
+8. **gout pole slowed from 5.1 ns to 7.8 ns** with 480 um2 input followers (gainb, tt): their
    input capacitance is close to proportional to their area and is not bootstrapped at signal
    frequencies. Followers of 240 um2 give 5.9 ns; the threshold error was then brought down in
    the comparator's own devices (doc/notes/disc.md).
 
 ## Open
 
-- The servo's slow tail is a few nA: its gm, and so the loop's unity gain (about 2 kHz), spreads
+- The servo's slow tail is a few nA: its gm, and so the loop's unity gain (about 7 kHz), spreads
   with process and temperature; not measured over corners.
-- A 50-PE pulse shifts the baseline by about 1 mV for some tens of us (the servo's response to
-  the pulse's area); not measured.
+- The fast and slow balance points are matched at schematic level by one device width; under
+  mismatch they differ by about the two transconductors' offsets (about 2 mV sigma), which the
+  slow loop removes only over some 25 us after a wake-up. Not run with mismatch.
+- A 50-PE pulse shifts the baseline by a few mV for some tens of us (the servo's response to
+  the pulse's area, about 60 mV us over a 25 us time constant); not measured.
 - Supply rejection above about 3 MHz (doc/runs.rst): the gout node's capacitance to AVSS (the
   pair's drain junctions, the follower's gate) and tia_out's, inside the rgc, keep gout from
   following AVDD there.
