@@ -228,8 +228,13 @@ Supply rejection (psrr, AVDD to gout minus the disc's threshold node): worst -7.
 4 MHz). Missed above about 3 MHz: the gout node's capacitance to AVSS (-9 dB there alone) and
 tia_out's lag inside the rgc (-15 dB at gout). Open.
 
-Baseline spread (base, 30 samples, tt): first cut 64 mV sigma (tail 71, bleed 21, the replica's
-tracking 18, the rest 14 mV by regression). Not run on the final circuit (see the report).
+Baseline spread (base, 30 samples, tt, ``signoff sim signoff/runs/gaindisc.toml base --samples
+30``): the final circuit gave gout 1373.7 mV below AVDD on average, sigma 4.43 mV (3 sigma
+13.3 mV, limit 30), extremes 1364.3 and 1385.4 mV, over the 26 samples whose operating point
+converged directly; 3 fell back to a transient operating point (the servo then unsettled: 1572
+to 1606 mV, not counted) and 1 had not finished when this was written. The replica's tracking in
+the same samples: 6.86 mV sigma. First cut: 64 mV sigma (tail 71, bleed 21, the replica's
+tracking 18, the rest 14 mV by regression).
 
 Operating points: with the servo and the new disc the whole-channel operating point falls back
 to ngspice's transient solution at some corner or another in decks without aids; hand runs show
