@@ -1,8 +1,8 @@
 * gainb: gain stage alone (bias + gain, loaded by disc), driven from 2.5 k sources like the rgc outputs
 * Prints: gain (small-signal, 100 kHz), gout baseline, gout bandwidth and pole, gain-stage output
 * noise (10 kHz to 1 GHz, source resistors noiseless), 1..50 PE step linearity, and V_DS - V_Dsat
-* of every signal-path device. tia_out/tia_ref rest at AVDD - 1.4 V (the rgc's planned level at
-* slow_cold, the least headroom); one photoelectron is 5.7 mV at tia_out (the plan, section 4).
+* of every signal-path device. tia_out/tia_ref rest at AVDD - 1.4 V (near the rgc's level at
+* slow_cold, the least headroom); one photoelectron is 5.7 mV at tia_out.
 .param vto={vdd-1.4}
 .param vpe=5.7m
 Vdd AVDD 0 {vdd}

@@ -1,9 +1,9 @@
 * hyst: discriminator trips, hysteresis and 1-PE propagation delay (bias + disc + lsdn)
-* vth from a source referred to AVDD through 10 k (1 nH, 1 pF pad), at the planned gout
+* vth from a source referred to AVDD through 10 k (1 nH, 1 pF pad), at a gout
 * baseline (AVDD - 1.4 V) plus 10 mV (0.5 PE). gout is driven through 14 k (the gain stage's
 * output resistance) with 200 fF for the gain stage's own drain capacitance, so that with the
 * disc input the gout pole is about 5 ns. DC: gout swept up through vth (the rising trip).
-* Transient: one photoelectron, the plan's shape before the gout pole (1 ns / 50 ns current through
+* Transient: one photoelectron, the chain's shape before the gout pole (1 ns / 50 ns current through
 * the 2.5 ns and 5 ns poles), 19.5 mV peak at gout; the hold-off steps; a slow fall for the
 * falling trip.
 Vdd AVDD 0 {vdd}
