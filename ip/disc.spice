@@ -153,7 +153,7 @@ XMHO3 AVSS hon ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 * timer: the falling edge of out (o3b rising) couples through CP (from ep, below) into pk; RP returns pk to AVSS
 * within about 10 ns, so MRN discharges rb once, at the edge. In a steady state MRN is off and rb
 * sits at AVDD through RR, so the hold-off never takes part in an operating point: only the edge
-* starts it. RR then recharges CR, and rb passes the inverter's threshold about 150 ns later
+* starts it. RR then recharges CR, and rb passes the inverter's threshold about 60 to 100 ns later
 * (RR CR ln 2), ending the hold-off.
 * CP: MIM 5.8u x 5.8u, about 50 fF. RP: rhigh 0.5u x 74u, about 200 k.
 XCP ep pk cap_cmim w=5.8u l=5.8u
@@ -167,8 +167,9 @@ XMEP2N ep epb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMPC pk o3 AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 * MRN: 4u/0.45u, discharges CR within about 3 ns of the edge.
 XMRN rb pk AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1
-* RR: rhigh 0.5u x 150u, about 410 k. CR: MIM 16.3u x 16.3u, about 0.4 pF.
-XRR AVDD rb AVSS rhigh w=0.5u l=150u
+* RR: rhigh 0.5u x 70u, about 190 k. CR: MIM 16.3u x 16.3u, about 0.4 pF. With 410 k the hold-off
+* ran past 200 ns at slow_hot and a photoelectron 300 ns after the last was missed (hitsn).
+XRR AVDD rb AVSS rhigh w=0.5u l=70u
 XCR rb AVSS cap_cmim w=16.3u l=16.3u
 * inverters: hon = NOT(rb) (high during the hold-off), hob = NOT(hon).
 XMIAP hon rb AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
