@@ -236,6 +236,11 @@ to 1606 mV, not counted) and 1 had not finished when this was written. The repli
 the same samples: 6.86 mV sigma. First cut: 64 mV sigma (tail 71, bleed 21, the replica's
 tracking 18, the rest 14 mV by regression).
 
+One hit a photoelectron under noise (merged, hitsn): slow_hot 10 edges for 12 pulses
+(errors 2, noise 1.61 mV rms against a 1.62 mV target) with the 410 k hold-off resistor; tt
+had not finished. The hold-off was then shortened (doc/notes/disc.md); hitsn on that circuit was
+not finished when this was written.
+
 Operating points: with the servo and the new disc the whole-channel operating point falls back
 to ngspice's transient solution at some corner or another in decks without aids; hand runs show
 the up shifter's latch (a behavioural stand-in made every failing case converge) and the

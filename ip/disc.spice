@@ -14,7 +14,7 @@
 * - hysteresis on the falling trip: while a hit lasts (out = 1, for up to about 3 us), MH
 *   sources I_h into d2, so gout must fall below vth by about I_h/gm1 (over the followers' gain)
 *   to turn out off.
-* - re-trigger hold-off: for about 150 ns after out falls, MHO sources I_H into d1, which holds
+* - re-trigger hold-off: for about 100 ns after out falls, MHO sources I_H into d1, which holds
 *   the rising trip well above vth while the pulse's tail and its noise pass the release point;
 *   then the rising trip returns to vth. The small hysteresis keeps the release point above the
 *   baseline at the lowest threshold; the hold-off keeps one hit a photoelectron under noise.

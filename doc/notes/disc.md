@@ -64,6 +64,12 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    fallback failed too) with rshunt = 1e11; with 1e10 it converged (0.61 mV). The bench now uses
    1e10 (10 uV at the 10 k and 14 k sources).
 
+7. **hitsn missed 2 of 12 photoelectrons at slow_hot** (merged, noise 1.61 mV rms, pulses
+   300 ns apart): the hold-off (about 210 to 240 ns there, from a release some 140 ns after the
+   pulse) still held the rising trip 15 mV up when the next pulse came. Fix: RR 410 k -> 190 k
+   (hold-off about 60 to 100 ns); rerun of hitsn at slow_hot and tt started, result in the
+   report, not here.
+
 ## Open
 
 - At wake-up the second stage's o2 rises about 0.34 V above AVDD and o3 falls about 0.5 V below
@@ -71,6 +77,7 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   third stage's width is not it: halved, the dip stayed).
 - The comparator's delay (50 to 60 ns at 10 mV of overdrive) is longer than the first cut's
   (15 ns): the larger devices that the threshold error needs load its internal nodes.
-- The hold-off runs 150 to 260 ns over the corners (rhigh's spread), the hysteresis timer 2 to
+- The hold-off runs about 60 to 120 ns over the corners (rhigh's spread, estimated from the
+  earlier 410 k runs), the hysteresis timer 2 to
   3.5 us; a second photoelectron within the hold-off is counted only if it exceeds the threshold
   by more than about 15 mV.
