@@ -28,6 +28,7 @@ build/kit.inc:
 include mk/seq.mk
 include mk/layout.mk
 include mk/runs.mk
+include mk/gaindisc.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py

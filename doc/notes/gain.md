@@ -1,0 +1,90 @@
+# gain: design notes (gain stage, baseline servo, bias)
+
+Runs are schematic-level ngspice runs through `signoff sim` at the corner named (hand runs of
+the same decks where a note says so). Figures of the current circuit are in `doc/runs.rst`.
+
+## What changed and why
+
+- **Baseline held by a servo.** The `gout` baseline is AVDD - R_L (I_tail - I_bleed + I_sink),
+  and 30 mismatch samples of the first cut (bench `base`, tt) gave a sigma of 64 mV: the tail
+  current (5.7 uA sigma, 71 mV at gout), the bleed (1.9 uA, 21 mV), the replica's tracking
+  `tia_out - tia_ref` (7.1 mV sigma, 2.6 V/V to gout: 18 mV) and the rest (14 mV). The replica's
+  tracking alone is above the 10 mV sigma that a 30 mV 3-sigma spread allows and lies in the rgc,
+  which stays as drawn, so no ratio of currents in the gain stage can meet it: the baseline is
+  now held by a slow servo. A transconductor (MSA/MSB, a few nA of tail) integrates
+  `gout - vref` on CI; its node trg steers a bounded sink (MC1/MC2, 0 to 40 uA, 20 uA nominal) at
+  `gout`. `vref` = AVDD - RBR x 10 uA, with RBR = 140 k rppd (10 x R_L) on the bias block's
+  in_gain line, so the baseline tracks R_L over process and temperature as before. During the
+  fast phase a second tail (20 uA) makes the loop settle within the phase; afterwards the unity
+  gain is about 7 kHz.
+- **Bias: one larger reference mirror.** vref's spread is that of the in_gain copy of iref: the
+  NMOS reference diode and its copies are now 24u/12u (0.3% sigma of current instead of about
+  1.8%).
+- **Supply rejection.** The tia_ref filter capacitor CREF returns to AVDD; vref's capacitor, the
+  integrator CI and the sink's reference line all follow AVDD.
+- **No overshoot at wake-up.** The drain sources' PMOS diode is now fed by MNB, a copy of the
+  tails' diode, not by the bias block's separate line, so the sources cannot conduct before the
+  tails do.
+- **Peak centred.** RS 2.62 k -> 2.52 k (the followers' load slowed the gout pole).
+
+## Design failures met, with cause and fix
+
+1. **Servo first cut: trim source with its gate on the integrator.** A PMOS trim source into
+   `gout` driven straight from the integrator node converged its operating point only by
+   ngspice's transient fallback at tt (gainb), which then left trg at AVDD (the servo had not
+   settled in the pseudo-transient) and gout 0.27 V off. Cause, found by removing parts in hand
+   runs: a node left floating between the fast tail's drain switch (off) and its current source;
+   then, with that fixed, the unbounded actuator: while gmin stepping held trg (driven only by
+   nA) near ground, the trim source was fully on. Fix: the fast tail's gate is switched instead
+   of its drain, and the actuator is a steered sink with a bounded range (MC1/MC2).
+2. **Whole-channel operating points still failed at some corners** (pe at slow_cold, ss_cold_hi,
+   tt, ss_cold_bcs, one or another after each change). Hand runs of the failing decks: opening
+   the servo loop, or moving the follower's gate off gout, or raising the servo's slow tail to
+   270 nA, or replacing the up shifter's latch by a behavioural model, each made the failing case
+   converge; none made all of them converge. Causes: trg is driven only by nA, so gmin and source
+   stepping hold it far from its solution until late, and the channel's other bistable or
+   high-gain parts (the up shifters' latches, the comparator) make the continuation fail. Fixes:
+   a `.nodeset` of trg at about 1 V below AVDD inside the gain cell (a guess only), and in the
+   whole-channel decks of these blocks `.option rshunt=1e10 itl1=1000` (100 pA/V from every node;
+   it moves the servo's balance and gout by under 1 mV, alike in a deck and its awake twin). With
+   both, every failing case converged directly. rshunt = 1e11 was not enough at ss_cold_hi.
+3. **Wake-up: gout 195 mV low after the fast phase** (wake bench, tt, with the servo's fast tail
+   fed from the nA q1 line): that line, pulled to AVDD asleep, needed microseconds to come down
+   through the fast tail's diode gate, so the fast tail never came on. Fix: its diode fed from
+   the sources' diode pdg (10 uA).
+4. **Wake-up: gout rose to AVDD when the fast phase ended** (tt): the fast tail's gate switches
+   (one to the tails' diode, one to AVSS) overlapped as fast_a fell and shorted the tails' diode
+   ip_gain to AVSS for a moment; the tails' lines, then filtered, held the dip. Fix: the fast tail
+   has its own diode (MNF2).
+5. **Wake-up: gout settled 17 to 24 mV low after the fast phase** (tt): the servo's one pair and
+   mirror served both phases, and when the 20 uA tail went off, the mirror's diode discharged
+   through the mirror into trg (about 0.15 pC, trg +50 mV); the slow loop then needed about
+   100 us. A 0.2 us fade of the tail did not help. Fix: a separate fast transconductor, joined to
+   trg by a switch that opens at the end of the phase (trg then moved 0.07 mV). Its mirror at
+   5u/4u sat 0.2 V from trg's level and the fast loop settled 3 mV off the slow one (gout 4 mV
+   above its final value at 2 us); at 12u/4u, 2.3 mV.
+6. **Wake-up: the fast loop still moving at the end of the fast phase** (slow_hot: gout 14 mV
+   from its final value, then 3 mV with CI at 2.5 pF; the replica settles late there and the
+   loop follows it). Fix: CI 1.5 pF and the servo's input resistor 50 k (its pole kept above the
+   fast crossover); the slow loop's unity gain rises to about 7 kHz.
+7. **Wake-up: the two transconductors' balance points 0.3 mV apart** (operating points with
+   fast_a high and low, four corners) still left slow_cold at -1.1 mV after the phase, the rest
+   being the gear-shift switches' charge. Fix: MFB 9.82u (three tries: 9.8u, 9.84u, 9.82u), which
+   moves the fast balance about +0.2 mV.
+8. **gout pole slowed from 5.1 ns to 7.8 ns** with 480 um2 input followers (gainb, tt): their
+   input capacitance is close to proportional to their area and is not bootstrapped at signal
+   frequencies. Followers of 240 um2 give 5.9 ns; the threshold error was then brought down in
+   the comparator's own devices (doc/notes/disc.md).
+
+## Open
+
+- The servo's slow tail is a few nA: its gm, and so the loop's unity gain (about 7 kHz), spreads
+  with process and temperature; not measured over corners.
+- The fast and slow balance points are matched at schematic level by one device width; under
+  mismatch they differ by about the two transconductors' offsets (about 2 mV sigma), which the
+  slow loop removes only over some 25 us after a wake-up. Not run with mismatch.
+- A 50-PE pulse shifts the baseline by a few mV for some tens of us (the servo's response to
+  the pulse's area, about 60 mV us over a 25 us time constant); not measured.
+- Supply rejection above about 3 MHz (doc/runs.rst): the gout node's capacitance to AVSS (the
+  pair's drain junctions, the follower's gate) and tia_out's, inside the rgc, keep gout from
+  following AVDD there.
