@@ -33,12 +33,8 @@ Vavddr AVDDr 0 {vdd}
 Vdvddr DVDDr 0 {dvdd}
 Xref AVDDr DVDDr twin
 
-* KLU as the linear solver: with the default one (SPARSE) the sleep operating point of the wake bench failed gmin
-* and source stepping at tt and slow_cold once a 30 fF capacitor was added in lsdn (and fell
-* back to a transient operating point that left the twin 33 to 110 mV off); KLU converged it by
-* dynamic gmin stepping at the four corners with the same solution (twin's gout within 1 nV).
-* No .noise runs here (KLU breaks .noise).
-.option klu
+* The linear solver is SPARSE with pivrel = 1e-2 (set for every bench in the sign-off
+* configuration); KLU, which ignores it, left operating points to the transient fallback.
 .control
 set num_threads=1
 save i(Vavdd) i(Vdvdd)

@@ -39,12 +39,9 @@ Xref AVDDr DVDDr twin
 * milliamperes). Without it the transient stopped at a clock edge once the channel was awake
 * ("timestep too small", tt, at 1.35 us and again at 1.80 us after the fast phase was lengthened;
 * doc/notes/integration.md).
-* KLU as the linear solver: with the default one (SPARSE) the sleep operating point of the wake bench failed gmin
-* and source stepping at tt and slow_cold once a 30 fF capacitor was added in lsdn (and fell
-* back to a transient operating point that left the twin 33 to 110 mV off); KLU converged it by
-* dynamic gmin stepping at the four corners with the same solution (twin's gout within 1 nV).
-* No .noise runs here (KLU breaks .noise).
-.option rshunt=1e11 klu
+* The linear solver is SPARSE with pivrel = 1e-2 (set for every bench in the sign-off
+* configuration); KLU, which ignores it, left operating points to the transient fallback.
+.option rshunt=1e11
 .csparam vddc={vdd}
 .csparam dvddc={dvdd}
 .control

@@ -6,7 +6,8 @@
 * iref: 10 uA with 10 Meg, 1 nH + 1 pF at the pin. vth: a source referred to AVDD through 10 k
 * (1 nH, 1 pF pad), at the gout baseline (AVDD - 1.37 V at tt, where the gain stage's servo holds
 * it) plus 10 mV (0.5 PE). gout is driven through 14 k, the gain stage's output resistance, and
-* passes vth at about 16 us. pwr_a/pwr_ab come from lsup, driven
+* starts 90 mV below vth (an operating point far from the trip), steps to 15 mV below it by
+* 1 us and passes vth at about 17 us. pwr_a/pwr_ab come from lsup, driven
 * by a bench logic source (1 ns edges through 100 ohm); lsdn's output drives a kit buffer input.
 * Prints error_mv (signed, mV). A sweep that finds no trip prints nothing, and the run fails.
 Vdd AVDD 0 {vdd}
@@ -34,7 +35,7 @@ Rth vths vthp 10k
 Lth vthp vth 1n
 Cth vth 0 1p
 * gout driven through 14 k
-Vg gs 0 pwl(0 {vdd-1.375} 1u {vdd-1.375} 31u {vdd-1.345})
+Vg gs 0 pwl(0 {vdd-1.45} 0.5u {vdd-1.45} 1u {vdd-1.375} 2u {vdd-1.375} 32u {vdd-1.345})
 Rg gs gout 14k
 Xd gout vth dout in_disc pwr_a pwr_ab AVDD 0 disc
 Xs dout hit DVDD 0 lsdn
@@ -46,18 +47,18 @@ Xbuf hbuf hit DVDD 0 sg13g2_buf_1
 .option rshunt=1e10 itl1=1000
 .control
 set num_threads=1
-tran 10n 31u
+tran 10n 32u
 let dhalf=v(dvdd)[0]/2
 set dh=$&dhalf
-meas tran h0 find v(hit) at=1u
+meas tran h0 find v(hit) at=2u
 echo "thr_hit_before_ramp_v = $&h0"
 if h0 gt $dh
   echo "thr: the output was high before the ramp reached vth"
   quit 1
 end
-meas tran vr find v(gout) when v(hit)=$dh rise=1 td=1u
-meas tran vt find v(vth) when v(hit)=$dh rise=1 td=1u
-meas tran pa find v(pwr_a) at=1u
+meas tran vr find v(gout) when v(hit)=$dh rise=1 td=2u
+meas tran vt find v(vth) when v(hit)=$dh rise=1 td=2u
+meas tran pa find v(pwr_a) at=2u
 echo "thr_pwr_a_v = $&pa"
 let err=(vr-vt)*1000
 echo "error_mv = $&err"

@@ -45,12 +45,9 @@ Xref AVDD DVDD twin
 * the sleep operating point: `in` near the booster's V_GS (0.61 to 0.79 V over the corners);
 * 100 GOhm from each node to ground, and Newton's iteration limit for the op
 .nodeset v(in)=0.7 v(xref.in)=0.7
-* KLU as the linear solver: with the default one (SPARSE) the sleep operating point failed gmin
-* and source stepping at tt and slow_cold once a 30 fF capacitor was added in lsdn (and fell
-* back to a transient operating point that left the twin 33 to 110 mV off); KLU converged it by
-* dynamic gmin stepping at the four corners with the same solution (twin's gout within 1 nV).
-* No .noise runs here (KLU breaks .noise).
-.option rshunt=1e11 itl1=1000 klu
+* The linear solver is SPARSE with pivrel = 1e-2 (set for every bench in the sign-off
+* configuration); KLU, which ignores it, left operating points to the transient fallback.
+.option rshunt=1e11 itl1=1000
 
 .control
 set num_threads=1

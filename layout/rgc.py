@@ -19,7 +19,7 @@ LT = {k: ly.layer(*v) for k, v in TEXT.items()}
 PORTS = ["in", "tia_out", "tia_ref", "ip_rgcs", "in_rgcb", "ikeep", "fast_a", "fast_ab",
          "pwr_a", "pwr_ab", "AVDD", "AVSS"]
 # probed by the benches: labelled so that they keep their names in the extraction
-PROBES = ["g1m", "bgm", "g1r", "bgr", "inr", "ng", "pg"]
+PROBES = ["g1m", "bgm", "g1r", "bgr", "inr", "ng", "pg", "rdr"]
 POWER = ("AVDD", "AVSS")
 
 

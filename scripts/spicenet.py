@@ -109,7 +109,10 @@ class Netlist:
                 inst = (tok[0], words[:-1], words[-1])
                 (stack[-1][2] if stack else self.top).append(inst)
             elif tok[0][0] in "rcld" and stack and len(tok) >= 3:
-                # two-terminal elements: their nets, as an instance of no subcircuit
+                # two-terminal elements: their nets, as an instance of no subcircuit; a
+                # resistor of 1 Tohm or more (the extraction's tie of a floating piece) is none
+                if tok[0][0] == "r" and len(tok) >= 4 and _huge(tok[3]):
+                    continue
                 stack[-1][2].append((tok[0], tok[1:3], None))
         if stack:
             raise NetlistError("unterminated .subckt %s" % stack[-1][0])
@@ -143,10 +146,14 @@ class Netlist:
         yield from visit(self.top, "", _top_net)
 
     def nets(self, subckt):
-        """The local nets of a subcircuit: its ports and every net its elements touch."""
+        """The local nets of a subcircuit: its ports and every net that a device touches. A net
+        that only capacitors touch (in an extracted netlist, the body of a resistor between its
+        contacts) holds no node of the circuit and is left out."""
         ports, insts = self.subckts[subckt]
         out = list(ports)
-        for _, nodes, _ in insts:
+        for inst, nodes, _ in insts:
+            if inst[0] == "c":
+                continue
             for n in nodes:
                 if n not in out:
                     out.append(n)
@@ -156,6 +163,13 @@ class Netlist:
         """The flattened paths and net maps of every instance of a subcircuit, below a prefix."""
         return [(p, m) for p, s, m in self.walk() if s == subckt and
                 (not under or p == under or p.startswith(under + "."))]
+
+
+def _huge(text):
+    try:
+        return spice_number(text) >= 1e12
+    except (NetlistError, ValueError):
+        return False
 
 
 def _top_net(n):

@@ -52,10 +52,10 @@ T = [0.0, 1e-9, 2e-9, 3e-9]
 CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 
-def run(tmp_path, nets, extra_args=(), deck=DECK, binary=True, raw="rails.raw"):
+def run(tmp_path, nets, extra_args=(), deck=DECK, binary=True, raw="rails.raw", cells=CELLS):
     """nets: {name: [4 values]}; avdd and dvdd default to steady 3.3 V and 1.2 V."""
     (tmp_path / "run.sp").write_text(deck)
-    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "cells.spice").write_text(cells)
     if not (tmp_path / "run.log").exists():
         (tmp_path / "run.log").write_text(CLEAN_LOG)
     v = {"avdd": [3.3] * 4, "dvdd": [1.2] * 4}
@@ -217,6 +217,25 @@ def test_a_net_not_saved_fails(tmp_path):
     r, f = run(tmp_path, nets)
     assert r.returncode != 0 and not f
     assert "xdut.xd.x" in r.stderr
+
+
+def test_resistor_body_piece_of_an_extraction_is_not_a_node(tmp_path):
+    # an extracted resistor's body: touched by capacitors and the 1e15 ohm tie alone, not saved
+    cells = CELLS.replace("Cd disc_out AVSS 10f\n",
+                          "Cd disc_out AVSS 10f\nCw1 AVSS net_12_93_146_45 9.3f\n"
+                          "Cw2 gout net_12_93_146_45 0.1f\nRfloat1 net_12_93_146_45 0 1e15\n")
+    r, f = run(tmp_path, quiet(), cells=cells)
+    assert r.returncode == 0, r.stderr
+    assert f["rail_avdd_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_net_with_a_device_is_still_required(tmp_path):
+    # the same piece with a resistor of 10 k on it is a node, and missing from the raw it fails
+    cells = CELLS.replace("Cd disc_out AVSS 10f\n",
+                          "Cd disc_out AVSS 10f\nRx gout net_12_93_146_45 10k\n")
+    r, f = run(tmp_path, quiet(), cells=cells)
+    assert r.returncode != 0 and not f
+    assert "net_12_93_146_45" in r.stderr
 
 
 def test_missing_deck_fails(tmp_path):
