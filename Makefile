@@ -47,7 +47,7 @@ $(BLOCK_BENCHES): all
 
 # After each run, its table of rows (written by signoff) is printed for the CI log.
 check: all
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $$(nproc) || exit 1; \
 	  t=build/signoff/$$(basename $$c .toml)/spec/table.md; \
 	  if [ -f $$t ]; then echo "== $$t"; cat $$t; fi; done
 

@@ -7,6 +7,7 @@
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
+.include $ROOT/build/benches/ns_afe.inc
 
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
@@ -15,7 +16,8 @@ Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
 Xs in cath sn sa sa sipm
 Xi iref AVDD irefpin
 * threshold: AVDD + v(thl), 1.4 V below AVDD for the first operating point
-Vthl thl 0 dc -1.4
+.param thlp=-1.4
+Vthl thl 0 dc {thlp}
 Xth vth AVDD thl 0 vthpin ofs=0
 Vone one 0 dc 1
 Vzero zero 0 dc 0
@@ -24,18 +26,27 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
-* Convergence aid for the mismatch samples: itl1 = 1000, rshunt = 1e11 (10 pA/V from every node
-* to ground) and a .nodeset of gout near its baseline. With these, 89 of the 90 samples of the
-* mismatch rows converged (fast_hot sample 6 fell back to a transient operating point, which
-* opcheck refuses); nodesets on in, tia_out and tia_ref as well, or one that follows the supply,
-* converged that sample but lost others (doc/notes/benches.md).
-.option itl1=1000 rshunt=1e11
+* For the first operating point: itl1 = 1000 and a .nodeset of gout near its baseline.
+.option itl1=1000
 .nodeset v(xdut.gout)={vdd-1.45}
+* Operating points: the first, with the threshold far from gout, converges by itself; the next,
+* with the threshold 10 mV above the baseline, start from it (every net's voltage becomes its
+* .nodeset through build/benches/ns_afe.inc, same corner and sample). Started from nothing, that
+* one failed gmin and source stepping at slow_cold (pe) and at the hot corners (lin), and fell
+* back to a transient operating point.
 .control
 set num_threads=1
 op
 let thl = v(xdut.gout) + 10m - v(avdd)
-alter vthl dc = $&thl
+let nsi = 0
+foreach nsn $ns_d_nets
+  let nsv = v($nsn)
+  alterparam ns_d_$&nsi = $&nsv
+  let nsi = nsi + 1
+end
+alterparam ns_d_use = 1
+alterparam thlp = $&thl
+reset
 op
 let gout_mv = v(xdut.gout)*1e3
 let dtia_mv = (v(xdut.tia_out) - v(xdut.tia_ref))*1e3

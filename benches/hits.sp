@@ -46,14 +46,12 @@ Xl2 ready DVDD ldbuf
 Xref AVDD DVDD twin
 
 .csparam vddc={vdd}
-* Convergence aid for the sleep operating point (asleep, `in` and the filtered bias lines carry
-* only nA): a .nodeset near the booster's V_GS on `in`, and rshunt = 1e11 (10 pA/V from every node
-* to ground; under 0.1 mV across a 1 M filter, alike in both channels). Without them the sleep
-* operating point failed at slow_cold (doc/notes/wake.md).
+* Operating point: a .nodeset near the booster's V_GS on `in` (asleep, `in` carries only nA),
+* itl1 = 1000 and the SPARSE solver with pivrel = 1e-2 (set for every bench in the sign-off
+* configuration). With rshunt = 1e11 here, or with KLU, it fell back to a transient operating
+* point at slow_hot or slow_cold (doc/notes/benches.md).
 .nodeset v(in)=0.7 v(xref.in)=0.7
-* The linear solver is SPARSE with pivrel = 1e-2 (set for every bench in the sign-off
-* configuration); KLU, which ignores it, left operating points to the transient fallback.
-.option rshunt=1e11 itl1=1000
+.option itl1=1000
 .csparam dvddc={dvdd}
 .csparam tb50c={tb50}
 .control

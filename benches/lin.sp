@@ -9,6 +9,7 @@
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
+.include $ROOT/build/benches/ns_afe.inc
 
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
@@ -24,7 +25,8 @@ I20 cath sn dc 0 EXP(0 65.306u 4.2u 1n 4.2u 50n)
 I50 cath sn dc 0 EXP(0 163.27u 5.2u 1n 5.2u 50n)
 Xi iref AVDD irefpin
 * threshold: AVDD + v(thl), 1.4 V below AVDD for the operating point, then the baseline + 10 mV
-Vthl thl 0 dc -1.4
+.param thlp=-1.4
+Vthl thl 0 dc {thlp}
 Xth vth AVDD thl 0 vthpin ofs=0
 Vone one 0 dc 1
 Vzero zero 0 dc 0
@@ -33,18 +35,27 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
-* Convergence aid for the mismatch samples: itl1 = 1000, rshunt = 1e11 (10 pA/V from every node
-* to ground) and a .nodeset of gout near its baseline. With these, 89 of the 90 samples of the
-* mismatch rows converged (fast_hot sample 6 fell back to a transient operating point, which
-* opcheck refuses); nodesets on in, tia_out and tia_ref as well, or one that follows the supply,
-* converged that sample but lost others (doc/notes/benches.md).
-.option itl1=1000 rshunt=1e11
+* For the first operating point: itl1 = 1000 and a .nodeset of gout near its baseline.
+.option itl1=1000
 .nodeset v(xdut.gout)={vdd-1.45}
+* Operating points: the first, with the threshold far from gout, converges by itself; the next,
+* with the threshold 10 mV above the baseline, start from it (every net's voltage becomes its
+* .nodeset through build/benches/ns_afe.inc, same corner and sample). Started from nothing, that
+* one failed gmin and source stepping at slow_cold (pe) and at the hot corners (lin), and fell
+* back to a transient operating point.
 .control
 set num_threads=1
 op
 let thl = v(xdut.gout) + 10m - v(avdd)
-alter vthl dc = $&thl
+let nsi = 0
+foreach nsn $ns_d_nets
+  let nsv = v($nsn)
+  alterparam ns_d_$&nsi = $&nsv
+  let nsi = nsi + 1
+end
+alterparam ns_d_use = 1
+alterparam thlp = $&thl
+reset
 save v(xdut.gout)
 tran 0.1n 5.8u 0 0.25n
 let g = v(xdut.gout)

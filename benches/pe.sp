@@ -8,6 +8,7 @@
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
+.include $ROOT/build/benches/ns_afe.inc
 
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
@@ -18,7 +19,8 @@ Xs in cath sn sa sa sipm
 Iph cath sn dc 0 ac 1 EXP(0 3.2653u 100n 1n 100n 50n)
 Xi iref AVDD irefpin
 * threshold: AVDD + v(thl), 1.4 V below AVDD for the operating point, then the baseline + 10 mV
-Vthl thl 0 dc -1.4
+.param thlp=-1.4
+Vthl thl 0 dc {thlp}
 Xth vth AVDD thl 0 vthpin ofs=0
 * the sequencer's awake state: pwr = 1, fast = 0
 Vone one 0 dc 1
@@ -28,18 +30,30 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
-* Convergence aid: a .nodeset of gout near its baseline (about 1.45 V below AVDD at every corner)
-* and itl1 = 1000. Without them the first operating point failed at slow_cold (gmin and source
-* stepping, then the transient fallback) once the bench fixture's sources were subcircuits.
+* For the first operating point: a .nodeset of gout near its baseline (about 1.45 V below AVDD
+* at every corner) and itl1 = 1000.
 .option itl1=1000
 .nodeset v(xdut.gout)={vdd-1.45}
+* Operating points: the first, with the threshold far from gout, converges by itself; the next,
+* with the threshold 10 mV above the baseline, start from it (every net's voltage becomes its
+* .nodeset through build/benches/ns_afe.inc, same corner and sample). Started from nothing, that
+* one failed gmin and source stepping at slow_cold (pe) and at the hot corners (lin), and fell
+* back to a transient operating point.
 .control
 set num_threads=1
 op
 let base = v(xdut.gout)
 set basev = $&base
 let thl = base + 10m - v(avdd)
-alter vthl dc = $&thl
+let nsi = 0
+foreach nsn $ns_d_nets
+  let nsv = v($nsn)
+  alterparam ns_d_$&nsi = $&nsv
+  let nsi = nsi + 1
+end
+alterparam ns_d_use = 1
+alterparam thlp = $&thl
+reset
 noise v(xdut.gout) Iph dec 40 10k 1G 1
 setplot noise2
 let vn = onoise_total

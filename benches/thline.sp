@@ -53,11 +53,9 @@ Xen en enc DVDD logicpin
 Xl1 hit DVDD ldbuf
 Xl2 ready DVDD ldbuf
 
-* Convergence aid for the sleep operating point, as in the wake bench (doc/notes/wake.md)
+* Operating point: as in the wake bench
 .nodeset v(in)=0.7 v(xref.in)=0.7
-* The linear solver is SPARSE with pivrel = 1e-2 (set for every bench in the sign-off
-* configuration); KLU, which ignores it, left operating points to the transient fallback.
-.option rshunt=1e11 itl1=1000
+.option itl1=1000
 .csparam dvddc={dvdd}
 .csparam tstopc={tstop}
 .csparam t1pec={t1pe}

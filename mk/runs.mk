@@ -3,7 +3,7 @@
 #   make crossings   each block's shortest bench at the six crossings (signoff/runs/crossings.toml)
 #   make matching    the replica's tracking and the hysteresis, 30 mismatch samples at tt
 #                    (signoff/runs/matching.toml)
-#   make mismatch    the project's mismatch rows of signoff/clupix.toml alone (linm at slow_hot and
+#   make mismatch    the gain stage's mismatch rows (signoff/runs/mismatch.toml: linm at slow_hot and
 #                    fast_hot, dcm at tt, 30 samples each)
 
 CROSSING_BENCHES := fe gainb hyst ls wakeb stab pe
@@ -17,4 +17,12 @@ matching: all
 	signoff sim signoff/runs/matching.toml dcm hyst --samples 30 -j 2 --out build/runs/matching
 
 mismatch: all
-	signoff sim signoff/clupix.toml linm dcm --samples 30 -j 2 --out build/runs/mismatch
+	signoff sim signoff/runs/mismatch.toml linm dcm --samples 30 -j 2 --out build/runs/mismatch
+
+# Nodesets from a deck's first operating point, for the benches around the analog top (Xdut)
+NS_FILES := ip/clupix_afe.spice ip/wires.spice $(foreach c,rgc bias gain disc lsup lsdn,ip/$(c).spice)
+all: build/benches/ns_afe.inc
+build/benches/ns_afe.inc: $(NS_FILES) scripts/nodesets.py scripts/spicenet.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/nodesets.py -o $@ --tag d \
+	  --inst "Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe" $(NS_FILES)
