@@ -8,6 +8,16 @@
 
 CROSSING_BENCHES := fe gainb hyst ls wakeb stab pe
 
+# The .save lines for every net of the macro, for the wake, startup and thline benches (their
+# post scripts read those nets and fail on any that is missing).
+MACRO_FILES := ip/seq_cosim.spice ip/clupix.spice ip/clupix_afe.spice ip/wires.spice \
+  $(foreach c,rgc bias gain disc lsup lsdn,ip/$(c).spice)
+all: build/benches/macro_save.inc
+build/benches/macro_save.inc: $(MACRO_FILES) scripts/savelist.py scripts/spicenet.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/savelist.py -o $@ ip/seq_cosim.spice ip/clupix.spice \
+	  $(foreach c,rgc bias gain disc lsup lsdn,ip/$(c).spice)
+
 .PHONY: crossings matching mismatch
 
 crossings: all
