@@ -10,6 +10,7 @@ AFE = """* afe
 .subckt clupix_afe in vth iref hit_raw AVDD AVSS DVDD DVSS
 Xd disc_out hit_raw DVDD DVSS lsdn
 Cg gout AVSS 12f
+Rl AVDD gout 14k
 .ends clupix_afe
 """
 LSDN = """* lsdn
