@@ -90,17 +90,12 @@ Xl2 ready DVDD ldbuf
 * the awake twin, whose gout sets the threshold
 Xref AVDD DVDD twin
 
-* Convergence aid for the sleep operating point (asleep, `in` and the filtered bias lines carry
-* only nA): a .nodeset near the booster's V_GS on `in`, and rshunt = 1e11 (10 pA/V from every node
-* to ground; under 0.1 mV across a 1 M filter, alike in both channels). Without them the sleep
-* operating point failed at slow_cold (doc/notes/wake.md).
+* Operating point: a .nodeset near the booster's V_GS on `in` (asleep, `in` carries only nA),
+* itl1 = 1000 and the SPARSE solver with pivrel = 1e-2 (set for every bench in the sign-off
+* configuration). With rshunt = 1e11 here, or with KLU, it fell back to a transient operating
+* point at slow_hot or slow_cold (doc/notes/benches.md).
 .nodeset v(in)=0.7 v(xref.in)=0.7
-* KLU as the linear solver: with the default one (SPARSE) the sleep operating point failed gmin
-* and source stepping at tt and slow_cold once a 30 fF capacitor was added in lsdn (and fell
-* back to a transient operating point that left the twin 33 to 110 mV off); KLU converged it by
-* dynamic gmin stepping at the four corners with the same solution (twin's gout within 1 nV).
-* No .noise runs here (KLU breaks .noise).
-.option rshunt=1e11 itl1=1000 klu
+.option itl1=1000
 .csparam vddc={{vdd}}
 .csparam dvddc={{dvdd}}
 .control
