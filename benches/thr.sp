@@ -6,21 +6,20 @@
 * iref: 10 uA with 10 Meg, 1 nH + 1 pF at the pin. vth: a source referred to AVDD through 10 k
 * (1 nH, 1 pF pad), at the gout baseline (AVDD - 1.37 V at tt, where the gain stage's servo holds
 * it) plus 10 mV (0.5 PE). gout is driven through 14 k, the gain stage's output resistance, and
-* starts 90 mV below vth (an operating point far from the trip), steps to 15 mV below it by
-* 1 us and passes vth at about 17 us. pwr_a/pwr_ab come from lsup, driven
+* follows AVDD 90 mV below vth through the power-up (to 3 us), steps to 15 mV below it by 4 us
+* and passes vth at about 20 us. pwr_a/pwr_ab come from lsup, driven
 * by a bench logic source (1 ns edges through 100 ohm); lsdn's output drives a kit buffer input.
 * Prints error_mv (signed, mV). A sweep that finds no trip prints nothing, and the run fails.
-Vdd AVDD 0 {vdd}
-Vdv DVDD 0 {dvdd}
+* supplies ramp up from 0 over 1 us: the run starts from nothing (uic) and has no operating point
+Vdd AVDD 0 pwl(0 0 1u {vdd})
+Vdv DVDD 0 pwl(0 0 1u {dvdd})
 * iref pin
-Iref 0 irefp 10u
+Iref 0 irefp pwl(0 0 1u 10u)
 Rref irefp 0 10Meg
 Lref irefp iref 1n
 Cref iref 0 1p
-* pwr: DVDD logic level (awake) through 100 ohm into lsup; the run starts awake, so no wake-up
-* transient (during which the blanked disc output may pulse) precedes the ramp
-Vpwr pwrs 0 {dvdd}
-Rpwr pwrs pwr 100
+* pwr: DVDD through 100 ohm into lsup (awake from power-up)
+Rpwr DVDD pwr 100
 Xup pwr pwr_a pwr_ab DVDD 0 AVDD 0 lsup
 Xb iref ip_rgcs in_rgcb ikeep ip_gain in_gain in_disc pwr_a pwr_ab AVDD 0 bias
 * the other bias outputs feed diodes like those of the blocks they serve
@@ -30,35 +29,37 @@ XL4 ip_rgcs ip_rgcs 0 0 sg13_hv_nmos w=2u l=4u
 XL5 ip_gain ip_gain 0 0 sg13_hv_nmos w=7.5u l=4u
 XL6 ikeep ikeep 0 0 sg13_hv_nmos w=1u l=20u
 * threshold pin
-Vth AVDD vths 1.36
+Bth vths 0 V = max(0, v(AVDD) - 1.36)
 Rth vths vthp 10k
 Lth vthp vth 1n
 Cth vth 0 1p
 * gout driven through 14 k
-Vg gs 0 pwl(0 {vdd-1.45} 0.5u {vdd-1.45} 1u {vdd-1.375} 2u {vdd-1.375} 32u {vdd-1.345})
+Vgr gsr 0 pwl(0 -1.45 3u -1.45 4u -1.375 5u -1.375 35u -1.345)
+Bg gs 0 V = max(0, v(AVDD) + v(gsr))
 Rg gs gout 14k
 Xd gout vth dout in_disc pwr_a pwr_ab AVDD 0 disc
 Xs dout hit DVDD 0 lsdn
 * kit buffer ports: X A VDD VSS
 Xbuf hbuf hit DVDD 0 sg13g2_buf_1
 .include $ROOT/build/kit.inc
-* rshunt: 100 pA/V from every node (1 nA into 10 k or 14 k: 10 uV). Without it the operating
-* point of some mismatch samples failed (1 in 200 with 10 pA/V; doc/notes/disc.md).
+* rshunt: 100 pA/V from every node (1 nA into 10 k or 14 k: 10 uV). The run starts from a
+* power-up (uic), not an operating point: started from one, 5 of 50 mismatch samples fell back
+* to a transient operating point (doc/notes/benches.md).
 .option rshunt=1e10 itl1=1000
 .control
 set num_threads=1
-tran 10n 32u
+tran 10n 35u 0 10n uic
 let dhalf=v(dvdd)[0]/2
 set dh=$&dhalf
-meas tran h0 find v(hit) at=2u
+meas tran h0 find v(hit) at=5u
 echo "thr_hit_before_ramp_v = $&h0"
 if h0 gt $dh
   echo "thr: the output was high before the ramp reached vth"
   quit 1
 end
-meas tran vr find v(gout) when v(hit)=$dh rise=1 td=2u
-meas tran vt find v(vth) when v(hit)=$dh rise=1 td=2u
-meas tran pa find v(pwr_a) at=2u
+meas tran vr find v(gout) when v(hit)=$dh rise=1 td=5u
+meas tran vt find v(vth) when v(hit)=$dh rise=1 td=5u
+meas tran pa find v(pwr_a) at=5u
 echo "thr_pwr_a_v = $&pa"
 let err=(vr-vt)*1000
 echo "error_mv = $&err"

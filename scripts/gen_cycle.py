@@ -91,15 +91,19 @@ Xl2 ready DVDD ldbuf
 Xref AVDD DVDD twin
 
 * Operating point: a .nodeset near the booster's V_GS on `in` (asleep, `in` carries only nA),
-* itl1 = 1000 and the SPARSE solver with pivrel = 1e-2 (set for every bench in the sign-off
-* configuration). With rshunt = 1e11 here, or with KLU, it fell back to a transient operating
-* point at slow_hot or slow_cold (doc/notes/benches.md).
+* itl1 = 1000, the SPARSE solver with pivrel = 1e-2 (set for every bench in the sign-off
+* configuration), and rshunt = 1e11 (10 pA/V from every node) at 3.3 and 3.6 V only: with it the
+* operating point fell back to a transient one at slow_hot, without it at tt; with KLU at
+* slow_cold (doc/notes/benches.md).
 .nodeset v(in)=0.7 v(xref.in)=0.7
 .option itl1=1000
 .csparam vddc={{vdd}}
 .csparam dvddc={{dvdd}}
 .control
 set num_threads=1
+if vddc gt 3.05
+  option rshunt=1e11
+end
 save v(hit) v(ready) v(xref.xa.gout) v(vth)
 tran 0.2n 18.6u 0 1n
 compose tp values {tp}
