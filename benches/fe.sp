@@ -1,8 +1,8 @@
 * fe: rgc block bench (front end alone): DC levels, Z_T, R_in, bandwidth, noise, 1-PE peak,
 * sleep levels of `in` with dark current, and the worst V_DS - V_Dsat of the signal path.
 * Not a locked bench: run by hand with the corner header that signoff writes (models, .temp,
-* .param vdd) and the cells bias and rgc before this deck. Bench conventions as the plan,
-* section 5: SiPM 100 pF + 10 ohm, cathode 30 V through 10 k with 100 nF, 1 nH bond wire and
+* .param vdd) and the cells bias and rgc before this deck. Bench conventions:
+* SiPM 100 pF + 10 ohm, cathode 30 V through 10 k with 100 nF, 1 nH bond wire and
 * 1 pF pad at `in`, iref 10 uA with 10 Meg and 1 nH + 1 pF at its pin.
 * The control lines come from bench sources through 100 ohm at AVDD level: lsup is not part of
 * this block bench; the channel benches drive them through the real lsup.

@@ -1,6 +1,6 @@
 * rgc: Clupix regulated common-gate input stage (AVDD domain, sg13_hv devices), the drawn core.
 *
-* Main stage (the plan, section 3, rgc): common-gate NMOS M1 (source = in, drain = tia_out),
+* Main stage: common-gate NMOS M1 (source = in, drain = tia_out),
 * common-source booster M2 (gate = in, drain = M1's gate through the gate stopper R_G) with a PMOS
 * current-source load ML, an NMOS sink MS at `in`, rppd load R_D from AVDD to tia_out with the MIM
 * C_D across it. Photocurrent flows into `in`, takes current from M1, and tia_out rises.

@@ -7,9 +7,10 @@ dosimeter. It takes the anode of a 100 pF SiPM, DC-coupled, and resolves single 
 wakes in 2 us. The analog path runs on sg13_hv devices at 3.0 to 3.6 V, the logic on 1.08 to
 1.32 V, over -40 to 85 C.
 
-This is the first cut: every block is transistors and the whole channel is simulated with its
-sequencer at four corners. Nothing is drawn yet, and the model and the logic's flow are still to
-come (see the open items below).
+Every block is transistors, the `rgc` input core is drawn (`layout/rgc.py`, on the kit's
+PCells) and extracted, and the whole channel is simulated with its sequencer at four corners
+with that core's extracted netlist. The channel's model and the logic's own sign-off (bench,
+reset test, flow) are still to come (see the open items below).
 
 ## Block diagram
 
@@ -102,7 +103,7 @@ Block-level figures (the make targets outside CI) are in `doc/runs.rst`; the dat
 ## Building and testing
 
 The project needs, on PATH: `ngspice` (45, with d_cosim), `iverilog`/`vvp`, `yosys` (with
-`read_slang`), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`read_slang`), `klayout` (it draws the core from `layout/rgc.py`), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 **`signoff`**, the sign-off command of this machine, which the project uses and does not
 contain. `.ci/run` checks for each and installs pytest where it is missing.
 
@@ -125,6 +126,8 @@ While designing, one bench at one corner: `signoff sim signoff/clupix.toml pe --
 `ip/` blocks and tops; `rtl/` the sequencer; `benches/` ngspice decks (one a locked bench, plus
 the project's own); `signoff/` the configuration, the locked limits (an unchanged copy) and the
 open items; `doc/` the datasheet, the design review, the design notes; `scripts/` and `mk/`
-build helpers; `tests/` the scripts' tests (no planted fault is built yet; the four planned
-faults are open items). The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
+build helpers; `tests/` the scripts' tests and, under `tests/faults/`, the planted faults (patches that
+`signoff run` applies to a copy: C_Cr left out, two M1 fingers swapped; the other two planned
+faults wait for the model and the logic's bench); `layout/` the core's layout script and its
+plot. The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
 `scripts/gen_cycle.py`, and a unit test checks that the committed deck is its output.

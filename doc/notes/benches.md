@@ -121,3 +121,44 @@ named; the figures of record are in `doc/runs.rst`.
     which races when ready rises under a high hit_raw. Fix: the latch's data is en_s (high
     whenever ready is); it maps onto sg13g2_dllrq_1 with RESET_B = rst_n & ready and
     GATE_N = hit_raw.
+
+## Operating points on the extracted core
+
+All on the channel with the drawn `rgc` core extracted (capacitance only), through `signoff run`
+or `signoff sim` and hand runs of the run decks' copies; the figures of record are in
+`doc/runs.rst`.
+
+17. **The whole solution turned NaN** (CI on the extracted core: 3 of 32 items passed; pe at
+    slow_cold after the threshold moved, thr samples, wake and pd fell back to a transient
+    operating point). The logs showed "singular matrix: check node xdut.xdisc.xcph.1" (a MIM
+    capacitor's node behind its 55 mohm series resistor, 18 S beside pA-level nodes) and every
+    node NaN in "Last Node Voltages". On the failing pe operating point (op-only copy,
+    slow_cold, threshold at the baseline + 10 mV): pivrel = 1e-2 or pivtol = 1e-18 converged;
+    rshunt = 1e12, vntol 1e-5 with abstol 1e-10, reltol 1e-3, itl1 = 10000 and gmin = 1e-14 did
+    not. Fix: pivrel = 1e-2 in the configuration for every run, and SPARSE in place of KLU in
+    the decks (KLU does not take it).
+18. **Which operating point converges was a coin toss.** The same op-only deck at slow_cold
+    converged with the threshold 56 and 40 mV over the baseline and failed at 60, 18 and 10 mV;
+    a change of one extracted net's name (rdr labelled) turned pe at slow_cold back to a
+    failure; thr lost 5 or 6 of 50 samples, other ones each time the deck changed; the twin
+    benches failed at slow_hot with rshunt = 1e11 and at tt without it. What converged every
+    time it was tried: nodesets from the same deck's own solution at the same corner. Fixes:
+    (a) pe, lin, linm and dcm solve the first operating point with the threshold far from the
+    baseline, then copy it net by net into .nodeset parameters (`scripts/nodesets.py`,
+    `alterparam`, `reset`) before the threshold moves to the baseline + 10 mV; (b) thr starts
+    from a power-up (`uic`, supplies ramped over 1 us) and has no operating point; (c) wake,
+    hits, cycle and thline take rshunt = 1e11 at 3.3 and 3.6 V only. A two-stage twin deck
+    (the twin alone, then the channel with the twin's nodesets) converged at tt and fell back
+    at slow_hot, where the twin alone failed; a DC sweep of AVDD as the first stage did not
+    help there either.
+19. **The twin beside an unpowered channel** (startup, all eight runs): the twin alone
+    converged by gmin stepping and the unpowered channel alone by Newton; together every
+    stepping failed, and the transient fallback left the twin's gout 220 mV low (1.708 V at tt
+    where its operating point is 1.928 V): the CI run's "settle 3 us, ready at 2.80 us,
+    early 1" came from that wrong reference, not from the circuit.
+20. **The rails script met 9 unsaved nets on the extracted core** (wake, every corner): R_Dr's
+    midpoint rdr, unlabelled in the layout, and eight pieces of poly between resistor contacts
+    that the capacitance extraction names by position (net_12_93_146_45 ...), which only
+    capacitors and the extraction's 1e15 ohm tie touch. Fix: rdr is labelled in the layout
+    script; a net that only capacitors touch is no node for the rails script and the save list
+    (`scripts/spicenet.py`, with tests); a net with a device on it is still required.
