@@ -14,6 +14,7 @@
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
+.include $ROOT/build/benches/ns_afe.inc
 
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}
@@ -39,13 +40,14 @@ I10 cath sn dc 0 EXP(0 3.2653u 3.20u 1n 3.20u 50n)
 I11 cath sn dc 0 EXP(0 3.2653u 3.50u 1n 3.50u 50n)
 I12 cath sn dc 0 EXP(0 3.2653u 3.80u 1n 3.80u 50n)
 Xi iref AVDD irefpin
-* threshold: 1.39 V below AVDD at the operating point (clear of the baseline at every corner, so
-* the discriminator's operating point is not near its trip), then moved to the baseline plus
-* 10 mV between 51 and 101 ns by the step source through Eth, whose gain the control sets (off
-* the noise source's 2 ns grid: a corner on the same instant as a noise step stopped the run)
-Vthl thl0 0 dc -1.39
-Vstep nstep 0 PWL(0 0 51n 0 101n 1)
-Eth thl thl0 nstep 0 0
+* threshold: 1.39 V below AVDD at the first operating point (clear of the baseline at every
+* corner, so the discriminator's is not near its trip), then the baseline plus 10 mV from the
+* start of the transient: its operating point starts from the first one (nodesets through
+* build/benches/ns_afe.inc, same corner). A step of the source during the run left the pin's
+* RC (10 k, the disc's threshold filter) 8 to 11 mV from its value at the first pulse at
+* slow_cold, slow_hot and fast_hot.
+.param thlp=-1.39
+Vthl thl 0 dc {thlp}
 Xth vth AVDD thl 0 vthpin ofs=0
 Vone one 0 dc 1
 Vzero zero 0 dc 0
@@ -63,9 +65,15 @@ Xl2 awake DVDD ldbuf
 set num_threads=1
 op
 let base = v(xdut.gout)
-let dth = base + 10m - vddc + 1.39
+let thl = base + 10m - vddc
 set basev = $&base
-set dthv = $&dth
+set thlv = $&thl
+let nsi = 0
+foreach nsn $ns_d_nets
+  let nsv = v($nsn)
+  alterparam ns_d_$&nsi = $&nsv
+  let nsi = nsi + 1
+end
 noise v(xdut.gout) Iph dec 40 10k 1G 1
 setplot noise2
 let vn = onoise_total
@@ -83,8 +91,11 @@ let sa = (sn[1,m-1] + sn[0,m-2])/2
 let r1 = sqrt(mean(sa*df)*length(df))
 let gn = $vnv/r1
 echo "calib_gain = $&gn"
-alter enz gain = $&gn
-alter eth gain = $dthv
+set gnv = $&gn
+alterparam ns_d_use = 1
+alterparam thlp = $thlv
+reset
+alter enz gain = $gnv
 save v(xdut.gout) v(hit_raw) v(vth)
 tran 0.1n 4.0u 0 1n
 let base = $basev
