@@ -44,13 +44,17 @@ Vavddr AVDDr 0 {vdd}
 Vdvddr DVDDr 0 {dvdd}
 Xref AVDDr DVDDr twin
 
-* Convergence aid for the twin's operating point: a .nodeset near the booster's V_GS on its `in`
-* (not on the unpowered channel's, where it made the operating point fail at slow_cold and fall
-* back to a transient one, leaving the twin drifting), and rshunt = 1e11 (10 pA/V from every node
-* to ground). doc/notes/integration.md.
-.nodeset v(xref.in)=0.7
+* Convergence aids for the operating point (twin awake, macro unpowered): the gain cell's own
+* .nodeset of trg near AVDD - 1 V holds for the unpowered macro too, where trg belongs at 0 V
+* (its AVDD is 0): set back to 0 there, the operating point converges by gmin stepping, and
+* with it every gmin and source stepping failed and the transient fallback left the twin's gout
+* 0.22 V off (tt). On the twin: `in` near the booster's V_GS, and its servo's slow-tail diode q3
+* (fed by nA, held near 0 by gmin stepping as trg is; 0.55 to 0.69 V over the corners) at 0.57 V,
+* without which slow_hot still fell back; rshunt = 1e11 (10 pA/V from every node to ground).
 * The linear solver is SPARSE with pivrel = 1e-2 (set for every bench in the sign-off
-* configuration); KLU, which ignores it, left operating points to the transient fallback.
+* configuration). doc/notes/integration.md.
+.nodeset v(xdut.xafe.xgain.trg)=0
+.nodeset v(xref.in)=0.7 v(xref.xa.xgain.q3)=0.57
 .option rshunt=1e11 itl1=1000
 .csparam dvddc={dvdd}
 .csparam trelc={trel}

@@ -72,6 +72,29 @@ cause and fix. All runs are schematic-level ngspice runs through `signoff sim` a
 12. **hitsn stopped at 50 ns** ("timestep too small; time = 5e-08", every corner). Cause: the
     threshold step's first corner fell on the noise source's 2 ns grid, two breakpoints at one
     instant. Fix: the step runs from 51 to 101 ns.
+13. **startup's operating point fell back to a transient one at every corner** (after the
+    servo merge; rails.py and opcheck refuse such a run, so all eight runs gave no value). The
+    fallback left the awake twin's gout at 1.708 V against its true 1.928 V (tt), and the SiPM
+    cathode at 24.8 V against 30 V (slow_hot): every figure taken against the twin was wrong
+    (end error 190 mV, ready 2.8 us). Cause: the gain cell carries `.nodeset v(trg)={vdd-1}`
+    (its servo integrator, driven by nA), and in the unpowered channel, whose AVDD is 0 V at the
+    operating point, that put trg 2 V above its own supply. Each circuit alone converged; with
+    both, dynamic and true gmin stepping and source stepping failed. Fix, in the deck only:
+    `.nodeset v(xdut.xafe.xgain.trg)=0` (the unpowered channel's true value); tt, slow_cold and
+    fast_hot then converged by dynamic gmin stepping. slow_hot still fell back (so did the twin
+    alone there, unless forced straight into gmin stepping): the twin's servo slow-tail diode q3,
+    fed by some nA through an 80 um long PMOS, is held near 0 V by gmin stepping as trg is. A
+    nodeset of q3 at 0.57 V (its value is 0.55 to 0.69 V over the corners) made all four converge
+    by dynamic gmin stepping. The twin's gout then equals its operating point alone (same
+    deck, channel removed) to within 1 uV: 1.928130 / 1.508673 / 1.474860 / 2.348410 V (tt /
+    slow_cold / slow_hot / fast_hot), and stays there all run. Not enough, tried first: the
+    twin's full tt operating point as nodesets referred to AVDD (slow_cold fell back), nodesets
+    of q3, st and sm together at slow_hot (fell back), `.option noopiter` with the trg nodeset
+    (slow_cold and slow_hot fell back). Tried and dropped: the twin asleep at the operating
+    point and woken in the transient (source stepping converged at every corner, but the woken
+    twin drifted 1.3 mV below its operating point by 10 us at tt while its servo's slow tail came
+    up, so it is no reference); the twin powered up from 0 V in the transient (its keeper lines
+    took microseconds to come down from the ramp, and gout sat 60 mV off after 2.3 us).
 
 ## Open in the benches
 
