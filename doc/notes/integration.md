@@ -95,6 +95,13 @@ cause and fix. All runs are schematic-level ngspice runs through `signoff sim` a
     twin drifted 1.3 mV below its operating point by 10 us at tt while its servo's slow tail came
     up, so it is no reference); the twin powered up from 0 V in the transient (its keeper lines
     took microseconds to come down from the ramp, and gout sat 60 mV off after 2.3 us).
+    Runs after the fix (`signoff sim ... startup`, schematic, tt / slow_cold / slow_hot /
+    fast_hot, both orders alike within 4 ns): settle 1.50 / 1.44 / none in 3 us / 1.38 us, early
+    0 / 0 / 1 / 0, ready 1.90 us after trel. At slow_hot gout ends 4.2 mV above the twin: the
+    channel's servo slow tail (q3 0.03 V against 0.55 V) is still off 3 us after trel, trg holds
+    the fast loop's value 10 mV from the slow loop's, and the keeper line ikeep is at 0.59 V
+    against 0.68 V. rail_avdd_v 0.50 / 0.39 / 0.47 / 0.60 V, at the disc's pk below AVSS. Both
+    are circuit results, open (doc/notes/disc.md, doc/notes/gain.md).
 
 ## Open in the benches
 
