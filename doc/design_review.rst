@@ -1,11 +1,12 @@
 Clupix design review
 ====================
 
-The plan (the Clupix architecture, sections 1 to 10) was reviewed before any design work by
+The plan (the Clupix architecture) was reviewed before any design work by
 readings that had no part in it and got only the requirements and the plan. They worked
 concrete cases by hand (no circuit was simulated) and reported only faults they could show,
 each with its failing case. The plan was then fixed. A second reading of the plan and the
-specification added the cases S1 and S2 below (found by reading; nothing was simulated then).
+specification added the cases S1 and S2 below (found by reading; nothing was simulated then). The cases R10 to R18 came later, from runs of
+the first cut outside CI; their last column says what covers each now and what is still open.
 
 Each row names the test or run that covers it. "Locked row" means a row of the
 specification's limits, run by ``signoff run`` in CI at the corners the row names; "own row"
@@ -117,3 +118,74 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - Locked row startup and own row startup_blanked (bench startup: ``early`` counts hit
        edges before ``ready``, plus one if ``ready`` rose before the baseline settled), both
        supply orders, every corner.
+   * - R10
+     - The 1-PE gain at ``gout`` moved about 6% with where ``vth`` sat against the baseline: the
+       disc's PMOS pair loaded the 14 k node with a state-dependent gate capacitance.
+     - high
+     - hv NMOS source followers between ``gout`` (and ``vth``) and the disc's pair; the
+       threshold is budgeted with their gain.
+     - Make target ``make gd-blocks`` (bench iso: largest change of the 1-PE peak 0.23% at
+       slow_hot, 0.14% at fast_hot, 0.37% at tt; slow_cold not measured, its operating points
+       fell back) and ``make thr200`` (200 samples: mean - 3 sigma -2.41 mV, mean + 3 sigma
+       +2.58 mV), recorded in ``doc/runs.rst``; locked row thr_error (50 samples) in CI.
+   * - R11
+     - ``gout`` baseline sigma 70 mV at tt: a difference of mirrored currents through 14 k.
+     - high
+     - A slow gear-shifted servo holds the baseline.
+     - Make target ``make gd-blocks`` (bench base, 30 samples at tt: sigma 4.43 mV over the 26
+       whose operating point converged). The linearity and 1-PE peak rows under mismatch at
+       slow_hot and fast_hot are the make target ``make mismatch``, not run on this circuit
+       (listed in ``signoff/pending``).
+   * - R12
+     - 10 mV of 1 MHz ripple on AVDD gave 53 mV at ``gout - AVDD``: the ``tia_ref`` filter
+       returned to AVSS while ``tia_out`` follows AVDD.
+     - high
+     - Filter capacitors return to the rail their line is referred to.
+     - Make target ``make gd-blocks`` (bench psrr): -21.4 dB worst below 2.5 MHz at tt, but
+       -6.0 to -8.7 dB at 10 MHz (limit -20 dB). Open, listed in ``signoff/pending``.
+   * - R13
+     - ``vth`` followed each pulse through the disc pair's gate capacitance; at wake-up the
+       pin jumped 0.34 V.
+     - high
+     - An RC to AVDD at the disc's ``vth`` input.
+     - Own rows vth_line_pulse, vth_line_wake and function_thresholds (bench thline) at every
+       corner in CI; those that still fail are in ``signoff/pending`` with their figures.
+   * - R14
+     - ``gout`` rose 0.5 V above AVDD at wake-up.
+     - medium
+     - The gain stage's bleeds and tails switch together; start-up pin sources referred to
+       their own supply.
+     - Own rows rails_wake_avdd, rails_wake_dvdd, rails_startup_avdd, rails_startup_dvdd
+       (benches wake and startup) in CI: ``gout`` no longer passes AVDD, but the disc's o3 and
+       pk still fall 0.39 to 0.60 V below AVSS (``signoff/pending``); the DVDD rows are met.
+   * - R15
+     - The 1-PE peak was 16.6 mV at fast_hot (0.6 mV of margin).
+     - medium
+     - Peak centred.
+     - Locked row peak_1pe at every corner, on the extracted core (17.39 to 21.43 mV, 1.39 mV
+       of margin); the crossings by ``make crossings`` (recorded in ``doc/runs.rst``).
+   * - R16
+     - pe and lin held ``vth`` at a fixed level; thr and two lin samples relied on the
+       transient fallback.
+     - medium
+     - ``vth`` from the awake baseline + 10 mV in every bench. Operating points without the
+       fallback: pivrel 1e-2, the first operating point reused as nodesets, thr from a
+       power-up, nodesets on the servo's nA nodes (``doc/notes/benches.md``,
+       ``doc/notes/integration.md``).
+     - Every bench in CI: ``scripts/opcheck.py`` and the rails and thline scripts fail a run
+       whose log shows the fallback.
+   * - R17
+     - The planned fault "booster load doubled" raised the main loop's margin.
+     - low
+     - Fault replaced: the replica's compensation capacitor left out.
+     - Fault rgc_no_ccr, caught by rgc_stability in CI.
+   * - R18
+     - At the lowest threshold the release sat below the baseline with a 3-sigma disc offset,
+       so ``hit_raw`` could stay high and ``ready`` stall.
+     - high
+     - A re-trigger hold-off and a smaller hysteresis; the sequencer's ``ready`` is bounded
+       (LIMIT_CYCLES) whatever ``hit_raw`` does.
+     - Make target ``make gd-blocks`` (bench rel: release 1.13 to 2.05 mV above the baseline
+       with +-3.3 mV of offset, at least 1 mV: met); own row function_noise (bench hitsn) in
+       CI; the sequencer's Icarus bench (``hit_raw`` stuck high: ``ready`` 2.84 us after
+       ``en``).
