@@ -406,3 +406,49 @@ the up shifter's latch (a behavioural stand-in made every failing case converge)
 servo's nA node as the two parts. The gain cell carries a nodeset of its integrator node; this
 branch's whole-channel decks use rshunt 1e10; the benches branch's decks with KLU converged
 (lin, slow_cold, hand run).
+
+The channel on the extracted core (2026-12-21)
+==============================================
+
+Run r3: ``signoff run signoff/clupix.toml -j 8 --out /tmp/r3`` at commit 928f2c3 (before hitsn
+and startup changed), with ``rgc`` from its drawn layout,
+extracted with capacitance only; every other block from its schematic. Two other jobs shared
+the machine. Figures tt / slow_cold / slow_hot / fast_hot.
+
+- pe: peak 19.37 / 21.43 / 20.71 / 17.39 mV; rise 12.87 / 13.99 / 14.45 / 11.74 ns; noise
+  1.49 / 1.33 / 1.60 / 1.65 mV rms; SNR 12.98 / 16.12 / 12.97 / 10.55 (extracted core).
+- lin: 0.98 / 0.58 / 0.54 / 0.96 %; 1-PE peak in that run 19.37 / 21.43 / 20.71 / 17.38 mV.
+- stab: main loop 61.6 / 63.9 / 58.3 / 58.8 deg, replica 82.8 / 83.0 / 84.0 / 82.3 deg.
+- wake: settle 1.60 / 1.63 / never (3.6 mV from the twin's baseline at the run's end) / 1.43 us;
+  ready 1.951 us after en at every corner. Rails: AVDD domain 0.51 / 0.57 / 0.49 / 0.60 V (the
+  disc's o3, its pk at fast_hot, below AVSS); DVDD domain 0.13 / 0.13 / 0.10 / 0.17 V.
+- pd (fast_hot): 0.691 uA. power (tt): 5.47 mW (AVDD 5.46, DVDD 0.010).
+- thr (50 samples, tt, from a power-up): mean +0.02 mV, sigma 0.96 mV, -1.99 to +1.91 mV;
+  mean - 3 sigma -2.85, mean + 3 sigma +2.89 mV (limit +-4). No sample lost its operating point.
+- hits: 0 errors at every corner; ready 2.151 / 2.151 / 2.251 / 2.151 us; the blanked 50 PE
+  pulse ends 133 / 164 / 119 / 119 ns before ready.
+- cycle (tt): 0 errors, 20 edges.
+- thline: vth during the 50 PE pulse 0.36 / (not measured) / 0.31 / 0.48 mV; after wake-up
+  0.0024 / - / 0.0061 / 0.0008 mV; threshold hits: 3 errors at tt, slow_hot and fast_hot (the
+  0.6, 3 and 12 PE pulses at thresholds of 0.5, 2.5 and 10 PE give no hit: the raw file at tt
+  shows 1.8, 9.6 and 41 mV of overdrive at gout, above the threshold for about 9 ns, while the
+  preamplifier, fully steered by the threshold's offset, does not flip). slow_cold fell back to
+  a transient operating point (not measured).
+- hitsn (the bench before its threshold was set from the start): errors 0 / 1 / 2 / 1. The
+  threshold was then still settling through the pin's RC at the first pulse (8 to 11 mV off);
+  with it set from the transient's start, fast_hot gave 0 errors (run t_hitsn, threshold
+  0.002 mV from its target).
+- startup: every run fell back to a transient operating point (fixed afterwards,
+  ``doc/notes/integration.md``; figures from the CI run below).
+
+The run took 36.7 minutes of wall time (217 CPU minutes). The project's mismatch rows of the
+gain stage (linm, dcm) were moved to ``make mismatch`` to keep CI near 30 minutes; they were not
+run on this circuit.
+
+Operating points, attempts (hand runs on copies of the run decks, ``doc/notes/benches.md``):
+pivrel 1e-2 (kept); rshunt removed (kept for pe, lin, linm, dcm; at 3.0 V only for wake, hits,
+cycle, thline); the first operating point as nodesets (kept for pe, lin, linm, dcm, hitsn);
+thr from a power-up (kept); a two-stage twin deck and a DC sweep of AVDD as the first stage
+(both dropped: slow_hot still fell back); KLU (dropped); nodesets of the whole twin from the tt
+solution (dropped: slow_cold fell back); the twin's q3 nodeset in thline (dropped: slow_hot
+fell back where slow_cold then converged).
