@@ -1,5 +1,5 @@
-Clupix datasheet (first cut, schematic)
-=======================================
+Clupix datasheet
+================
 
 Clupix is a hard-macro SiPM readout channel on IHP SG13G2 for a battery-powered scintillation
 dosimeter: a DC-coupled regulated common-gate input with a quarter-scale replica, a
@@ -7,10 +7,12 @@ source-degenerated gain stage, a continuous-time leading-edge discriminator with
 cascode mirror bank on a 10 uA reference, level shifters, and a small sequencer that blanks the
 discriminator until wake-up completes.
 
-Every figure below is from a schematic-level ngspice run (no layout is drawn yet); each names its
-run. "signoff run" is ``signoff run signoff/clupix.toml``, the CI command, on the tree of
-2026-12-20; "make NAME" is a block bench run at the four corners by that make target, recorded in
-``doc/runs.rst``.
+Each figure names its run and its source. "signoff run" is ``signoff run signoff/clupix.toml``,
+the CI command: run r3 of 2026-12-21 (``doc/runs.rst``), with the ``rgc`` input core from its
+drawn layout, extracted with capacitance only, and every other block from its schematic
+("extracted core"); the start-up figures come from the CI run of the same day. "make NAME" is
+a block bench run by that make target on the schematic, recorded in ``doc/runs.rst`` (the
+earlier circuit where that file says so).
 
 Operating conditions
 --------------------
@@ -46,61 +48,63 @@ Signal path
      - fast_hot
      - run
    * - 1-PE peak at gout (160 fC), mV
-     - 19.0
-     - 21.4
-     - 21.1
-     - 16.6
-     - signoff run (pe)
+     - 19.37
+     - 21.43
+     - 20.71
+     - 17.39
+     - signoff run (pe), extracted core
    * - rise time 10-90%, 1 PE, ns
-     - 11.1
-     - 11.8
-     - 11.5
-     - 10.1
-     - signoff run (pe)
+     - 12.87
+     - 13.99
+     - 14.45
+     - 11.74
+     - signoff run (pe), extracted core
    * - rms noise at gout (.noise, 10 kHz-1 GHz), mV
-     - 1.86
-     - 1.71
-     - 2.21
-     - 1.99
-     - signoff run (pe)
+     - 1.49
+     - 1.33
+     - 1.60
+     - 1.65
+     - signoff run (pe), extracted core
    * - SNR, 1 PE (estimate from .noise)
-     - 10.2
-     - 12.5
-     - 9.56
-     - 8.34
-     - signoff run (pe)
+     - 12.98
+     - 16.12
+     - 12.97
+     - 10.55
+     - signoff run (pe), extracted core
    * - worst deviation from a line through zero, 1-50 PE, %
-     - 0.99
-     - 1.64
-     - 3.30
-     - 0.81
-     - signoff run (lin)
+     - 0.98
+     - 0.58
+     - 0.54
+     - 0.96
+     - signoff run (lin), extracted core
    * - input stage: transimpedance at 1 MHz, k ohm; input resistance, ohm
      - 2.49; 3.9
      - 2.72; 4.0
      - 2.77; 4.6
      - 2.27; 4.0
-     - make fe
+     - make fe (first-cut core, schematic)
    * - booster loop phase margin, main / replica, deg
-     - 64.6 / 82.7
-     - 66.8 / 83.0
-     - 61.3 / 84.0
-     - 61.6 / 82.2
-     - signoff run (stab)
+     - 61.6 / 82.8
+     - 63.9 / 83.0
+     - 58.3 / 84.0
+     - 58.8 / 82.3
+     - signoff run (stab), extracted core
 
-The gout baseline sits about 1.4 V below AVDD (1.30 to 1.56 V over the corners, make gainb); the
+The gout baseline sits about 1.4 V below AVDD (1.25 to 1.53 V over the corners: 1.928, 1.509,
+1.475 and 2.348 V at tt, slow_cold, slow_hot and fast_hot in the wake run's twin); the
 threshold pin ``vth`` is referred to AVDD for that reason, and an application sets it 10 mV (half
 a photoelectron) above the baseline.
 
 Discriminator
 -------------
 
-Threshold error from mismatch, referred to gout, untrimmed: -3.13 / +2.62 mV at 3 sigma over 50
-seeded samples at tt (signoff run, thr; limit 4 mV). Hysteresis 6.8 to 8.9 mV, placed on the
-falling trip so that the rising trip lies at ``vth`` (systematic error -0.18 to -0.43 mV); the
-hysteresis is sized from the noise at gout (at least 3.5 sigma at slow_hot), so that one
-photoelectron gives one hit (make hyst; the own row function_noise runs 1-PE pulses with the
-channel's noise added).
+Threshold error from mismatch, referred to gout, untrimmed: -2.85 / +2.89 mV at 3 sigma over 50
+seeded samples at tt (signoff run, thr, schematic; limit 4 mV). The hysteresis (4.3 to 5.2 mV,
+make hyst before the last disc changes, schematic) lies on the falling trip, so that the rising trip lies at ``vth``; a
+re-trigger hold-off keeps one photoelectron to one hit under noise (the own row function_noise).
+A pulse that exceeds the threshold by 20% for only about 9 ns is missed at thresholds of 0.5,
+2.5 and 10 PE (thline, ``signoff/pending``): set the threshold at least 0.5 PE below the
+smallest pulse to be counted.
 
 Power and wake-up
 -----------------
@@ -113,25 +117,25 @@ Power and wake-up
      - corner
      - run
    * - active power, both supplies, 1 PE at 1 MHz
-     - 4.89 mW (AVDD 4.88 mW, DVDD 8 uW)
+     - 5.47 mW (AVDD 5.46 mW, DVDD 10 uW)
      - tt
-     - signoff run (power)
+     - signoff run (power), extracted core
    * - power-down current, both supplies, clock running at the pin
-     - 0.673 uA (AVDD 0.18 uA, DVDD 0.50 uA)
+     - 0.691 uA (AVDD 0.16 uA, DVDD 0.53 uA)
      - fast_hot
-     - signoff run (pd)
+     - signoff run (pd), extracted core
    * - wake-up, ``en`` to gout within 1 mV
-     - 1.33 to 1.52 us
+     - 1.43 to 1.63 us; at slow_hot not within 1 mV by 3.5 us (3.6 mV off)
      - all four
-     - signoff run (wake)
+     - signoff run (wake), extracted core
    * - start-up, later supply to gout within 1 mV, both orders
-     - 1.28 to 1.50 us
+     - 1.38 to 1.50 us; at slow_hot not within 1 mV (4.2 mV off)
      - all four
-     - signoff run (startup)
+     - CI run (startup), extracted core
    * - ``ready`` after ``en``
-     - 1.95 us (2.0 us at most by design)
+     - 1.95 us (2.0 us at most by design; 2.84 us with ``hit_raw`` held high, the sequencer's Icarus bench)
      - all four
-     - signoff run (wake)
+     - signoff run (wake), extracted core
 
 Use
 ---
@@ -148,5 +152,5 @@ Use
 Not yet characterised
 ---------------------
 
-The drawn and extracted input core, the channel's model, the sequencer's flow, the crossing
-corners, and mismatch of anything but the discriminator's threshold (see ``signoff/pending``).
+The channel's model, the sequencer's flow, the gain stage under mismatch at the hot corners,
+supply rejection above about 3 MHz, and the rows listed in ``signoff/pending``.

@@ -66,39 +66,40 @@ large capacitor has to recharge.
 
 ## Results
 
-Figures from `signoff run signoff/clupix.toml` (the CI command) on the schematic of every
-block (no layout is drawn yet), run on 2026-12-20; CI prints the same table from
-`build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row names
-(tt: tt, 3.3 V, 1.2 V, 27 C; slow_cold: ss, 3.0 V, 1.08 V, -40 C, wcs passives; slow_hot: the
-same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
+Figures from `signoff run signoff/clupix.toml` (the CI command), run r3 of 2026-12-21
+(`doc/runs.rst`), with the `rgc` core from its drawn layout, extracted with capacitance only,
+and every other block from its schematic; the start-up and hitsn figures are from the CI run of
+the same day, after those benches changed (named in `doc/runs.rst`). CI prints the same table
+from `build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row
+names (tt: tt, 3.3 V, 1.2 V, 27 C; slow_cold: ss, 3.0 V, 1.08 V, -40 C, wcs passives;
+slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 
 | row | bench | limit | worst | at | from | status |
 |---|---|---|---|---|---|---|
-| snr_1pe: 1-PE peak over rms noise (.noise estimate, 10 kHz-1 GHz) | pe | >= 6 | 8.34 | fast_hot | schematic | met on the schematic; the row asks for the extracted core (pending) |
-| rise_1pe: rise time 10-90%, 1 PE | pe | <= 20 ns | 11.8 ns | slow_cold | schematic | met on the schematic; extracted core pending |
-| peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 16.6 mV (21.4 at slow_cold) | fast_hot | schematic | met |
-| linearity, 1 to 50 PE | lin | <= 5% | 3.30% | slow_hot | schematic | met |
-| wake_up: en to gout within 1 mV | wake | <= 2 us | 1.52 us | slow_hot | schematic | met |
-| pd_current, both supplies | pd | <= 2 uA | 0.673 uA | fast_hot | schematic (sequencer as kit cells) | met |
-| active_power, both supplies | power | <= 10 mW | 4.89 mW | tt | schematic (sequencer as kit cells) | met |
-| thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -3.13 / +2.62 mV | tt | schematic | met |
-| rgc_stability: phase margin, main and replica loops | stab | >= 45 deg | 61.3 deg (replica 82.2) | slow_hot | schematic | met |
-| startup: later supply to gout within 1 mV, both orders | startup | <= 2 us | 1.50 us | slow_hot | schematic | met |
-| function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | schematic | met |
-| function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | schematic | met |
+| snr_1pe: 1-PE peak over rms noise (.noise estimate, 10 kHz-1 GHz) | pe | >= 6 | 10.55 | fast_hot | extracted core | met |
+| rise_1pe: rise time 10-90%, 1 PE | pe | <= 20 ns | 14.45 ns | slow_hot | extracted core | met |
+| peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 17.39 mV (21.43 at slow_cold) | fast_hot | extracted core | met |
+| linearity, 1 to 50 PE | lin | <= 5% | 0.98% | tt | extracted core | met |
+| wake_up: en to gout within 1 mV | wake | <= 2 us | not settled (3.6 mV off at 3.5 us) | slow_hot | extracted core | missed at slow_hot (pending); 1.43 to 1.63 us elsewhere |
+| pd_current, both supplies | pd | <= 2 uA | 0.691 uA | fast_hot | extracted core (sequencer as kit cells) | met |
+| active_power, both supplies | power | <= 10 mW | 5.47 mW | tt | extracted core (sequencer as kit cells) | met |
+| thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -2.85 / +2.89 mV | tt | schematic (bias, disc) | met |
+| rgc_stability: phase margin, main and replica loops | stab | >= 45 deg | 58.3 deg (replica 82.3) | slow_hot | extracted core | met |
+| startup: later supply to gout within 1 mV, both orders | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere |
+| function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
+| function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
 | model_peak | model | <= 10% | none | | | not built (pending) |
 | logic_bench, logic_reset | seq, reset | 0 | none | | | not built (pending) |
 | flow_violations, setup/hold slack slow and fast | flow | 0 / >= 0 ns | none | | | not built (pending) |
-| snr_1pe_stretch (stretch) | pe | >= 10 | 10.2 | tt | schematic | met |
-| rise_1pe_stretch (stretch) | pe | <= 10 ns | 11.1 ns | tt | schematic | missed (gates nothing) |
-| startup_blanked (own row): no hit before ready, ready not before the baseline settles | startup | 0 | 0 | every corner, both orders | schematic | met |
-| function_noise (own row): one hit a PE with the channel's noise | hitsn | 0 | 0 (12 of 12 pulses, one hit each, with 1.57 to 2.13 mV rms at gout) | every corner | schematic | met |
+| snr_1pe_stretch (stretch) | pe | >= 10 | 12.98 | tt | extracted core | met |
+| rise_1pe_stretch (stretch) | pe | <= 10 ns | 12.87 ns | tt | extracted core | missed (gates nothing) |
 
-Per corner (same run): peak 19.0 / 21.4 / 21.1 / 16.6 mV, rise 11.1 / 11.8 / 11.5 / 10.1 ns,
-SNR 10.2 / 12.5 / 9.56 / 8.34, linearity 0.99 / 1.64 / 3.30 / 0.81%, wake-up 1.34 / 1.35 /
-1.52 / 1.33 us, startup 1.29 / 1.33 / 1.50 / 1.28 us (tt / slow_cold / slow_hot / fast_hot).
-Block-level figures (the make targets outside CI) are in `doc/runs.rst`; the datasheet is
-`doc/datasheet.rst`.
+The project's own rows (same runs): function_noise (hitsn) and the rails, threshold-line and
+start-up blanking rows are listed with their figures in `signoff/pending` where they miss;
+rails_wake_dvdd and rails_startup_dvdd are met (0.17 and 0.20 V at most). The drawn core alone
+(`signoff run signoff/rgc.toml`: DRC, LVS, capacitance extraction, and its two loops' phase
+margin) is signed off in CI as well. Block-level figures (the make targets outside CI) are in
+`doc/runs.rst`; the datasheet is `doc/datasheet.rst`.
 
 ## Building and testing
 
