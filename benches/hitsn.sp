@@ -56,9 +56,11 @@ Xf fast zero DVDD logicpin
 Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
-* Convergence aid: a .nodeset of gout near its baseline (about 1.45 V below AVDD at every corner).
-* Without it the operating point failed at slow_cold (doc/notes/integration.md).
+* First operating point: a .nodeset of gout near its baseline (about 1.45 V below AVDD at every
+* corner) and rshunt = 1e12 (1 pA/V from every node; gout moves 0.1 mV). Without rshunt it fell
+* back to a transient operating point at slow_cold, with 1e11 at slow_hot (doc/notes/benches.md).
 .nodeset v(xdut.gout)={vdd-1.45}
+.option rshunt=1e12
 .csparam vddc={vdd}
 .csparam dvddc={dvdd}
 .control
