@@ -88,3 +88,11 @@ the same decks where a note says so). Figures of the current circuit are in `doc
 - Supply rejection above about 3 MHz (doc/runs.rst): the gout node's capacitance to AVSS (the
   pair's drain junctions, the follower's gate) and tia_out's, inside the rgc, keep gout from
   following AVDD there.
+- **Wake-up and start-up at slow_hot, with the drawn core** (CI run of 2026-12-21, wake and
+  startup, extracted core): gout ends 3.6 mV (wake, 3.5 us after en) and 4.2 mV (start-up, both
+  orders) from the awake baseline, so wake_up and startup miss at slow_hot. Cause, from the
+  start-up run: the slow tail's diode q3 (fed by nA, pulled to AVSS asleep) is still at 0.03 V
+  of its 0.55 V three microseconds after the fast phase, and trg holds the fast loop's value,
+  10 mV (at trg) from the slow loop's; ikeep is still rising. Not mended: the slow tail needs a
+  start (q3 set during the fast phase) or the fast phase a balance point that matches the slow
+  loop's at every corner. Listed in signoff/pending.
