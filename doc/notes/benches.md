@@ -162,3 +162,11 @@ or `signoff sim` and hand runs of the run decks' copies; the figures of record a
     capacitors and the extraction's 1e15 ohm tie touch. Fix: rdr is labelled in the layout
     script; a net that only capacitors touch is no node for the rails script and the save list
     (`scripts/spicenet.py`, with tests); a net with a device on it is still required.
+21. **hitsn counted the threshold's settling** (errors 1 / 2 / 1 at slow_cold / slow_hot /
+    fast_hot, 0 at tt): the threshold stepped from 1.39 V below AVDD to the baseline + 10 mV
+    at 51 to 101 ns, and the pin's 10 k with the disc's threshold filter left it 8 to 11 mV off
+    at the first pulse (thr_set_err_mv). Fix: the threshold sits at its value from the start of
+    the transient, whose operating point starts from the first one (as in pe); fast_hot, tt and
+    slow_hot then gave 0 errors and 0.002 to 0.003 mV of set error. That deck's first operating
+    point then fell back at slow_cold; rshunt = 1e12 converged it at the four corners (1e11
+    fell back at slow_hot).
