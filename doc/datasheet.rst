@@ -10,7 +10,8 @@ discriminator until wake-up completes.
 Each figure names its run and its source. "signoff run" is ``signoff run signoff/clupix.toml``,
 the CI command: run r3 of 2026-12-21 (``doc/runs.rst``), with the ``rgc`` input core from its
 drawn layout, extracted with capacitance only, and every other block from its schematic
-("extracted core"); the start-up figures come from the CI run of the same day. "make NAME" is
+("extracted core"); the start-up figures come from the CI run of the same day (commit
+3c3f271, ``doc/runs.rst``), which gave the others to the printed digits. "make NAME" is
 a block bench run by that make target on the schematic, recorded in ``doc/runs.rst`` (the
 earlier circuit where that file says so).
 

@@ -452,3 +452,24 @@ thr from a power-up (kept); a two-stage twin deck and a DC sweep of AVDD as the 
 (both dropped: slow_hot still fell back); KLU (dropped); nodesets of the whole twin from the tt
 solution (dropped: slow_cold fell back); the twin's q3 nodeset in thline (dropped: slow_hot
 fell back where slow_cold then converged).
+
+CI run of 2026-12-21 (commit 3c3f271)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 3c3f271, with an empty HOME, beside ``../shared``:
+exit 0 in 29 minutes 13 seconds of wall time (195 CPU minutes; one other ngspice job shared the
+machine). ``signoff run signoff/clupix.toml``: SIGNOFF OPEN, spec 13 of 29 items passed in
+1697 s, every miss on ``signoff/pending``, lock and faults (rgc_no_ccr caught) passed;
+``signoff run signoff/rgc.toml``: SIGNOFF PASS (DRC, LVS, capacitance extraction, core phase
+margin, fault m1_fingers_swapped caught). The unit tests: 98 checks of the sequencer's bench and
+80 script tests passed. pe, lin, wake, pd, power, thr, stab, hits, cycle and thline gave the
+figures of run r3 to the printed digits. Changed benches (extracted core):
+
+- startup, avdd_first 0 / 1: settle 1.496 / 1.500 (tt), 1.436 / 1.440 (slow_cold), not settled
+  (gout 4.17 / 4.16 mV above the twin's baseline at the end; slow_hot), 1.377 / 1.377 us
+  (fast_hot); early 0 except 1 at slow_hot (ready before the baseline settled; no early hit);
+  ready 1.901 us after the release of rst_n at every corner; rails AVDD domain 0.497 / 0.390 /
+  0.467 / 0.603 V (the disc's pk), DVDD domain 0.17 / 0.20 / 0.15 / 0.17 V at most. No run fell
+  back to a transient operating point.
+- hitsn: 0 errors at every corner; noise at gout 1.47 / 1.31 / 1.58 / 1.61 mV rms against
+  .noise targets of 1.49 / 1.34 / 1.61 / 1.65 mV; threshold 0.002 to 0.003 mV from its target.

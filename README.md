@@ -69,7 +69,8 @@ large capacitor has to recharge.
 Figures from `signoff run signoff/clupix.toml` (the CI command), run r3 of 2026-12-21
 (`doc/runs.rst`), with the `rgc` core from its drawn layout, extracted with capacitance only,
 and every other block from its schematic; the start-up and hitsn figures are from the CI run of
-the same day, after those benches changed (named in `doc/runs.rst`). CI prints the same table
+the same day (`.ci/run` on a clean clone of commit 3c3f271, which gave the other figures to the
+printed digits; `doc/runs.rst`). CI prints the same table
 from `build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row
 names (tt: tt, 3.3 V, 1.2 V, 27 C; slow_cold: ss, 3.0 V, 1.08 V, -40 C, wcs passives;
 slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
