@@ -132,10 +132,10 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - ``gout`` baseline sigma 70 mV at tt: a difference of mirrored currents through 14 k.
      - high
      - A slow gear-shifted servo holds the baseline.
-     - Make target ``make gd-blocks`` (bench base, 30 samples at tt: sigma 4.43 mV over the 26
-       whose operating point converged). The linearity and 1-PE peak rows under mismatch at
-       slow_hot and fast_hot are the make target ``make mismatch``, not run on this circuit
-       (listed in ``signoff/pending``).
+     - Make target ``make mismatch`` (``doc/runs.rst``, extracted core): baseline sigma 3.91 mV
+       over 26 samples at tt; linearity 0.55 to 1.14 % and 1-PE peak 17.27 to 20.84 mV over 52
+       samples at slow_hot and fast_hot. 12 of 90 runs fell back to a transient operating point,
+       so the rows stay open (``signoff/pending``).
    * - R12
      - 10 mV of 1 MHz ripple on AVDD gave 53 mV at ``gout - AVDD``: the ``tia_ref`` filter
        returned to AVSS while ``tia_out`` follows AVDD.

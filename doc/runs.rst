@@ -473,3 +473,21 @@ figures of run r3 to the printed digits. Changed benches (extracted core):
   back to a transient operating point.
 - hitsn: 0 errors at every corner; noise at gout 1.47 / 1.31 / 1.58 / 1.61 mV rms against
   .noise targets of 1.49 / 1.34 / 1.61 / 1.65 mV; threshold 0.002 to 0.003 mV from its target.
+
+make mismatch (2026-12-21, extracted core)
+------------------------------------------
+
+``signoff sim signoff/runs/mismatch.toml linm dcm --samples 30 -j 8 --out /tmp/mm`` at commit
+3c3f271's circuits (12.8 minutes, 82 CPU minutes). 12 of the 90 runs fell back to a transient
+operating point and give no figure (linm slow_hot samples 3, 4, 14, 16, 20, 28, 29; fast_hot 8;
+dcm tt samples 2, 5, 18, 26), so signoff counts all three rows as not measured. Over the runs
+that converged:
+
+- linm slow_hot (23 samples): linearity 0.55 to 0.92 %, 1-PE peak 20.54 to 20.84 mV.
+- linm fast_hot (29 samples): linearity 1.03 to 1.14 %, 1-PE peak 17.27 to 17.51 mV.
+- dcm tt (26 samples): gout baseline mean 1927.6 mV, sigma 3.91 mV (3 sigma 11.7 mV, limit
+  30 mV), 1919.2 to 1935.1 mV; the replica's tracking tia_out - tia_ref mean +0.97 mV, sigma
+  6.69 mV.
+
+Every figure measured holds its limit (linearity at most 5 %, peak 16 to 24 mV, baseline sigma
+at most 10 mV); the lost samples keep the rows open.
