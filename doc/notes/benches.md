@@ -170,3 +170,26 @@ or `signoff sim` and hand runs of the run decks' copies; the figures of record a
     slow_hot then gave 0 errors and 0.002 to 0.003 mV of set error. That deck's first operating
     point then fell back at slow_cold; rshunt = 1e12 converged it at the four corners (1e11
     fell back at slow_hot).
+
+## Attempts on gain_mismatch (operating points of the mismatch samples)
+
+The rows of `make mismatch` read "not measured" while any sample's operating point falls back to
+a transient one. Attempts so far, each on the committed linm/dcm decks of its day:
+
+1. SPARSE, itl1 = 1000, rshunt = 1e11 and a gout nodeset (item 7; schematic core): 89 of 90
+   converged. Superseded when the core was extracted.
+2. A gout nodeset that follows the supply, then nodesets on in, tia_out and tia_ref as well
+   (item 7; schematic core): 4 of 90 lost each. Dropped.
+3. The first operating point, with the threshold far from the baseline, copied into nodesets
+   before the threshold moves (item 18; extracted core; `make mismatch`, doc/runs.rst): 12 of 90
+   lost (linm slow_hot 7, fast_hot 1; dcm tt 4). Kept: the best so far.
+4. rshunt = 1e10 for the first operating point and 1e16 for the second (dcm, tt, 30 samples,
+   extracted core, hand run of a copy of the deck, /tmp/lead/dcm_rs): 5 of 30 lost (samples 13,
+   17, 20, 25, 26; the first operating point itself failed in four of them). Dropped.
+5. A 3 us transient from uic (no operating point) as the source of the nodesets, then the two
+   operating points (dcm, tt, copy of the deck, /tmp/lead/dcm_pt1): samples 1 and 4 of the first
+   four fell back (sample 1's operating point after the transient failed every stepping); the
+   run was stopped there. Dropped.
+
+The row stays listed (signoff/pending, gain_mismatch) with attempt 3's figures. In every sample
+that converged, each row holds its limit.
