@@ -88,11 +88,81 @@ the same decks where a note says so). Figures of the current circuit are in `doc
 - Supply rejection above about 3 MHz (doc/runs.rst): the gout node's capacitance to AVSS (the
   pair's drain junctions, the follower's gate) and tia_out's, inside the rgc, keep gout from
   following AVDD there.
-- **Wake-up and start-up at slow_hot, with the drawn core** (CI run of 2026-12-21, wake and
-  startup, extracted core): gout ends 3.6 mV (wake, 3.5 us after en) and 4.2 mV (start-up, both
-  orders) from the awake baseline, so wake_up and startup miss at slow_hot. Cause, from the
-  start-up run: the slow tail's diode q3 (fed by nA, pulled to AVSS asleep) is still at 0.03 V
-  of its 0.55 V three microseconds after the fast phase, and trg holds the fast loop's value,
-  10 mV (at trg) from the slow loop's; ikeep is still rising. Not mended: the slow tail needs a
-  start (q3 set during the fast phase) or the fast phase a balance point that matches the slow
-  loop's at every corner. Listed in signoff/pending.
+- **Wake-up and start-up at slow_hot, with the drawn core** (CI run of 2026-12-21; again in
+  `signoff sim ... wake --corner slow_hot`, /tmp/servo/w0, and `startup`, /tmp/servo/s0,
+  extracted rgc, the rest schematic): gout ends +3.60 mV (wake, 3.5 us after en) and +4.17 /
+  +4.16 mV (start-up, AVDD second / first) from the awake twin's baseline; settle never, early 1.
+  Cause, from the wake run's raw file: the fast phase ends (fast_a falls at 1.315 us after en)
+  while the replica is still settling. tia_ref is then 0.90 mV above its final value and falls
+  with about 110 ns (tia_out 0.16 mV), and the fast loop follows it with its own 80 ns: gout is
+  +2.25 mV and still falling 5 mV per 100 ns at the phase's end. After it, trg holds (2.06867 V
+  within 0.02 mV to the run's end), tia_ref settles and tref follows it through RREF/CREF
+  (0.67 mV), and with the gain of about 4 gout climbs to +3.6 mV. The same at start-up. With
+  the schematic rgc an earlier run of the same deck settled there in 1.34 us (+0.55 mV,
+  doc/runs.rst, "Wake-up (merged)"), so the drawn replica is likely the slower one. q3 is not the cause of these rows: it is pushed to -0.15 V while q1
+  falls (the channel of MQ3, 0.5u/80u, forms with its drain on q3) and climbs at 0.1 V/us, but
+  even at its level the slow transconductor (7 nA, 93 nS) moves gout by under 0.1 mV/us for a
+  2 mV error, so no slow loop removes a few mV within the 0.7 us left before the 2 us limit.
+  Attempts below; still missed, listed in signoff/pending.
+- **The slow transconductor starts about 10 us after a wake-up and moves the baseline by several
+  mV for tens of us** (hand runs of the wake deck to 25 us, 10 ns steps: slow_hot /tmp/servo/l1,
+  tt /tmp/servo/l2, extracted rgc; past the 4 us that wake and startup simulate). Asleep q3,
+  st and sm are off; awake the slow tail's chain comes up only with nA: q3 reaches its level
+  at about 9 us, then the tail (7 nA) pulls st from 1.68 V to 0.90 V (slow_hot, 8 to 12 us),
+  then the mirror's diode sm falls from 2.90 V (2.69 V at 25 us, still falling): its charge
+  (C_sm times its fall) is drawn from trg, which falls 22 mV by 25 us. gout: +3.5 mV until
+  12 us, then +12.0 mV at 25 us, rising 0.65 mV/us (slow_hot); at tt -0.3 mV at 4 us, -1.3 mV
+  at 10 us (trg floats until then and drifts +0.35 mV/us), then +2.2 mV at 22 us. So wake_up
+  and startup miss at every corner once a run lasts long enough; the 4 us decks cannot show
+  it. Bringing q3 up during the fast phase alone only moves the start earlier: st and sm still
+  settle with 7 nA (time constants of microseconds, C nV_T / I), and any tail or bias change
+  of the slow transconductor after the fast phase puts C_sm times the shift of sm onto CI (the
+  same charge as design failure 5). Not mended: the slow transconductor must be fully biased
+  (q3, st and sm at their levels) before the fast phase ends, or its start must not reach trg.
+
+## Attempts on wake_up (slow_hot)
+
+Each judged by a hand run of the slow_hot wake deck as `signoff sim` wrote it (/tmp/servo/w0:
+extracted rgc, the other blocks schematic), with only the change named; before: settle 3.5 us
+(never within 1 mV), end error +3.60 mV, ready 1.951 us after en.
+
+1. **Twice the fast transconductor** (MFA/MFB 20u and 19.64u, MFLA/MFLB 24u/4u, MQF 30u/4u:
+   40 uA, twice the fast loop's gm and crossover). Cause addressed: the fast loop's 80 ns lag
+   behind the settling replica at the phase's end. Run /tmp/servo/d3: end error +3.31 mV, settle
+   3.5 us (never). Reverted: 0.3 mV, and the rest is the replica's settling after the phase.
+2. **tia_ref filter switches four times wider** (MSRN/MSRP 4u/0.45u, dummies 2u; not the
+   servo's devices, a hand run only). Cause addressed: during the fast phase tref lagged tia_ref
+   by about 20 ns (switch resistance with CREF), and after it tref relaxed 0.67 mV onto a frozen
+   trg. Run /tmp/servo/d1: end error +1.82 mV, settle never; with attempt 1 as well
+   (/tmp/servo/d2) +1.60 mV. Not kept (outside the servo; still missed): tia_ref itself is then
+   still 0.6 to 0.7 mV from its final value when the phase ends.
+3. **A fast phase of 24 clock cycles** (sequencer FAST_CYCLES 24 instead of 21, 150 ns longer;
+   an Icarus build of rtl/seq.sv with that parameter, a hand run only). Cause addressed: the
+   replica's settling (about 110 ns) is not over when the phase ends. Run /tmp/servo/d4:
+   settle 1.494 us, end error +0.88 mV, ready 1.951 us: met within the deck's 3.5 us. Not kept
+   (the sequencer is not this block): it shortens the gap between fast and ready from about
+   0.6 to 0.45 us, and the hits deck's blanked 50 PE pulse (1.4 us after en) then starts inside
+   the fast phase: the fast loop integrates it and leaves the baseline wrong, and the hits deck
+   at slow_hot (the same Icarus build, /tmp/servo/h24) gives 3 errors (1 edge of 4: the 1, 2
+   and 10 PE pulses give no hit) where the committed sequencer gives 0 (/tmp/servo/h0,
+   `signoff sim ... hits --corner slow_hot`, ready 2.251 us, blank gap 119 ns).
+
+Three attempts: still missed with the gain cell's own lines. Best figure with the servo's lines
+only: +3.31 mV at the run's end (attempt 1, reverted, so the committed figure stays 3.60 mV);
+best overall 1.494 us (attempt 3, sequencer). And whatever the fast phase leaves, the slow
+transconductor's start (Open, above) moves gout by several mV some 10 to 25 us later.
+
+## Attempts on startup and startup_blanked (slow_hot)
+
+Same cause as wake_up (/tmp/servo/s0, AVDD first: rst_n released at 5.5 us, fast_a falls at 6.765 us with gout
++2.4 mV at 6.75 us and still falling, then trg held and tref relaxing; end error +4.17 / +4.16
+mV, early 1 in both orders). The three
+attempts above were judged on the wake deck; attempt 3 also on the start-up decks (below).
+
+Attempt 3 on the start-up decks (copies of /tmp/servo/s0's slow_hot decks with the 24-cycle
+build, /tmp/servo/st24_0 and st24_1): end error +1.42 / +1.41 mV, settle 3 us (never), early 1,
+ready 1.901 us after rst_n in both orders. Still missed: after the longer phase tia_out and
+tia_ref both still rise 0.3 mV over 1.5 us and gout climbs 1.3 mV with trg held (not traced
+further). Attempts 1 and 2 were not run on these decks. Three attempts: startup and
+startup_blanked still missed at slow_hot; best figure +1.41 mV (attempt 3, sequencer, which
+breaks function_corners); with the committed circuit +4.16 mV, early 1.
