@@ -112,8 +112,11 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   then the mirror's diode sm falls from 2.90 V (2.69 V at 25 us, still falling): its charge
   (C_sm times its fall) is drawn from trg, which falls 22 mV by 25 us. gout: +3.5 mV until
   12 us, then +12.0 mV at 25 us, rising 0.65 mV/us (slow_hot); at tt -0.3 mV at 4 us, -1.3 mV
-  at 10 us (trg floats until then and drifts +0.35 mV/us), then +2.2 mV at 22 us. So wake_up
-  and startup miss at every corner once a run lasts long enough; the 4 us decks cannot show
+  at 10 us (trg floats until then and drifts +0.35 mV/us), then +2.2 mV at 22 us. To 40 us
+  (/tmp/servo/l3 slow_cold, /tmp/servo/l4 fast_hot): within 0.1 mV until 12 us, then +11.3 mV
+  at 30 us and +9.1 mV at 40 us (slow_cold); within 1 mV until about 11 us, then +4.2 mV at
+  25 us and +3.0 mV at 40 us (fast_hot). So wake_up and startup miss at every corner once a
+  run lasts long enough; the 4 us decks cannot show
   it. Bringing q3 up during the fast phase alone only moves the start earlier: st and sm still
   settle with 7 nA (time constants of microseconds, C nV_T / I), and any tail or bias change
   of the slow transconductor after the fast phase puts C_sm times the shift of sm onto CI (the
