@@ -91,37 +91,38 @@ the same decks where a note says so). Figures of the current circuit are in `doc
 - **Wake-up and start-up at slow_hot, with the drawn core** (CI run of 2026-12-21; again in
   `signoff sim ... wake --corner slow_hot`, /tmp/servo/w0, and `startup`, /tmp/servo/s0,
   extracted rgc, the rest schematic): gout ends +3.60 mV (wake, 3.5 us after en) and +4.17 /
-  +4.16 mV (start-up, AVDD second / first) from the awake twin's baseline; settle never, early 1.
-  Cause, from the wake run's raw file: the fast phase ends (fast_a falls at 1.315 us after en)
-  while the replica is still settling. tia_ref is then 0.90 mV above its final value and falls
-  with about 110 ns (tia_out 0.16 mV), and the fast loop follows it with its own 80 ns: gout is
-  +2.25 mV and still falling 5 mV per 100 ns at the phase's end. After it, trg holds (2.06867 V
-  within 0.02 mV to the run's end), tia_ref settles and tref follows it through RREF/CREF
-  (0.67 mV), and with the gain of about 4 gout climbs to +3.6 mV. The same at start-up. With
-  the schematic rgc an earlier run of the same deck settled there in 1.34 us (+0.55 mV,
-  doc/runs.rst, "Wake-up (merged)"), so the drawn replica is likely the slower one. q3 is not the cause of these rows: it is pushed to -0.15 V while q1
-  falls (the channel of MQ3, 0.5u/80u, forms with its drain on q3) and climbs at 0.1 V/us, but
-  even at its level the slow transconductor (7 nA, 93 nS) moves gout by under 0.1 mV/us for a
-  2 mV error, so no slow loop removes a few mV within the 0.7 us left before the 2 us limit.
-  Attempts below; still missed, listed in signoff/pending.
+  +4.16 mV (start-up, AVDD second / first) from the awake twin's baseline; settle never, early
+  1. Cause, from the wake run's raw file: the fast phase ends (fast_a falls at 1.315 us after
+  en) while the replica is still settling. tia_ref is then 0.90 mV above its final value and
+  falls with about 110 ns (tia_out 0.16 mV), and the fast loop follows it with its own 80 ns:
+  gout is +2.25 mV and still falling 5 mV per 100 ns at the phase's end. After it, trg holds
+  (2.06867 V within 0.02 mV to the run's end), tia_ref settles and tref follows it through
+  RREF/CREF (0.67 mV), and with the gain of about 4 gout climbs to +3.6 mV. The same at
+  start-up. With the schematic rgc an earlier run of the same deck settled there in 1.34 us
+  (+0.55 mV, doc/runs.rst, "Wake-up (merged)"), so the drawn replica is likely the slower one.
+  q3 is not the cause of these rows: it is pushed to -0.15 V while q1 falls (the channel of MQ3,
+  0.5u/80u, forms with its drain on q3) and climbs at 0.1 V/us, but even at its level the slow
+  transconductor (7 nA, 93 nS) moves gout by under 0.1 mV/us for a 2 mV error, so no slow loop
+  removes a few mV within the 0.7 us left before the 2 us limit. Attempts below; still missed,
+  listed in signoff/pending.
 - **The slow transconductor starts about 10 us after a wake-up and moves the baseline by several
   mV for tens of us** (hand runs of the wake deck to 25 us, 10 ns steps: slow_hot /tmp/servo/l1,
-  tt /tmp/servo/l2, extracted rgc; past the 4 us that wake and startup simulate). Asleep q3,
-  st and sm are off; awake the slow tail's chain comes up only with nA: q3 reaches its level
-  at about 9 us, then the tail (7 nA) pulls st from 1.68 V to 0.90 V (slow_hot, 8 to 12 us),
-  then the mirror's diode sm falls from 2.90 V (2.69 V at 25 us, still falling): its charge
-  (C_sm times its fall) is drawn from trg, which falls 22 mV by 25 us. gout: +3.5 mV until
-  12 us, then +12.0 mV at 25 us, rising 0.65 mV/us (slow_hot); at tt -0.3 mV at 4 us, -1.3 mV
-  at 10 us (trg floats until then and drifts +0.35 mV/us), then +2.2 mV at 22 us. To 40 us
-  (/tmp/servo/l3 slow_cold, /tmp/servo/l4 fast_hot): within 0.1 mV until 12 us, then +11.3 mV
-  at 30 us and +9.1 mV at 40 us (slow_cold); within 1 mV until about 11 us, then +4.2 mV at
-  25 us and +3.0 mV at 40 us (fast_hot). So wake_up and startup miss at every corner once a
-  run lasts long enough; the 4 us decks cannot show
-  it. Bringing q3 up during the fast phase alone only moves the start earlier: st and sm still
-  settle with 7 nA (time constants of microseconds, C nV_T / I), and any tail or bias change
-  of the slow transconductor after the fast phase puts C_sm times the shift of sm onto CI (the
-  same charge as design failure 5). Not mended: the slow transconductor must be fully biased
-  (q3, st and sm at their levels) before the fast phase ends, or its start must not reach trg.
+  tt /tmp/servo/l2, extracted rgc; past the 4 us that wake and startup simulate). Asleep q3, st
+  and sm are off; awake the slow tail's chain comes up only with nA: q3 reaches its level at
+  about 9 us, then the tail (7 nA) pulls st from 1.68 V to 0.90 V (slow_hot, 8 to 12 us), then
+  the mirror's diode sm falls from 2.90 V (2.69 V at 25 us, still falling): its charge (C_sm
+  times its fall) is drawn from trg, which falls 22 mV by 25 us. gout: +3.5 mV until 12 us, then
+  +12.0 mV at 25 us, rising 0.65 mV/us (slow_hot); at tt -0.3 mV at 4 us, -1.3 mV at 10 us (trg
+  floats until then and drifts +0.35 mV/us), then +2.2 mV at 22 us. To 40 us (/tmp/servo/l3
+  slow_cold, /tmp/servo/l4 fast_hot): within 0.1 mV until 12 us, then +11.3 mV at 30 us and +9.1
+  mV at 40 us (slow_cold); within 1 mV until about 11 us, then +4.2 mV at 25 us and +3.0 mV at
+  40 us (fast_hot). So wake_up and startup miss at every corner once a run lasts long enough;
+  the 4 us decks cannot show it. Bringing q3 up during the fast phase alone only moves the start
+  earlier: st and sm still settle with 7 nA (time constants of microseconds, C nV_T / I), and
+  any tail or bias change of the slow transconductor after the fast phase puts C_sm times the
+  shift of sm onto CI (the same charge as design failure 5). Not mended: the slow transconductor
+  must be fully biased (q3, st and sm at their levels) before the fast phase ends, or its start
+  must not reach trg.
 
 ## Attempts on wake_up (slow_hot)
 
