@@ -158,10 +158,10 @@ transconductor's start (Open, above) moves gout by several mV some 10 to 25 us l
 
 ## Attempts on startup and startup_blanked (slow_hot)
 
-Same cause as wake_up (/tmp/servo/s0, AVDD first: rst_n released at 5.5 us, fast_a falls at 6.765 us with gout
-+2.4 mV at 6.75 us and still falling, then trg held and tref relaxing; end error +4.17 / +4.16
-mV, early 1 in both orders). The three
-attempts above were judged on the wake deck; attempt 3 also on the start-up decks (below).
+Same cause as wake_up (/tmp/servo/s0, AVDD first: rst_n released at 5.5 us, fast_a falls at
+6.765 us with gout +2.4 mV at 6.75 us and still falling, then trg held and tref relaxing; end
+error +4.17 / +4.16 mV, early 1 in both orders). The three attempts above were judged on the
+wake deck; attempt 3 also on the start-up decks (below).
 
 Attempt 3 on the start-up decks (copies of /tmp/servo/s0's slow_hot decks with the 24-cycle
 build, /tmp/servo/st24_0 and st24_1): end error +1.42 / +1.41 mV, settle 3 us (never), early 1,
