@@ -26,6 +26,20 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   tails' diode, not by the bias block's separate line, so the sources cannot conduct before the
   tails do.
 - **Peak centred.** RS 2.62 k -> 2.52 k (the followers' load slowed the gout pole).
+- **Supply rejection: cascoded tails with a feed-forward from AVDD.** The pair's sources follow
+  the inputs, and so AVDD (0.85 V/V). Three paths made gout lag AVDD above 300 kHz (hand AC
+  runs of the psrr deck, tt, ripple split at 10 MHz: gout alone 0.44 of the ripple, of which the
+  tails 0.29, the capacitance at gout and sb 0.21, tia_out - tref times the gain 0.17; the
+  threshold node 0.07): (1) sb coupled the ripple through the tail's C_gd into its filtered gate
+  line (2% of it above the line's 400 kHz corner, times gm R_L = 15 at gout); (2) the
+  AVSS-referred capacitance at gout and at sb; (3) tia_out's lag inside the rgc and tref's
+  divider (CREF against MB's gate). Now: tail cascodes MCA/MCB (gate ncg, a low-W/L diode fed
+  10 uA from the sources' diode) shield the tails' gates; CYA/CYB (1 pF each) from AVDD into the
+  cascodes' sources ya/yb, which do not move, feed jwC x ripple into the pair and cancel (2) and
+  most of (3)'s lag at gout; CTB (15 fF) from AVDD into gout's tail line moves gout down by about
+  0.07 of the ripple above 1 MHz, as the comparator's threshold node lags AVDD (its RC to AVDD
+  against the pad and the follower's gate); CREF 4 -> 8 pF with RREF 50 -> 25 k (same corner)
+  halves tref's divider error.
 
 ## Design failures met, with cause and fix
 
@@ -76,6 +90,52 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    frequencies. Followers of 240 um2 give 5.9 ns; the threshold error was then brought down in
    the comparator's own devices (doc/notes/disc.md).
 
+9. **Operating points with the tail cascodes.** (a) pe, tt and fast_hot: the first operating
+   point fell back to the transient solution. A .nodeset of ncg (1.45 V) mended pe at the four
+   corners, but then (b) the wake bench's asleep operating point failed outright at tt: asleep,
+   ya and yb hung between two off devices (cascode and tail) with only CYA/CYB on them, the fault
+   of failure 1; MKN5/MKN6 now take them to AVSS asleep. (c) wake still failed at slow_cold, with
+   or without the .nodeset (which also acts on an asleep channel, whose ncg is at AVSS); the
+   circuit before the cascodes converged directly there (hand op run of the same deck). Fix: no
+   .nodeset, and MNCD 2u/5u instead of 1.5u/5u (ncg 0.1 V lower): the hand op run of the wake
+   deck at slow_cold then converged directly (and of the pe deck at fast_hot, both operating
+   points, with MNCD 1.5u/5u). **Not mended:** with that circuit the wake bench fell back to the
+   transient operating point at tt (run /tmp/psrr/k_wake), and there was no time left to solve it
+   and to run the check set again. The cascode change is therefore reverted on this branch (see
+   Attempts on supply_rejection); its commit stays in the history for the next try.
+
+## Attempts on supply_rejection
+
+Row: AVDD ripple at gout - vtf at most -20 dB from 10 kHz to 10 MHz (bench psrr,
+signoff/runs/gaindisc.toml, schematic). Before: -7.66 / (transient fallback, threshold not
+landed) / (threshold not landed, -165 mV) / -8.79 dB (tt / slow_cold / slow_hot / fast_hot, run
+/tmp/psrr/p1 and /tmp/psrr/p1c), each at 10 MHz.
+
+1. **Tail cascodes, feed-forward into their sources, a matched path on gout's tail line and a
+   larger CREF** (the change described above, CTB 24 fF). Causes from hand AC runs of the psrr
+   deck (tt, fast_hot, slow_hot; gates of MA/MB held at DC, ideal capacitors on the tail lines,
+   cascodes alone): holding the tail lines took gout's own path from -14.5 to -22.7 dB at 1 MHz;
+   the cascodes alone left -7 dB at 10 MHz, mostly the lag of (2) and (3); CYA/CYB cancel that
+   lag, which left the threshold node's 0.07 and a real part from tref and MNB's output
+   conductance (x11 through the sources' mirror). Run: psrr, four corners, --out /tmp/psrr/p2,
+   schematic: -27.7 / (operating point failed) / -17.65 (at 631 kHz) / -23.6 dB. Kept, and tuned
+   in attempt 2.
+2. **CTB 24 fF -> 15 fF**: at slow_hot CTB's path, whose corner (the tail line's, about 500 kHz)
+   lies below the threshold node's (about 1 MHz), pulled gout 0.1 of the ripple below the
+   threshold near 600 kHz; at fast_hot the fast rgc and the larger threshold-node lag want more.
+   Run: psrr, four corners, --out /tmp/psrr/g_psrr, schematic, with the ncg .nodeset of failure 9
+   (MNCD 1.5u/5u, no MKN5/MKN6):
+   -23.96 (7.9 MHz) / -18.44 (355 kHz) / -19.60 (596 kHz) / -20.40 dB (10 MHz). Best worst
+   case; the same circuit's check set (runs /tmp/psrr/g_pe, g_lin): 1-PE peak 20.32 / 22.34 /
+   21.62 / 18.31 mV, rise 12.95 / 14.05 / 14.48 / 11.85 ns, SNR 12.56 / 15.44 / 12.54 / 10.37,
+   linearity 1.14 / 0.83 / 0.63 / 1.24 %, no fallback; wake's operating point failed (failure
+   9), so **reverted** with the whole cascode change. The slow corners' operating points come from ngspice's transient fallback (as
+   before the change; the threshold landed 9.98 mV above gout). Still missed at slow_cold and
+   slow_hot: CTB alone cannot match the threshold node's lag at both the slow and the fast
+   corners (15 fF: slow_hot -19.6, fast_hot -20.4; 24 fF: -17.65 and -23.6). Next step, not
+   tried: a tail-line corner near the threshold node's (RNA/RNB shorter, checked against the
+   mirror noise), or the threshold's lag matched inside disc.
+
 ## Open
 
 - The servo's slow tail is a few nA: its gm, and so the loop's unity gain (about 7 kHz), spreads
@@ -85,9 +145,11 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   slow loop removes only over some 25 us after a wake-up. Not run with mismatch.
 - A 50-PE pulse shifts the baseline by a few mV for some tens of us (the servo's response to
   the pulse's area, about 60 mV us over a 25 us time constant); not measured.
-- Supply rejection above about 3 MHz (doc/runs.rst): the gout node's capacitance to AVSS (the
-  pair's drain junctions, the follower's gate) and tia_out's, inside the rgc, keep gout from
-  following AVDD there.
+- Supply rejection (Attempts on supply_rejection): the circuit as it stands misses by 12 to
+  14 dB at 10 MHz. The tail-cascode change (attempts 1 and 2, reverted for an operating-point
+  fallback of the wake bench) reached -18.4 dB at slow_cold (355 kHz), -19.6 dB at slow_hot
+  (596 kHz), -20.4 dB at fast_hot and -24.0 dB at tt; CTB's path and the threshold node's lag
+  have unlike corners.
 - **Wake-up and start-up at slow_hot, with the drawn core** (CI run of 2026-12-21, wake and
   startup, extracted core): gout ends 3.6 mV (wake, 3.5 us after en) and 4.2 mV (start-up, both
   orders) from the awake baseline, so wake_up and startup miss at slow_hot. Cause, from the
