@@ -7,10 +7,6 @@
 * (90 uA) on the main side, MPB (110 uA) on gout, less the servo's sink (about 20 uA).
 * RLB = 14 k on the replica-side drain (gout, rises with light) and RLA = RLB/4 on the main side.
 * Gain = RLB/(RS + 2/gm), about 3.5: a ratio of two rppd resistors of one width.
-* Supply rejection: the tails are cascoded (MCA/MCB, gate ncg referred to AVSS), so the sources'
-* AVDD ripple no longer reaches the tails' gate lines; CYA/CYB feed AVDD ripple into the cascodes'
-* fixed sources to cancel gout's lag behind AVDD, and CTB into gout's tail line makes gout lag as
-* the comparator's threshold node does.
 *
 * Baseline servo: the gout baseline is AVDD - RBR x 10 uA (RBR = 10 RLB, the 10 uA in_gain
 * line from the bias block), whatever the mismatch of the tails, the sources and the replica's
@@ -46,41 +42,11 @@ XRLB AVDD gout AVSS rppd w=2u l=108u
 * RLA: RLB/4 = 3.5 k on the main side keeps the main drain 0.4 V below AVDD (PMOS headroom).
 XRLA AVDD da AVSS rppd w=2u l=27u
 
-* ---- tails: one long-L 200 uA NMOS under each source, cascoded ----
+* ---- tails: one long-L 200 uA NMOS under each source (no cascode: the headroom is one V_Dsat) ----
 * MTA/MTB: 150u/4u, ng=20, ratio 20 to MND; about 0.3 V saturation voltage (gm/I_D about 5.5 /V)
 * keeps the tail's gm, and so its noise and its gate line's noise at gout, low.
-XMTA ya ngta AVSS AVSS sg13_hv_nmos w=150u l=4u ng=20
-XMTB yb ngtb AVSS AVSS sg13_hv_nmos w=150u l=4u ng=20
-* MCA/MCB: tail cascodes, 40u/0.45u, ng=4, gate on ncg (referred to AVSS). The sources sa/sb follow
-* the inputs, which follow AVDD (0.85 V/V); uncascoded, sb coupled AVDD ripple through the tail's
-* C_gd into its filtered gate line (2% of the ripple above the line's corner, 0.3 V/V at gout).
-* Narrow: their drain junctions load sa/sb. ya/yb sit about 0.45 V above AVSS; sb is 0.8 V at
-* slow_hot, so each cascode keeps about 0.35 V.
-XMCA sa ncg ya AVSS sg13_hv_nmos w=40u l=0.45u ng=4
-XMCB sb ncg yb AVSS sg13_hv_nmos w=40u l=0.45u ng=4
-* MPCB: 20u/2u, a copy of MPD: 10 uA into MNCD. MNCD: 2u/5u, a low-W/L diode whose V_GS
-* (1.32 V at tt) sets ya/yb a tail's saturation voltage plus margin above AVSS. At 1.5u/5u
-* (1.43 V) the wake bench's operating point failed at slow_cold.
-XMPCB ncg pdg AVDD AVDD sg13_hv_pmos w=20u l=2u ng=2
-XMNCD ncg ncg AVSS AVSS sg13_hv_nmos w=2u l=5u ng=1
-* MKN4..6: asleep the cascodes' gate and sources go to AVSS (ya/yb would float between two off
-* devices; the wake bench's asleep operating point failed so).
-XMKN4 ncg pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMKN5 ya pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMKN6 yb pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-* CYA/CYB: supply feed-forward, MIM 26u x 26u = 1.0 pF from AVDD into each cascode's source.
-* ya/yb do not move, so each passes jwC x AVDD ripple, taken from the current that the pair draws
-* through its load: it cancels the AVSS-referred capacitance at gout and sb (drain junctions, the
-* follower's gate) and the lag of tia_out, which make gout lag AVDD above 1 MHz. No signal
-* reaches ya/yb.
-XCYA ya AVDD cap_cmim w=26u l=26u
-XCYB yb AVDD cap_cmim w=26u l=26u
-* CTB: MIM 3.2u x 3.2u (15 fF) from AVDD into gout's tail line ngtb: above the line's corner
-* it moves ngtb by about 0.5% of the ripple, and the tail pulls gout down by about 0.07 of it. The
-* comparator's threshold node lags AVDD by about as much (its RC to AVDD against the pad and the
-* follower's gate), so gout and the threshold move alike. 24 fF was too much at slow_hot (gout
-* 0.1 of the ripple below the threshold near 600 kHz), 15 fF is just short at fast_hot.
-XCTB ngtb AVDD cap_cmim w=3.2u l=3.2u
+XMTA sa ngta AVSS AVSS sg13_hv_nmos w=150u l=4u ng=20
+XMTB sb ngtb AVSS AVSS sg13_hv_nmos w=150u l=4u ng=20
 * MND: the tails' diode, 7.5u/4u (one finger of a tail), fed 10 uA by ip_gain.
 XMND ip_gain ip_gain AVSS AVSS sg13_hv_nmos w=7.5u l=4u ng=1
 * RNA/RNB: one gate-line filter per tail, rhigh 1u x 100u (about 150 k) with the tail's gate
@@ -134,14 +100,12 @@ XMKP2 pgt pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 * it and the gain is flat from DC to the gout pole.
 XCN da pgt cap_cmim w=12.1u l=12.1u
 
-* ---- tia_ref filter: about 25 k rhigh and 8 pF MIM (corner 0.8 MHz), shorted while fast ----
-* RREF: rhigh 1u x 16.5u (1480 ohm/sq with heads) = 25 k.
-XRREF tia_ref tref AVSS rhigh w=1u l=16.5u
-* CREF: MIM 73u x 73u = 8.0 pF (1.5 fF/um2), to AVDD: tia_ref hangs from AVDD through the
-* replica's load, so above the corner tref follows AVDD ripple as tia_out does. 8 pF, not 4:
-* tref's AVSS-referred load (MB's gate, the switches) held it 0.025 of the ripple off AVDD,
-* 0.09 at gout.
-XCREF tref AVDD cap_cmim w=73u l=73u
+* ---- tia_ref filter: about 50 k rhigh and 4 pF MIM (corner 0.8 MHz), shorted while fast ----
+* RREF: rhigh 1u x 33u (1480 ohm/sq with heads) = 50 k.
+XRREF tia_ref tref AVSS rhigh w=1u l=33u
+* CREF: MIM 51.6u x 51.6u = 4.0 pF (1.5 fF/um2), to AVDD: tia_ref hangs from AVDD through the
+* replica's load, so above the corner tref follows AVDD ripple as tia_out does.
+XCREF tref AVDD cap_cmim w=51.6u l=51.6u
 * MSRN/MSRP: transmission gate across RREF while fast_a = 1; minimum size to keep the charge it
 * leaves on CREF when it opens small (and partly cancelled between the two devices).
 XMSRN tia_ref fast_a  tref AVSS sg13_hv_nmos w=1u l=0.45u ng=1

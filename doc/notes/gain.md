@@ -26,21 +26,6 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   tails' diode, not by the bias block's separate line, so the sources cannot conduct before the
   tails do.
 - **Peak centred.** RS 2.62 k -> 2.52 k (the followers' load slowed the gout pole).
-- **Supply rejection: cascoded tails with a feed-forward from AVDD.** The pair's sources follow
-  the inputs, and so AVDD (0.85 V/V). Three paths made gout lag AVDD above 300 kHz (hand AC
-  runs of the psrr deck, tt, ripple split at 10 MHz: gout alone 0.44 of the ripple, of which the
-  tails 0.29, the capacitance at gout and sb 0.21, tia_out - tref times the gain 0.17; the
-  threshold node 0.07): (1) sb coupled the ripple through the tail's C_gd into its filtered gate
-  line (2% of it above the line's 400 kHz corner, times gm R_L = 15 at gout); (2) the
-  AVSS-referred capacitance at gout and at sb; (3) tia_out's lag inside the rgc and tref's
-  divider (CREF against MB's gate). Now: tail cascodes MCA/MCB (gate ncg, a low-W/L diode fed
-  10 uA from the sources' diode) shield the tails' gates; CYA/CYB (1 pF each) from AVDD into the
-  cascodes' sources ya/yb, which do not move, feed jwC x ripple into the pair and cancel (2) and
-  most of (3)'s lag at gout; CTB (15 fF) from AVDD into gout's tail line moves gout down by about
-  0.07 of the ripple above 1 MHz, as the comparator's threshold node lags AVDD (its RC to AVDD
-  against the pad and the follower's gate); CREF 4 -> 8 pF with RREF 50 -> 25 k (same corner)
-  halves tref's divider error.
-
 ## Design failures met, with cause and fix
 
 1. **Servo first cut: trim source with its gate on the integrator.** A PMOS trim source into
@@ -100,9 +85,10 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    .nodeset, and MNCD 2u/5u instead of 1.5u/5u (ncg 0.1 V lower): the hand op run of the wake
    deck at slow_cold then converged directly (and of the pe deck at fast_hot, both operating
    points, with MNCD 1.5u/5u). **Not mended:** with that circuit the wake bench fell back to the
-   transient operating point at tt (run /tmp/psrr/k_wake), and there was no time left to solve it
-   and to run the check set again. The cascode change is therefore reverted on this branch (see
-   Attempts on supply_rejection); its commit stays in the history for the next try.
+   transient operating point at tt (run /tmp/psrr/k_wake); a .nodeset of ncg at 1.32 V on top
+   made both tt and slow_cold fail (hand op runs of the wake deck). Not solved in the time left:
+   the cascode change is reverted on this branch (see Attempts on supply_rejection); its commit,
+   8d9c9ba, stays in the history for the next try.
 
 ## Attempts on supply_rejection
 
@@ -111,8 +97,23 @@ signoff/runs/gaindisc.toml, schematic). Before: -7.66 / (transient fallback, thr
 landed) / (threshold not landed, -165 mV) / -8.79 dB (tt / slow_cold / slow_hot / fast_hot, run
 /tmp/psrr/p1 and /tmp/psrr/p1c), each at 10 MHz.
 
+The change tried (commit 8d9c9ba, reverted): **cascoded tails with a feed-forward from
+AVDD.** The pair's sources follow the inputs, and so AVDD (0.85 V/V). Three paths made gout lag AVDD above 300 kHz (hand AC
+runs of the psrr deck, tt, ripple split at 10 MHz: gout alone 0.44 of the ripple, of which the
+tails 0.29, the capacitance at gout and sb 0.21, tia_out - tref times the gain 0.17; the
+threshold node 0.07): (1) sb coupled the ripple through the tail's C_gd into its filtered gate
+line (2% of it above the line's 400 kHz corner, times gm R_L = 15 at gout); (2) the
+AVSS-referred capacitance at gout and at sb; (3) tia_out's lag inside the rgc and tref's
+divider (CREF against MB's gate). The change: tail cascodes MCA/MCB (gate ncg, a low-W/L diode fed
+10 uA from the sources' diode) shield the tails' gates; CYA/CYB (1 pF each) from AVDD into the
+cascodes' sources ya/yb, which do not move, feed jwC x ripple into the pair and cancel (2) and
+most of (3)'s lag at gout; CTB (15 fF) from AVDD into gout's tail line moves gout down by about
+0.07 of the ripple above 1 MHz, as the comparator's threshold node lags AVDD (its RC to AVDD
+against the pad and the follower's gate); CREF 4 -> 8 pF with RREF 50 -> 25 k (same corner)
+halves tref's divider error.
+
 1. **Tail cascodes, feed-forward into their sources, a matched path on gout's tail line and a
-   larger CREF** (the change described above, CTB 24 fF). Causes from hand AC runs of the psrr
+   larger CREF** (as described, CTB 24 fF). Causes from hand AC runs of the psrr
    deck (tt, fast_hot, slow_hot; gates of MA/MB held at DC, ideal capacitors on the tail lines,
    cascodes alone): holding the tail lines took gout's own path from -14.5 to -22.7 dB at 1 MHz;
    the cascodes alone left -7 dB at 10 MHz, mostly the lag of (2) and (3); CYA/CYB cancel that
@@ -129,8 +130,9 @@ landed) / (threshold not landed, -165 mV) / -8.79 dB (tt / slow_cold / slow_hot 
    case; the same circuit's check set (runs /tmp/psrr/g_pe, g_lin): 1-PE peak 20.32 / 22.34 /
    21.62 / 18.31 mV, rise 12.95 / 14.05 / 14.48 / 11.85 ns, SNR 12.56 / 15.44 / 12.54 / 10.37,
    linearity 1.14 / 0.83 / 0.63 / 1.24 %, no fallback; wake's operating point failed (failure
-   9), so **reverted** with the whole cascode change. The slow corners' operating points come from ngspice's transient fallback (as
-   before the change; the threshold landed 9.98 mV above gout). Still missed at slow_cold and
+   9), so **reverted** with the whole cascode change. The slow corners' psrr operating points
+   came from ngspice's transient fallback (as before the change; the threshold landed 9.98 mV
+   above gout). Still missed at slow_cold and
    slow_hot: CTB alone cannot match the threshold node's lag at both the slow and the fast
    corners (15 fF: slow_hot -19.6, fast_hot -20.4; 24 fF: -17.65 and -23.6). Next step, not
    tried: a tail-line corner near the threshold node's (RNA/RNB shorter, checked against the
