@@ -37,7 +37,7 @@ XMKP in_disc pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- threshold line: RC to AVDD ----
 * RVT: rppd 1u x 75u, about 20 k; with the 10 k pin source and CVT the node's time constant is
-* about 0.2 us: a pulse's coupling through the follower's gate is held, and AVDD ripple above
+* about 0.4 us: a pulse's coupling through the follower's gate is held, and AVDD ripple above
 * the pad's corner reaches the node through CVT as it reaches gout through the load resistor.
 XRVT vth vtf AVSS rppd w=1u l=75u
 * CVT: MIM 93u x 93u, 13 pF to AVDD. A 50 PE pulse steers the whole tail into M2, whose V_SG
@@ -108,11 +108,14 @@ XRO o2 p8 AVSS rppd w=0.5u l=28u
 * and was slower to a 0.6 PE pulse (o3 peak 0.73 against 1.24 V, hand run, tt).
 XM9 o3 o2 AVDD AVDD sg13_hv_pmos w=12u l=4u ng=1
 XM10 o3 d1 AVSS AVSS sg13_hv_nmos w=6u l=8u ng=1
-* CO3: MIM 3.2u x 3.2u, about 15 fF, o3 to d2. At wake-up, before the followers' sinks are up,
-* d1 sits at AVSS (M10 off) while o2 falls from AVDD (M9 still off): o3 floated, and M9's
-* gate-drain capacitance pulled it 0.45 V below AVSS. d2 rises just before o2 falls, so CO3
-* lifts o3 first (hand run, tt: o3 at least -0.02 V). In a hit d2 rises with o3: it speeds o3.
-XCO3 o3 d2 cap_cmim w=3.2u l=3.2u
+* MNI/MPI: nfb = NOT(nf), a ratioed inverter: MPI (0.5u/20u, gate at AVSS) gives about 5 uA,
+* MNI (2u/0.45u) sinks several times that once the followers' sink line nf is up (nfb about
+* 0.01 V awake). MKO3n holds o3 at AVSS until then: at wake-up, before the sinks' line (2300
+* um2 of gates fed 10 uA, about 0.5 us) is up, d1 sits at AVSS (M10 off) while o2 falls from
+* AVDD (M9 still off), and M9's gate-drain capacitance pulled the floating o3 0.45 V below AVSS.
+XMNI nfb nf AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMPI nfb AVSS AVDD AVDD sg13_hv_pmos w=0.5u l=20u ng=1
+XMKO3n o3 nfb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * MOAP/MOAN: o3b = NOT(o3), NMOS four times the PMOS: switches near 1 V. MOBP/MOBN: out =
 * NOT(o3b), drives lsdn and the steering gates.
 XMOAP o3b o3 AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
