@@ -491,3 +491,25 @@ that converged:
 
 Every figure measured holds its limit (linearity at most 5 %, peak 16 to 24 mV, baseline sigma
 at most 10 mV); the lost samples keep the rows open.
+
+A faster discriminator, tried and reverted (branch disc, 2026-12-21)
+--------------------------------------------------------------------
+
+``signoff sim signoff/clupix.toml BENCH --corner C --out /tmp/disc/...`` on the circuit of
+commit 50c5892 (400 uA first stage, RO 15 k, first inverter near 1 V, logic one-shots, o3 held
+until the followers' sinks are up, CVT 13 pF), rgc extracted, the rest schematic; the circuit
+was then reverted to main's (``doc/notes/disc.md``, Attempts). Figures tt / slow_cold /
+slow_hot / fast_hot.
+
+- thline (run f5): errors 0 / (operating point failed) / 0 / 0, 5 edges each; g1 19.07 / - /
+  24.47 / 17.50 mV; vth during the 50 PE pulse 0.284 / - / 0.329 / 0.392 mV; after wake-up
+  0.071 / - / 0.094 / 0.054 mV.
+- wake (run f5): operating point failed / failed / rails AVDD 0.2349 V / 0.2726 V (the bias net
+  ip_rgcs, the disc not the worst net); DVDD 0.103 / 0.166 V at slow_hot / fast_hot.
+- hyst (run f7, tt, schematic): rising trip -0.973 mV, hysteresis 4.95 mV, 1-PE delay 18.9 ns,
+  hold-off 143 / 138 ns, AVDD current of the bench 1098.5 uA.
+- thr (run f6, 50 samples, tt, schematic): mean -0.92 mV, sigma 1.04 mV, -3.20 to +1.09 mV;
+  mean - 3 sigma -4.05 mV, mean + 3 sigma +2.21 mV (limit +-4: missed).
+- startup (run f8, tt, AVDD first = 0 only): rails AVDD 0.2583 V (the bias net ip_rgcs), DVDD
+  0.132 V; early 0; settle 1.4945 us. The other order was stopped (it ran beside two other
+  jobs).

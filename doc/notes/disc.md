@@ -16,20 +16,8 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   about 1.0 mV sigma at the pair's input with 240 um2 followers and the first-cut comparator,
   which the first 30-sample run confirmed (1.28 mV at gout). Larger followers load gout (see
   doc/notes/gain.md), so the comparator's own devices grew instead: pair 720 um2, loads and the
-  second stage's NMOS 384 um2, its PMOS mirror 384 um2, tail 100 uA. The comparator was then
-  slower (1-PE delay about 50 to 60 ns); the tail is now 400 uA (next item).
-- **Speed for pulses just over the threshold.** With the matched devices the first stage's
-  nodes d1/d2 carry about 3 pF (three 384 um2 gates and the pair's drains), so only current
-  buys speed: the tail is 400 uA (200 uA a side; gm1 about 3x that at 50 uA), the followers
-  80 uA, RO 15 k (o2 waits about 0.1 V from its balance level instead of 0.3 to 0.6 V), and the
-  first inverter switches near 1 V (NMOS four times the PMOS). The DC trip is unchanged: o3's
-  gain is so high that the inverter's threshold moves the trip by well under 0.1 mV. MH and MHO
-  were tripled with gm1. The disc now draws about 0.7 mA more from AVDD (about 2.3 mW at tt,
-  estimated; the power bench was not rerun).
-- **Threshold line: 13 pF.** At 400 uA the tail's V_SG step at cs during a 50 PE pulse couples
-  through M2 and MFV into vtf; with 6.5 pF the vth net moved 0.55 mV (thline, tt, run a1t),
-  with 13 pF 0.28 mV (hand run below). A capacitor on vof to AVDD (2 or 4 pF) did not help
-  (0.55 mV both): the follower restores vof, the charge still reaches vtf.
+  second stage's NMOS 384 um2, its PMOS mirror 384 um2, tail 100 uA. The comparator is slower
+  (1-PE delay about 50 to 60 ns).
 - **Threshold line.** RVT (20 k rppd) and CVT (6.5 pF to AVDD) at the threshold input: 0.2 us
   with the 10 k pin source.
 - **Small hysteresis, held while a hit lasts, and a re-trigger hold-off.** At the lowest threshold
@@ -82,72 +70,131 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    (hold-off about 60 to 100 ns); rerun of hitsn at slow_hot and tt started, result in the
    report, not here.
 
-8. **o3 fell 0.45 V below AVSS at wake-up** (wake, tt; the cause left open before): until the
-   followers' sinks are up (their 2300 um2 gate line is fed 10 uA: about 0.5 us) the gout
-   follower floats high, M1 is off and d1 sits at AVSS, so M10 is off; d2 rises and M6 pulls o2
-   down from AVDD while M9 is still off, and M9's gate-drain capacitance pulls the floating o3
-   below AVSS. Fix: CO3, 15 fF from o3 to d2: d2 rises just before o2 falls, so o3 is lifted
-   first (hand wake run, tt: o3 at least -0.017 V; 40 fF from o3 to AVSS instead: -0.22 V).
-9. **pk fell 0.4 to 0.6 V below AVSS about 1.2 us after the later supply** (startup, every
-   corner, both orders): the capacitor-coupled edge detectors pass every edge of their driver,
-   and the clamps (MPC, MHC) were not yet on. Fix: each start pulse is a NOR of the edge and
-   an RC-delayed copy of it (pk = NOR(out, dp), pkh = NOR(o3b, dh)); pk and pkh are logic and
-   rest low in every steady state, so the comparator keeps one DC solution. Pulses 7 ns (pk) and
-   15 ns (pkh) at tt (hand run).
-10. **The wake and thline operating points fell back at tt** (runs a2w, a2t) once CVT was two
-   6.5 pF MIM capacitors in parallel and CO3 was added. An op-only copy of the wake deck fell
-   back too; without either capacitor it converged, and with one 13 pF capacitor (93u x 93u)
-   and CO3 it converged (twin's gout 1.9281 V). Cause not found further (each MIM adds an inner
-   node behind its series resistor, doc/notes/benches.md item 17). Fix: one capacitor.
+## Attempts (hand runs and bench runs of 2026-12-21; the circuit was reverted, see the end)
 
-## Attempts on function_thresholds
+The attempts below were built as one faster circuit (commits dfe50ab and 50c5892 on branch
+`disc`), judged together and then reverted, because at its
+end the wake and thline operating points failed at corners where main converges and the
+threshold error missed its limit. Hand runs: a bench of bias, disc and lsdn (gout from an
+ideal 1-PE shape through 14 k and 200 fF, vth through the pin model; thresholds 0.5, 2.5 and
+10 times the 1-PE peak, pulses 0.6, 3 and 12 PE; schematic, folder /tmp/disc/q) and a wake-up
+copy of it; bench runs through `signoff sim` with the rgc core extracted. The hand bench gives
+2.4, 11.8 and 46 mV of overdrive where thline gives 1.8, 9.6 and 41 mV, and misses the same
+three pulses with main's circuit.
 
-Hand runs on a bench of bias, disc and lsdn (gout from an ideal 1-PE shape through 14 k and
-200 fF, vth from the pin model; thresholds 0.5, 2.5 and 10 times the 1-PE peak, pulses 0.6, 3 and
-12 PE; schematic, folder /tmp/disc/q). It gives 2.4, 11.8 and 46 mV of overdrive where thline
-gives 1.8, 9.6 and 41 mV, and misses the same three pulses with the circuit of main.
+### Analysis: the overdrive-time product against the comparator's speed
 
-Analysis. The 0.6 PE pulse is over the 0.5 PE threshold for about 30 ns with a peak of 1.8 to
-2.4 mV: some 40 to 55 mV ns. A comparator that integrates like one pole with unity-gain
-frequency f_u turns that into 2 pi f_u S; to carry o3 about 1 V it needs f_u of about 3 to 4
-GHz, while the first stage alone, gm1 of about 3 mS on about 3 pF, has some 160 MHz. So the
-gain must come from a cascade in which every stage settles within the pulse (d1/d2 about 5 ns,
-o2 within RO C, o3 slewing on M9's 25 uA), and the waiting level counts as much as the gain: at
-the 0.5 PE threshold the baseline sits four times farther below the threshold than the pulse
-rises above it, so each linear stage must first come back from four times the swing it then
-needs. Before: d1/d2 took 15 to 20 ns and never crossed for the 0.6 PE pulse (d2 - d1 at most
-+0.05 mV), o2 waited 0.32 V (0.5 PE) to 0.9 V (2.5 and 10 PE, saturated) from its balance,
-and the 12 PE pulse found d2 at 0.3 V below its balance (fully steered by 190 mV). What cannot
-be met with this structure: an overdrive much under the 1.8 mV of thline for 30 ns; the margin
-below that was not measured.
+The 0.6 PE pulse is over the 0.5 PE threshold for about 30 ns with a peak of 1.8 to 2.4 mV:
+some 40 to 55 mV ns. A comparator that integrates like one pole of unity-gain frequency f_u
+turns that into 2 pi f_u S at its output; to carry o3 about 1 V it needs f_u of about 3 to 4
+GHz, while the first stage alone (gm1 about 1 mS at 50 uA, about 3 mS at 200 uA, on about 3 pF
+at d1/d2: three 384 um2 gates and the pair's drains) reaches some 50 to 160 MHz. So the gain
+must come from a cascade in which every stage settles within the pulse, and the waiting level
+counts as much as the gain: at the 0.5 PE threshold the baseline sits four times farther below
+the threshold than the pulse rises above it, so each linear stage must first come back from
+four times the swing it then needs. Main's circuit (hand run, tt): d1/d2 take 15 to 20 ns and
+never cross for the 0.6 PE pulse (d2 - d1 at most +0.05 mV); o2 waits 0.32 V (0.5 PE) to
+0.9 V (2.5 and 10 PE, saturated) from its balance; for the 12 PE pulse d2 starts 0.3 V under
+its balance (the pair fully steered by 190 mV). The matched devices fix the capacitance, so
+only current, a lower o2 clamp and a lower decision level can buy speed, and each of them
+costs: current costs power (about 2.3 mW more for a 400 uA tail, within the 10 mW row) and
+coupling into the threshold line; the lower decision level moved the trip (attempt 3).
+What cannot be met with this structure and this matching: a decision on 1.8 mV for 30 ns
+without either a systematic trip shift near 1 mV or a regenerative stage (a Schmitt or latch
+after o3, which brings DC bistability back into the operating point, design failure 2).
 
-1. More current (tail 100 to 300 uA; the second stage follows, its devices copy the loads):
-   d1/d2 cross within the 0.6 PE pulse; the 12 PE pulse hits; 0.6 and 3 PE still none, o2
-   waiting 0.6 V from balance with RO 120 k (hand run v1, tt). Kept as a step.
-2. RO 120 k to 20 k, then 15 k with a 400 uA tail and 80 uA followers: 3 and 12 PE hit at
+### Attempts on function_thresholds
+
+1. More current: tail 100 to 300 uA (the second stage follows, its devices copy the loads).
+   d1/d2 cross within the 0.6 PE pulse; the 12 PE pulse hits; 0.6 and 3 PE none, o2 waiting
+   0.6 V from balance with RO 120 k (hand run, tt). Kept as a step.
+2. RO 120 k to 20 k, then 15 k, with a 400 uA tail and 80 uA followers: 3 and 12 PE hit at
    every corner tried; 0.6 PE hits at tt and slow_cold, misses at fast_hot (o3 peak 1.56 V,
-   the inverter's threshold near 1.8 V there; hand runs v8). Kept.
-3. The first inverter switching near 1 V (MOAN 4u, MOAP 1u): every pulse hits at tt and
-   fast_hot (o3 peak 2.7 V; hand runs a1), and thline at tt gives 0 errors (run a1t, folder
-   /tmp/disc/a1t, extracted core; before 3 errors, run t0). Kept. The four corners with the
-   final circuit: doc/runs.rst and the report of this change.
+   the first inverter's threshold near 1.8 V there; hand runs). Kept as a step.
+3. The first inverter switching near 1 V (NMOS 4u, PMOS 1u), with MH and MHO tripled for the
+   larger gm1: every pulse hits in the hand runs (tt, fast_hot, also at 1.9 mV of overdrive).
+   thline, extracted core, run /tmp/disc/f5 (final form of the circuit): 0 errors, 5 edges at
+   tt, slow_hot and fast_hot (main: 3 errors); slow_cold: the transient operating point failed
+   (as on main). hyst, tt, run /tmp/disc/f7 (schematic): 1-PE delay 18.9 ns (main 50 to 60),
+   hysteresis 4.95 mV, hold-off 143 / 138 ns, but the rising trip -0.97 mV (main -0.03 mV): o3
+   is not a high-gain node near the trip (it waits at 0.2 V with the baseline 10 mV under vth),
+   so the inverter's threshold sets the trip. thr (50 samples, tt, run /tmp/disc/f6): see the
+   end: the threshold error missed its limit. Reverted.
 
-## Attempts on rails_wake_avdd
+Best figure: 0 errors at tt, slow_hot and fast_hot with attempt 3, at the cost of the trip
+shift; with main's circuit 3 errors. The row stays pending.
 
-1. CO3 (design failure 8): hand wake run, tt, o3 -0.436 V (before) to -0.017 V; the wake bench
-   at the four corners: see the figures below.
+### Attempts on rails_wake_avdd
 
-## Attempts on rails_startup_avdd
+1. CO3, 15 fF from o3 to d2 (d2 rises just before o2 falls, so o3 is lifted first): hand wake
+   run, tt, o3 -0.436 V to -0.017 V. Wake, run /tmp/disc/f1: 0.2687 V at tt (worst net now the
+   NOR's inner node pkm, above AVDD), 0.2349 V at slow_hot (the bias net ip_rgcs); fast_hot fell
+   back to a transient operating point. CO3 also slowed o3 (1.38 against 2.06 V peak at 1.9 mV
+   of overdrive, hand runs) and thline at tt (run f1) counted a double hit on the 0.6 PE pulse
+   (errors 1, edges 6: out rose at 3456.5 ns, fell 4.6 ns later, rose at 3467.1 ns, with o3
+   lingering at the inverter's 1.0 V threshold). Reverted.
+2. MKO3n holds o3 at AVSS until the followers' sink line nf is up (nfb = NOT(nf), a ratioed
+   inverter MNI 2u/0.45u against MPI 0.5u/20u; no feedback): hand wake runs, o3 at least
+   -0.007 V (tt), -0.005 V (fast_hot). Wake, run /tmp/disc/f5: 0.2726 V at fast_hot and
+   0.2349 V at slow_hot (both the bias net ip_rgcs, the disc no longer the worst net: met);
+   tt and slow_cold: the transient operating point failed. Reverted with the rest.
 
-1. The edge detectors as logic one-shots (design failure 9): hand wake run, tt, pk -0.407 V to
-   -0.0002 V; the startup bench at the four corners: see the figures below.
+### Attempts on rails_startup_avdd
+
+1. The edge detectors as logic one-shots: pk = NOR(out, dp) and pkh = NOR(o3b, dh), dp and dh
+   RC-delayed copies of the edge (200 k, 50 / 100 fF), so pk and pkh are logic and rest low in
+   every steady state: pulses 7 ns (pk) and 15 ns (pkh), hand run, tt; hand wake run, tt: pk
+   -0.407 V to -0.0002 V. Startup, tt, AVDD first = 0 (run /tmp/disc/f8): rail_avdd 0.2583 V, the
+   bias net ip_rgcs the worst (main 0.497 V, the disc's pk); early 0, settle 1.4945 us. The other
+   order and the other corners were not run. Reverted with the rest.
+
+### The threshold line with the faster circuit (vth_line_pulse)
+
+With the 400 uA tail the tail's V_SG step at cs during the 50 PE pulse couples through M2 and
+MFV into vtf: vth moved 0.5476 mV (thline, tt, run /tmp/disc/a1t; main 0.36). A capacitor of 2
+or 4 pF from vof to AVDD did not help (hand runs, 0.55 mV both: the follower restores vof and
+the charge still reaches vtf); CVT 6.5 to 13 pF halved it (hand run 0.53 to 0.275 mV). thline,
+run f5: 0.284 / 0.329 / 0.392 mV at tt / slow_hot / fast_hot; vth_wake 0.071 / 0.094 / 0.054 mV.
+As two 6.5 pF capacitors in parallel, wake and thline at tt fell back (runs a2w, a2t); an
+op-only copy of the wake deck converged with either capacitor removed and with one 13 pF
+capacitor.
+
+### Operating points (item 3 of the task)
+
+thline at slow_cold failed its operating point with the faster circuit as with main's (run f5:
+the transient fallback failed too). No same-corner nodeset was tried: the circuit it would
+serve was reverted. On the faster circuit wake at tt and slow_cold failed theirs too (run f5),
+where main converges; op-only copies (tt) still fell back with the capacitor-coupled edge
+detectors restored, so no single part was found as the cause: every change of a MIM capacitor
+or a gate in the disc moved which corner converged (as doc/notes/benches.md item 18 found).
+
+### Why the circuit was reverted
+
+thr with the faster circuit (run /tmp/disc/f6, 50 samples, tt, schematic): mean -0.92 mV,
+sigma 1.04 mV, -3.20 to +1.09 mV; mean - 3 sigma -4.05 mV, mean + 3 sigma +2.21 mV (limit
+-4 / +4; main -2.85 / +2.89 mV): missed. The
+rising trip's systematic shift (-0.97 mV, attempt 3) and a slightly wider spread bring the
+threshold error back past its limit, and the wake and thline operating points failed at tt and
+slow_cold. ip/disc.spice is main's again; the faster circuit is in the branch's history (commit
+50c5892) for the next step: a decision stage whose trip does not depend on the
+inverter's threshold (o3 copied at its balance level and compared differentially), then the
+operating points by same-corner nodesets.
 
 ## Open
 
-- At wake-up o2 still rises about 0.15 V above AVDD (hand wake run, tt): within the 0.3 V rail
-  limit.
-- The comparator's delay to a 0.6 PE pulse over a 0.5 PE threshold is about 30 ns from the
-  crossing (hand run, tt); the 1-PE delay is in doc/runs.rst (hyst).
+- At wake-up the second stage's o2 rises about 0.34 V above AVDD and o3 falls about 0.5 V below
+  AVSS (wake bench, tt; rails_wake_avdd). Cause, found on the faster circuit above and the same
+  here: until the followers' sinks are up (2300 um2 of gates on nf fed 10 uA, about 0.5 us) the
+  gout follower floats high, M1 is off and d1 sits at AVSS, so M10 is off; d2 rises, M6 pulls
+  o2 down from AVDD while M9 is still off, and M9's gate-drain capacitance pulls the floating o3
+  below AVSS. A hold of o3 until nf is up cured it there (hand runs; wake bench at slow_hot
+  and fast_hot; attempts above), not yet here.
+- pk falls 0.4 to 0.6 V below AVSS at start-up (rails_startup_avdd): the capacitor-coupled edge
+  detector passes every edge of its driver. Logic one-shots cured it on the faster circuit
+  (attempts above), not yet here.
+- Pulses of 1.2 times a raised threshold are missed (function_thresholds, attempts above).
+- The comparator's delay (50 to 60 ns at 10 mV of overdrive) is longer than the first cut's
+  (15 ns): the larger devices that the threshold error needs load its internal nodes.
 - The hold-off runs about 60 to 120 ns over the corners (rhigh's spread, estimated from the
   earlier 410 k runs), the hysteresis timer 2 to
   3.5 us; a second photoelectron within the hold-off is counted only if it exceeds the threshold
