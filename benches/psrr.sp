@@ -1,46 +1,60 @@
 * psrr: AVDD ripple to gout - vth, 10 kHz to 10 MHz, the awake analog top
 *
 * The analog top with the bench SiPM, pads and bond wires; pwr = 1 and fast = 0 from bench
-* logic sources. AVDD carries the AC source; vth comes from a source referred to AVDD through
-* 10 k, 1 nH and 1 pF, set to the awake gout baseline plus 10 mV. The figure is the transfer
-* from AVDD to the difference that the discriminator compares: gout against its own vth input
-* node (after the pin and the on-chip threshold filter). Prints the worst gain in dB over
-* 10 kHz to 10 MHz and the frequency where it occurs, and the worst gain to the difference of the
-* two follower outputs that the comparator's pair sees.
+* logic sources (the sequencer's awake state). AVDD carries the AC source; the threshold pin's
+* source is referred to AVDD (10 k, 1 nH, 1 pF) and set from the operating point to the awake
+* gout baseline plus 10 mV. The figure is the transfer from AVDD to the difference that the
+* discriminator compares: gout against its own vth input node (after the pin and the on-chip
+* threshold filter). Prints the worst gain in dB over 10 kHz to 10 MHz and the frequency where
+* it occurs, and the worst gain to the difference of the two follower outputs that the
+* comparator's pair sees.
 .include $ROOT/build/kit.inc
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/clupix_afe.spice
+.include $ROOT/build/benches/ns_afe.inc
 
 Vavdd AVDD 0 dc {vdd} ac 1
 Vdvdd DVDD 0 {dvdd}
 Xdut in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_afe
 
-Xhv cath sipm_hv
-Csipm cath sn 100p
-Rsipm sn inb 10
-Xpin_in inb in pinbw
-Iref 0 irefb 10u
-Rref irefb 0 10Meg
-Xpin_ir irefb iref pinbw
-* threshold source referred to AVDD (it carries the ripple with AVDD), 10 k, pin
-Vth AVDD vths dc 1.4
-Rth vths vthb 10k
-Xpin_th vthb vth pinbw
-Vpwr pwrs 0 {dvdd}
-Rpwr pwrs pwr 100
-Vfast fasts 0 0
-Rfast fasts fast 100
-Xld1 ld1 hit_raw DVDD 0 sg13g2_buf_1
-Xld2 ld2 awake DVDD 0 sg13g2_buf_1
+* bench SiPM (dark)
+Xs in cath sn sa sa sipm
+Xi iref AVDD irefpin
+* threshold: AVDD + v(thl), 1.4 V below AVDD for the operating point, then the baseline + 10 mV;
+* the source follows AVDD, so it carries the ripple
+.param thlp=-1.4
+Vthl thl 0 dc {thlp}
+Xth vth AVDD thl 0 vthpin ofs=0
+* the sequencer's awake state: pwr = 1, fast = 0
+Vone one 0 dc 1
+Vzero zero 0 dc 0
+Xp pwr one DVDD logicpin
+Xf fast zero DVDD logicpin
+Xl1 hit_raw DVDD ldbuf
+Xl2 awake DVDD ldbuf
 
-* rshunt: 100 pA/V from every node (it moves the servo's balance, and so gout, by under 1 mV); the
-* operating point of the whole channel failed without it at some corners (doc/notes/gain.md)
-.option rshunt=1e10 itl1=1000
+* For the first operating point: a .nodeset of gout near its baseline (about 1.45 V below AVDD
+* at every corner) and itl1 = 1000, as in pe.
+.option itl1=1000
+.nodeset v(xdut.gout)={vdd-1.45}
+* Operating points: the first, with the threshold far from gout, converges by itself; the second,
+* with the threshold 10 mV above the baseline, starts from it (every net's voltage becomes its
+* .nodeset through build/benches/ns_afe.inc, same corner). Started from nothing, that one fell
+* back to a transient operating point at slow_cold (threshold 210 mV off) and left the threshold
+* 165 mV below gout at slow_hot.
 .control
 set num_threads=1
 op
-let drop = v(avdd) - v(xdut.gout) - 10m
-alter vth dc = $&drop
+let thl = v(xdut.gout) + 10m - v(avdd)
+let nsi = 0
+foreach nsn $ns_d_nets
+  let nsv = v($nsn)
+  alterparam ns_d_$&nsi = $&nsv
+  let nsi = nsi + 1
+end
+alterparam ns_d_use = 1
+alterparam thlp = $&thl
+reset
 op
 let chk = (v(xdut.xdisc.vtf) - v(xdut.gout))*1e3
 echo "vth_minus_gout_mv = $&chk"
