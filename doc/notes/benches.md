@@ -171,6 +171,15 @@ or `signoff sim` and hand runs of the run decks' copies; the figures of record a
     point then fell back at slow_cold; rshunt = 1e12 converged it at the four corners (1e11
     fell back at slow_hot).
 
+22. **psrr fell back and its threshold did not land** (main's circuit, slow_cold: the second
+    operating point, with the threshold at the baseline + 10 mV, failed every stepping and the
+    transient start left the threshold 210 mV off; slow_hot: 165 mV below gout). Fix: the pe
+    fixture (bench.inc's sipm, irefpin, vthpin, logicpin, ldbuf; the threshold source follows
+    AVDD, so it carries the ripple) and pe's start: the first operating point copied into the
+    ns_d_* nodesets before the threshold (`.param thlp`) moves. Four corners, schematic
+    (/tmp/psrr2/p1): no fallback, threshold 9.996 to 10.004 mV above gout; -7.66 / -7.09 / -6.00
+    / -8.78 dB.
+
 ## Attempts on gain_mismatch (operating points of the mismatch samples)
 
 The rows of `make mismatch` read "not measured" while any sample's operating point falls back to

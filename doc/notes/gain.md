@@ -89,13 +89,30 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    made both tt and slow_cold fail (hand op runs of the wake deck). Not solved in the time left:
    the cascode change is reverted on this branch (see Attempts on supply_rejection); its commit,
    8d9c9ba, stays in the history for the next try.
+   (d) The cause of the tt fallback, from op-only copies of the wake deck at tt: the awake twin
+   alone falls back, the asleep channel alone converges; the twin converges with the cascodes
+   replaced by shorts (MPCB and MNCD kept), and with the cascodes kept and ncg held by an ideal
+   1.32 V source. So it is the cascodes fed from the MPCB/MNCD branch (ncg behind the PMOS line
+   pdg, which is itself behind ip_gain), not a floating node. Not mended: ncg from the bias pin's
+   current through a resistor above the tails' diode converged the twin at tt and fell back at
+   slow_cold (Attempts on supply_rejection, 3).
+   (e) Wake at slow_cold, 29.8 mV off (/tmp/psrr2/w0): ncg follows pdg, and pdg reaches MPCB's
+   threshold only about 0.5 us after en (ncg -0.12 V at 1.0 us, 1.05 V at 1.1 us), while the
+   tails' lines are at 0.96 V from 0.9 us. The cascodes then switch the full tail current on at
+   once: gout dives from 2.54 V to 0.90 V, trg falls to 1.42 V (sink off) and climbs back, and
+   the fast phase ends with trg at 2.058 V where the twin balances at 2.130 V (gout 10 mV above
+   vref and still moving). A cascode bias must come up with ip_gain, ahead of the drain sources,
+   as the tails' lines do.
 
 ## Attempts on supply_rejection
 
 Row: AVDD ripple at gout - vtf at most -20 dB from 10 kHz to 10 MHz (bench psrr,
 signoff/runs/gaindisc.toml, schematic). Before: -7.66 / (transient fallback, threshold not
 landed) / (threshold not landed, -165 mV) / -8.79 dB (tt / slow_cold / slow_hot / fast_hot, run
-/tmp/psrr/p1 and /tmp/psrr/p1c), each at 10 MHz.
+/tmp/psrr/p1 and /tmp/psrr/p1c), each at 10 MHz. With the bench mended (benches/psrr.sp: the
+pe fixture, and the second operating point started from the first through build/benches/ns_afe.inc,
+as in pe; no fallback, the threshold 9.996 to 10.004 mV above gout at the four corners), the same
+circuit gives -7.66 / -7.09 / -6.00 / -8.79 dB, each at 10 MHz (run /tmp/psrr2/p1, schematic).
 
 The change tried (commit 8d9c9ba, reverted): **cascoded tails with a feed-forward from
 AVDD.** The pair's sources follow the inputs, and so AVDD (0.85 V/V). Three paths made gout lag AVDD above 300 kHz (hand AC
@@ -137,6 +154,31 @@ halves tref's divider error.
    corners (15 fF: slow_hot -19.6, fast_hot -20.4; 24 fF: -17.65 and -23.6). Next step, not
    tried: a tail-line corner near the threshold node's (RNA/RNB shorter, checked against the
    mirror noise), or the threshold's lag matched inside disc.
+3. **Attempt 2's circuit again, its operating points mended** (the signal-path lines of
+   8d9c9ba restored: MCA/MCB, MPCB, MNCD 2u/5u, MKN4..6, CYA/CYB, CTB 15 fF, RREF 25 k, CREF
+   8 pF). Judged first on the mended psrr bench (run /tmp/psrr2/p2, schematic): tt: the first
+   operating point failed outright (gmin and source stepping, then the transient start: "timestep
+   too small"); slow_cold -19.42 dB (531 kHz), slow_hot -21.15 dB (596 kHz), fast_hot -20.76 dB
+   (10 MHz), these three without fallback. Wake (`signoff sim signoff/clupix.toml wake`,
+   /tmp/psrr2/w0, extracted rgc, the rest schematic): tt fell back to the transient operating
+   point (run stopped); slow_cold converged but ended 29.8 mV above the twin's baseline, settle
+   never (3.5 us), ready at the count limit (2.851 us, hit_raw high from the fast phase on),
+   where the committed circuit settles in 1.63 us. Causes, from op-only copies of the wake deck
+   (twin alone, tt) and the slow_cold raw file: design failure 9 (d) and (e). One bias tried for
+   both: ncg taken from the bias pin's current through a resistor above the tails' diode (the
+   pin node made ncg, RNC 42 k rhigh to ip_gain; MPCB, MNCD, MKN4 removed), so that ncg comes up
+   with ip_gain and needs no PMOS line: the twin's operating point converged at tt but fell back
+   at slow_cold (with RNC 42 k and 30 k rhigh, and 42 k rppd); psrr (/tmp/psrr2/p3, schematic):
+   tt failed, slow_cold -18.38 dB (335 kHz, transient fallback), slow_hot -18.15 dB (10 MHz),
+   fast_hot -24.26 dB. Not tried: RNA/RNB shorter and CTB retuned (no tt figure to tune
+   against while tt's operating point fails); the check set (pe, lin, wake, startup, hits) was
+   not run in full, since wake already failed at tt and slow_cold. **Reverted** (the committed
+   circuit is main's).
+
+Three attempts: supply_rejection still missed. Best figure with operating points that converged:
+attempt 3's restored circuit, -19.42 dB at slow_cold (531 kHz), -21.15 / -20.76 dB at slow_hot /
+fast_hot, tt not measured (its operating point fails); attempt 2's -23.96 dB at tt came with the
+same circuit before the bench was mended. The committed circuit: -6.00 dB (slow_hot, 10 MHz).
 
 ## Open
 
@@ -147,11 +189,12 @@ halves tref's divider error.
   slow loop removes only over some 25 us after a wake-up. Not run with mismatch.
 - A 50-PE pulse shifts the baseline by a few mV for some tens of us (the servo's response to
   the pulse's area, about 60 mV us over a 25 us time constant); not measured.
-- Supply rejection (Attempts on supply_rejection): the circuit as it stands misses by 12 to
-  14 dB at 10 MHz. The tail-cascode change (attempts 1 and 2, reverted for an operating-point
-  fallback of the wake bench) reached -18.4 dB at slow_cold (355 kHz), -19.6 dB at slow_hot
-  (596 kHz), -20.4 dB at fast_hot and -24.0 dB at tt; CTB's path and the threshold node's lag
-  have unlike corners.
+- Supply rejection (Attempts on supply_rejection): the circuit as it stands misses by 11 to
+  14 dB at 10 MHz (-7.66 / -7.09 / -6.00 / -8.79 dB, mended bench). The tail-cascode change
+  (attempts 1 to 3, reverted) reached -19.4 dB at slow_cold, -21.2 dB at slow_hot and -20.8 dB
+  at fast_hot on the mended bench, but its operating point fails at tt and its wake-up at
+  slow_cold ends 29.8 mV off (design failure 9): its cascode bias comes up after the tails'
+  lines. Three attempts recorded; listed pending.
 - **Wake-up and start-up at slow_hot, with the drawn core** (CI run of 2026-12-21; again in
   `signoff sim ... wake --corner slow_hot`, /tmp/servo/w0, and `startup`, /tmp/servo/s0,
   extracted rgc, the rest schematic): gout ends +3.60 mV (wake, 3.5 us after en) and +4.17 /
