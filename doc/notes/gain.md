@@ -170,7 +170,11 @@ halves tref's divider error.
    with ip_gain and needs no PMOS line: the twin's operating point converged at tt but fell back
    at slow_cold (with RNC 42 k and 30 k rhigh, and 42 k rppd); psrr (/tmp/psrr2/p3, schematic):
    tt failed, slow_cold -18.38 dB (335 kHz, transient fallback), slow_hot -18.15 dB (10 MHz),
-   fast_hot -24.26 dB. Not tried: RNA/RNB shorter and CTB retuned (no tt figure to tune
+   fast_hot -24.26 dB; the twin alone also fell back at slow_hot and converged at fast_hot.
+   Its wake at tt (/tmp/psrr2/w1, extracted rgc) converged: ncg now comes up with ip_gain (ya
+   0.39 V at 0.2 us after en) and the fast phase ends with gout 1.1 mV above the twin's
+   baseline, but gout then drifts to +4.61 mV by 3.5 us with trg held (settle never; main 1.60
+   us; ready 1.951 us; not traced). Not tried: RNA/RNB shorter and CTB retuned (no tt figure to tune
    against while tt's operating point fails); the check set (pe, lin, wake, startup, hits) was
    not run in full, since wake already failed at tt and slow_cold. **Reverted** (the committed
    circuit is main's).
