@@ -141,8 +141,12 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
        returned to AVSS while ``tia_out`` follows AVDD.
      - high
      - Filter capacitors return to the rail their line is referred to.
-     - Make target ``make gd-blocks`` (bench psrr): -21.4 dB worst below 2.5 MHz at tt, but
-       -6.0 to -8.7 dB at 10 MHz (limit -20 dB). Open, listed in ``signoff/pending``.
+     - Make target ``make gd-blocks`` (bench psrr, now with same-corner nodesets): -7.66 /
+       -7.09 / -6.00 / -8.78 dB at 10 MHz at tt / slow_cold / slow_hot / fast_hot (limit
+       -20 dB). Three attempts recorded (``doc/notes/gain.md``): tail cascodes with AVDD
+       feed-forward reached -19.4 to -21.2 dB at the other corners, but their operating point
+       failed at tt and the wake-up missed at slow_cold, so they were reverted. Open, listed in
+       ``signoff/pending``.
    * - R13
      - ``vth`` followed each pulse through the disc pair's gate capacitance; at wake-up the
        pin jumped 0.34 V.
@@ -150,6 +154,10 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - An RC to AVDD at the disc's ``vth`` input.
      - Own rows vth_line_pulse, vth_line_wake and function_thresholds (bench thline) at every
        corner in CI; those that still fail are in ``signoff/pending`` with their figures.
+       function_thresholds: three attempts recorded (``doc/notes/disc.md``); a pulse 1.8 mV over
+       the threshold for about 30 ns asks a one-pole comparator for 3 to 4 GHz of unity gain, and
+       the faster first stage that met it at three corners cost the threshold error
+       (-4.05 mV at 3 sigma), so it was reverted.
    * - R14
      - ``gout`` rose 0.5 V above AVDD at wake-up.
      - medium
