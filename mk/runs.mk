@@ -5,6 +5,8 @@
 #                    (signoff/runs/matching.toml)
 #   make mismatch    the gain stage's mismatch rows (signoff/runs/mismatch.toml: linm at slow_hot and
 #                    fast_hot, dcm at tt, 30 samples each)
+#   make wake-long   the wake deck's circuit run to 25 us at the four corners (signoff/runs/wakel.toml,
+#                    bench wakel: drift_mv, gout's largest distance from its final value after 2 us)
 
 CROSSING_BENCHES := fe gainb hyst ls wakeb stab pe
 
@@ -18,7 +20,7 @@ build/benches/macro_save.inc: $(MACRO_FILES) scripts/savelist.py scripts/spicene
 	$(PYTHON) scripts/savelist.py -o $@ ip/seq_cosim.spice ip/clupix.spice \
 	  $(foreach c,rgc bias gain disc lsup lsdn,ip/$(c).spice)
 
-.PHONY: crossings matching mismatch
+.PHONY: crossings matching mismatch wake-long
 
 crossings: all
 	signoff sim signoff/runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/runs/crossings
@@ -28,6 +30,11 @@ matching: all
 
 mismatch: all
 	signoff sim signoff/runs/mismatch.toml linm dcm --samples 30 -j 2 --out build/runs/mismatch
+
+wake-long: all
+	@mkdir -p build/runs
+	signoff sim signoff/runs/wakel.toml wakel -j 2 --out build/runs/wakel > build/runs/wakel.log 2>&1; \
+	  s=$$?; cat build/runs/wakel.log; exit $$s
 
 # Nodesets from a deck's first operating point, for the benches around the analog top (Xdut)
 NS_FILES := ip/clupix_afe.spice ip/wires.spice $(foreach c,rgc bias gain disc lsup lsdn,ip/$(c).spice)
