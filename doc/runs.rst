@@ -491,3 +491,23 @@ that converged:
 
 Every figure measured holds its limit (linearity at most 5 %, peak 16 to 24 mV, baseline sigma
 at most 10 mV); the lost samples keep the rows open.
+
+make wake-long (2026-12-21, extracted core)
+-------------------------------------------
+
+``make wake-long``: ``signoff sim signoff/runs/wakel.toml wakel -j 2 --out build/runs/wakel``,
+the wake deck's circuit (``benches/wake.inc``) run to 25 us with steps of at most 10 ns, ``rgc``
+extracted (capacitance only), every other block schematic. ``drift_mv`` is the largest gout
+minus the awake twin's baseline from 2 us after en to the end; ``settle_us`` the time from en
+until gout stays within 1 mV of it. Figures tt / slow_cold / slow_hot / fast_hot.
+
+- Main's circuit (commit 4383004; hand runs of the same deck, /tmp/servo/l1..l4, slow_cold and
+  fast_hot to 40 us): drift +2.24 / +11.35 / +12.02 / +4.19 mV, never settled: the baseline
+  servo's slow transconductor comes up with nA some 10 us after en and draws its mirror
+  diode's charge from the integrator (``doc/notes/gain.md``, design failure 9).
+- Commit 2751716 (the slow transconductor biased within the fast phase; reverted): drift
+  +1.06 / not simulated / +3.83 / +1.37 mV; settle 6.85 / - / never (+2.28 mV at the end) /
+  18.2 us; at slow_cold the operating point failed (gmin and source stepping, then the transient
+  fallback), so the row reads not measured there. The circuit was reverted for that failure;
+  ``make wake-long`` on the committed circuit was not run again (its figures are those of main,
+  above).

@@ -153,51 +153,13 @@ XMC1 gout trg tc1 AVSS sg13_hv_nmos w=20u l=1u ng=2
 XMC2 AVDD pgt tc2 AVSS sg13_hv_nmos w=20u l=1u ng=2
 * MKT: asleep (pwr_a = 0) trg goes to AVDD.
 XMKT trg pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-* slow tail, about 7 nA: MQT (1u/20u) copies the NMOS diode MQ4, which MQP feeds from the sources'
-* diode pdg (up within the fast phase). nA into a long diode took about 9 us to bring q3 up after
-* a wake-up; at about 350 nA q3 is up within 0.2 us.
-* MQP: 0.7u/2u, 1/29 of MPD: about 350 nA.
-* MQ4: 8.5u/2u: MQT's tail at tt as with the nA chain it replaces (q3 within 0.5 mV of it).
-XMQP q3 pdg AVDD AVDD sg13_hv_pmos w=0.7u l=2u ng=1
-XMQ4 q3 q3 AVSS AVSS sg13_hv_nmos w=8.5u l=2u ng=1
+* slow tail, about 7 nA: MQ1 (1u/20u, 1/37.5 of MND: about 270 nA) into the PMOS diode MQ2
+* (2u/8u); MQ3 (0.5u/80u, 1/40 of MQ2) into the NMOS diode MQ4; MQT (1u/20u) copies MQ4 into st.
+XMQ1 q1 ip_gain AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
+XMQ2 q1 q1 AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1
+XMQ3 q3 q1 AVDD AVDD sg13_hv_pmos w=0.5u l=80u ng=1
+XMQ4 q3 q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
 XMQT st q3 AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1
-* mirror-diode replica: at 3.5 nA the slow mirror's diode sm needs about 70 fC to fall from AVDD
-* to its level (0.2 pF) and took some 15 us after a wake-up, drawing that charge from CI (gout
-* moved 10 mV). While fast_a = 1 the switch MSS joins sm to smr, a PMOS diode fed 50 times the
-* mirror's current, so sm is at its level when the fast phase ends.
-* MRT: half of MQ4 (4.25u/2u): about 175 nA, 50 x MSLA's 3.5 nA.
-* MRL: 91u/1u, ng=8: |V_th| is lower at L = 1u, so 76 squares carry 50 x MSLA's current at MSLA's
-* V_SG (smr within 4 mV of sm at the four corners); 91 because while joined the diodes also carry
-* MSA's 35 nA share of MQX (below): sm then ends the fast phase within 2.5 mV of its level. L = 1u:
-* at this current density a diode's own charge time grows with L squared (microseconds at 6u).
-XMRT smr q3 AVSS AVSS sg13_hv_nmos w=4.25u l=2u ng=1
-XMRL smr smr sr AVDD sg13_hv_pmos w=91u l=1u ng=8
-* MRS: MRL's source switch, on while awake (2u/0.45u: 0.5 mV at 175 nA); asleep MKR holds smr at
-* AVSS with no current flowing. At the wake-up sm and smr share their charge below their level
-* and the diodes pull them up with the exponential's current: from AVDD they would fall at only
-* 175 nA (over a microsecond). With the switch in MRL's drain instead, the wake deck's operating
-* point at slow_hot needed the transient fallback.
-XMRS sr pwr_ab AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMKR smr pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-* MSS: 0.6u/0.45u, on while fast_a = 1 (nA through it); MSSd: its half-size charge dummy on sm.
-XMSS sm fast_ab smr AVDD sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMSSd sm fast_a sm AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1
-* the pair's common source st: at wake-up the pair's gates fall from AVDD and leave st 0.5 to 0.7 V
-* above its level, which the 7 nA tail took 2 to 4 us to remove, the pair starved meanwhile and
-* the mirror's output lagging its input (gout 1 to 2 mV off at tt). A replica of the pair at its
-* 0.5 nA per square would need hundreds of um2 to carry a useful current, so instead MSST adds
-* MQX's 70 nA to the tail while fast_a = 1: st follows the gates down and sits about 70 mV below
-* its level; when the switch opens st rises to it within 0.3 us, and the charge that this takes from
-* sm comes back through the mirror. MQX: 1.7u/2u on q3 (1/5 of MQ4). MSST: 0.6u/0.45u with the
-* half-size dummy MSSTd on st.
-* MSLX: MSB's share of MQX (35 nA) would otherwise be drawn from trg while the fast loop holds it,
-* which settles with gout 0.5 mV high (slow_hot); MSLX (10 x MSLA's current at sm's level: 15
-* squares at L = 1u, as MRL) returns it into tf, which joins trg only while fast_a = 1 (afterwards
-* MFU holds tf at AVDD and MSLX carries nothing).
-XMSLX tf sm AVDD AVDD sg13_hv_pmos w=15u l=1u ng=2
-XMQX stx q3 AVSS AVSS sg13_hv_nmos w=1.7u l=2u ng=1
-XMSST st fast_a stx AVSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMSSTd st fast_ab st AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * fast transconductor, on only while fast_a = 1: its own pair MFA/MFB and PMOS mirror MFLA/MFLB
 * (12u/4u) on the tail MQF (20 uA), its output tf joined to trg by the PMOS switch MSW (gate
 * fast_ab) with the half-size dummy MSWd. Sharing the slow transconductor's pair and mirror at
@@ -228,7 +190,8 @@ XMNF2 nf2 nf2 AVSS AVSS sg13_hv_nmos w=1.5u l=4u ng=1
 XMQF sf qg AVSS AVSS sg13_hv_nmos w=15u l=4u ng=2
 XMQS nf2 fast_a qg AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMQK qg fast_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-* MKQ2/MKQ3: asleep the NMOS diodes q3 and nf2 go to AVSS.
+* MKQ1..3: asleep the PMOS diode q1 goes to AVDD and the NMOS diodes q3 and nf2 to AVSS.
+XMKQ1 q1 pwr_a AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMKQ2 q3 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMKQ3 nf2 pwr_ab AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Operating-point guess for the servo's integrator node, about 1 V below AVDD at every corner

@@ -76,6 +76,19 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    frequencies. Followers of 240 um2 give 5.9 ns; the threshold error was then brought down in
    the comparator's own devices (doc/notes/disc.md).
 
+9. **The slow transconductor started about 10 us after a wake-up** (hand runs of the wake deck to
+   25 us; Open, below, keeps the figures): its nodes came up with nA. Fix tried (commit 2751716,
+   reverted: the wake deck's operating point failed at slow_cold): q3 from the sources'
+   diode pdg at about 350 nA (MQP, MQ4 8.5u/2u; the nA chain MQ1..MQ3 removed); the mirror's
+   diode sm joined during the fast phase to a replica diode fed 50 times its current (MRL on MRT,
+   switch MSS); st pulled near its level during the phase by a 70 nA extra tail (MQX through
+   MSST), its share in MSB returned by MSLX. Attempts below.
+10. **The wake deck's operating point fell back to a transient one at slow_hot** with the replica
+    diode parked at AVSS asleep through a switch in MRL's drain (op-only copies of the deck,
+    /tmp/servo2/op*): without the parking, or with the switch in MRL's source instead, gmin
+    stepping converged. Fix: the source switch (MRS); 0.5 mV drop at 175 nA (commit 2751716,
+    reverted with design failure 9).
+
 ## Open
 
 - The servo's slow tail is a few nA: its gm, and so the loop's unity gain (about 7 kHz), spreads
@@ -120,9 +133,10 @@ the same decks where a note says so). Figures of the current circuit are in `doc
   the 4 us decks cannot show it. Bringing q3 up during the fast phase alone only moves the start
   earlier: st and sm still settle with 7 nA (time constants of microseconds, C nV_T / I), and
   any tail or bias change of the slow transconductor after the fast phase puts C_sm times the
-  shift of sm onto CI (the same charge as design failure 5). Not mended: the slow transconductor
-  must be fully biased (q3, st and sm at their levels) before the fast phase ends, or its start
-  must not reach trg.
+  shift of sm onto CI (the same charge as design failure 5). A circuit that biases the slow
+  transconductor within the fast phase (design failure 9, attempts below) brought slow_hot to
+  +3.83 mV, mostly the fast phase's own end error, but its wake operating point failed at
+  slow_cold, so it is reverted; not mended.
 
 ## Attempts on wake_up (slow_hot)
 
@@ -170,3 +184,63 @@ tia_ref both still rise 0.3 mV over 1.5 us and gout climbs 1.3 mV with trg held 
 further). Attempts 1 and 2 were not run on these decks. Three attempts: startup and
 startup_blanked still missed at slow_hot; best figure +1.41 mV (attempt 3, sequencer, which
 breaks function_corners); with the committed circuit +4.16 mV, early 1.
+
+## Attempts on the slow transconductor's start
+
+Figure: the largest gout - final (signed) from 2 us after en to the end of a wake-deck run to
+25 us (the wake deck's circuit, steps of at most 10 ns; the bench wakel of `make wake-long` is
+that run), extracted rgc, the other blocks schematic. Before (main 4383004, hand runs
+/tmp/servo/l1..l4): +12.02 mV at slow_hot (at 24.5 us, still rising), +2.24 mV at tt, +11.35 mV
+at slow_cold and +4.19 mV at fast_hot (those two to 40 us).
+
+Analysis (a gain cell alone with ideal bias lines and ideal switches to the final levels,
+/tmp/servo2/gb): with q3, st and sm held at their awake levels during the fast phase, gout stays
+within the fast phase's end error (about 1 mV there) to 25 us; with q3 alone +14 mV; with q3 and
+st -3.3 mV; with q3 and sm +1.0 mV. sm must be within about 10 mV of its level (0.035 mV of
+gout per mV), st within about 50 mV, q3 within about 10 mV. sm's charge is about 0.2 pF x 0.42 V,
+st's about 28 fF x 0.6 V (slow_hot).
+
+1. **q3 from pdg and a replica of the mirror's diode.** Cause: q3 came up with 7 nA through a
+   0.5u/80u device (9 us), sm with 3.5 nA. Change: MQP/MQ4 (350 nA) in place of the MQ1..MQ3
+   chain; MRL (76u/1u, parked at AVSS asleep) on MRT (175 nA), joined to sm by MSS while
+   fast_a = 1 (design failure 10 on the way). Runs: hand copies of the wake decks that
+   `signoff sim ... wake` wrote (/tmp/servo2/w2, w2t), run to 25 us (/tmp/servo2/L1_slow_hot,
+   L1_tt): slow_hot +3.05 mV (at 2.0 us after en: the fast phase's end; +2.28 mV at the end),
+   tt -1.25 mV (at 3.6 us; settle 4.48 us). The 4 us wake deck: slow_hot end +2.09 mV (was
+   +3.60), tt end -1.24 mV, never settled (it settled in 1.60 us before): the pair's common
+   source st is left 0.5 to 0.7 V high by the wake-up, the 7 nA tail needs 2 to 4 us to bring it
+   down, and meanwhile the pair is starved while the mirror's output lags (trg +3 mV, tt). Kept,
+   with attempt 2 for st.
+2. **An extra tail on st during the fast phase.** Cause: st's slow fall (attempt 1). A replica
+   of the pair at its 0.5 nA per square would need hundreds of um2 (a 117u/2u follower on
+   20 nA, parked, still followed in_gain's fall too slowly: gain cell alone, -3.8 mV at tt), so
+   MQX (70 nA, 1.7u/2u on q3) joins st through MSST while fast_a = 1; st sits about 70 mV low
+   and rises to its level within 0.3 us of the phase's end; MRL widened to 91u for MSA's share of
+   MQX. Run: `signoff sim signoff/runs/wakel.toml wakel --corner slow_hot,tt --out
+   /tmp/servo2/wl2` (and /tmp/servo2/L2_slow_hot, the same deck with more nets saved): tt
+   +0.96 mV (settle 1.36 us), slow_hot +4.24 mV (at 2.08 us; +2.27 mV at the end). Kept: tt
+   settles again; at slow_hot gout is 0.5 mV higher during the phase (below) and st's rise after
+   it draws about 1 mV from trg at once, returned only as sm recovers.
+3. **MSB's share of the extra tail returned into tf.** Cause: with MQX, MSB draws 35 nA more
+   from trg than MSLB gives while the fast loop holds it, and the fast loop settled 0.5 mV higher
+   (gain cell alone, slow_hot, a long fast phase: +0.31 mV against -0.19 mV without MQX). Change:
+   MSLX (15u/1u on sm, 35 nA) into tf, which joins trg only while fast_a = 1 (-0.24 mV). Run:
+   the slow_hot deck of wl2 with the new cell, to 25 us (/tmp/servo2/L3_slow_hot): +3.83 mV (at
+   2.5 us), +2.28 mV at the end. Four corners (`make wake-long` on commit 2751716,
+   build/runs/wakel, doc/runs.rst): tt +1.06 mV (settle 6.85 us), slow_hot +3.83 mV, fast_hot
+   +1.37 mV (settle 18.2 us); slow_cold gave no figure: the deck's operating point failed
+   outright (gmin and source stepping and then the transient fallback, "timestep too small"),
+   where main's circuit converges. Op-only copies of that deck (/tmp/servo2/opsc2, opsc3): with
+   nodesets of q3, sm, smr and st in both instances, and without MSLX, gmin stepping still
+   failed; not mended in the time. Reverted for that (ip/gain.spice back to main's; the circuit
+   of the three attempts is commit 2751716 on branch servo2).
+
+Three attempts; the change is reverted, so the row stands as before (+12.02 mV at slow_hot,
+main's circuit). With the circuit of attempt 3 the slow transconductor's own start no longer
+reached gout: what was left at slow_hot (about +2 to +4 mV from 2 us on, slowly falling) is the
+fast phase's end error (wake_up, above), held by trg afterwards, plus st's rise after the phase
+(about 1 mV on trg). Best figure: +3.05 mV at slow_hot (attempt 1, which broke wake_up at tt);
++3.83 / +1.06 / +1.37 mV at slow_hot / tt / fast_hot with attempt 3, slow_cold not simulated
+(operating point). To take it up again: mend slow_cold's operating point first (the parked
+replica diode and the q3 line are the new parts that gmin stepping meets), then run the check
+set (wake, startup, pe, lin, hits at four corners), none of which was run on it.
