@@ -135,7 +135,8 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - Make target ``make mismatch`` (``doc/runs.rst``, extracted core): baseline sigma 3.91 mV
        over 26 samples at tt; linearity 0.55 to 1.14 % and 1-PE peak 17.27 to 20.84 mV over 52
        samples at slow_hot and fast_hot. 12 of 90 runs fell back to a transient operating point,
-       so the rows stay open (``signoff/pending``).
+       so the rows stay open (``signoff/pending``); two more remedies for those operating points
+       were tried and dropped (``doc/notes/benches.md``).
    * - R12
      - 10 mV of 1 MHz ripple on AVDD gave 53 mV at ``gout - AVDD``: the ``tia_ref`` filter
        returned to AVSS while ``tia_out`` follows AVDD.
@@ -197,3 +198,15 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
        with +-3.3 mV of offset, at least 1 mV: met); own row function_noise (bench hitsn) in
        CI; the sequencer's Icarus bench (``hit_raw`` stuck high: ``ready`` 2.84 us after
        ``en``).
+   * - R19
+     - Found by runs of the wake deck to 25 to 40 us: the baseline servo's slow transconductor,
+       biased by nA, comes up about 10 us after a wake-up and draws its mirror diode's charge
+       from the integrator; ``gout`` leaves its final value by +2.2 to +12.0 mV after the 4 us
+       that the wake and startup decks simulate.
+     - high
+     - Bias every node of the slow transconductor within the fast phase (scaled replicas joined
+       by switches). Three attempts recorded (``doc/notes/gain.md``); the best brought the
+       drift to +1.06 / +3.83 / +1.37 mV at tt / slow_hot / fast_hot, but its wake operating
+       point failed at slow_cold, so it was reverted. Open.
+     - Make target ``make wake-long`` (25 us, four corners, recorded in ``doc/runs.rst``);
+       locked row wake_up in ``signoff/pending`` with these figures.
