@@ -513,3 +513,24 @@ slow_hot / fast_hot.
 - startup (run f8, tt, AVDD first = 0 only): rails AVDD 0.2583 V (the bias net ip_rgcs), DVDD
   0.132 V; early 0; settle 1.4945 us. The other order was stopped (it ran beside two other
   jobs).
+
+The disc's rail fixes on main's circuit, tried and reverted; thline at slow_cold (branch disc2, 2026-12-21)
+----------------------------------------------------------------------------------------------------------
+
+``signoff sim signoff/clupix.toml BENCH --corner C --out /tmp/disc2/...`` on the circuit of
+commit 05ba23f (main's disc with o3 held until the followers' sinks are up and the edge
+detectors as logic one-shots), then on main's circuit with thline's rshunt at -40 C; the
+blocks as ``signoff sim`` builds them ("on the schematic"). Figures tt / slow_cold / slow_hot /
+fast_hot.
+
+- wake (run w1, commit 05ba23f): rails AVDD 0.3551 V / operating point failed / fell back
+  (refused) / 0.2800 V, the worst net the disc's o2 above AVDD; settle 1.598 / - / - / 1.434 us.
+- startup (run s1, commit 05ba23f), AVDD first = 0 / 1: rails AVDD 0.2582 / 0.2575, 0.2772 /
+  0.2772, 0.2404 / 0.2396, 0.2799 / 0.2772 V (met); early 0 / 0 / 1 / 0 and settle 1.50 /
+  1.44 / 3 / 1.38 us, as on main.
+- hyst (run h1, tt, commit 05ba23f): rising trip -0.175 mV, hysteresis 4.53 mV, hold-off
+  149 / 141 ns, 1-PE delay 43 ns.
+- thline (runs t1, t2; main's circuit, rshunt 1e12 at -40 C): slow_cold converged: vth during
+  the 50 PE pulse 0.2742 mV, after wake-up 0.0054 mV, errors 3; tt 0.3614 / 0.0024 mV, errors 3;
+  slow_hot 0.307 / 0.0061 mV, errors 3; fast_hot 0.484 / 0.0008 mV, errors 3 (vth_line_pulse and
+  vth_line_wake met at the four corners; function_thresholds 3 errors at each).

@@ -193,3 +193,37 @@ a transient one. Attempts so far, each on the committed linm/dcm decks of its da
 
 The row stays listed (signoff/pending, gain_mismatch) with attempt 3's figures. In every sample
 that converged, each row holds its limit.
+
+## Attempts on vth_line at slow_cold (thline's operating point)
+
+thline's operating point failed at slow_cold on main's circuit (every stepping, then the
+transient fallback: "Transient op failed, timestep too small"), so vth_line_pulse, vth_line_wake
+and function_thresholds read "not measured" there. The deck holds the macro with its
+co-simulated sequencer and the awake twin, as the wake deck does.
+
+1. A same-corner nodeset as in pe and hitsn: nodesets.py includes for the macro (Xdut, tag m)
+   and the twin (Xref, tag r), a first operating point with rshunt = 1e12 at 3.0 V (it converged
+   in an op-only copy of the thline deck at slow_cold, /tmp/disc2/opB, where the copy without it
+   fell back, /tmp/disc2/opA; disc of commit 05ba23f), every net copied into the parameters,
+   `reset`, then the transient. Judged on the wake deck with the same lines (run /tmp/disc2/w2,
+   slow_cold, schematic): the first operating point converged, but after `reset` the sequencer
+   did not run ("This VVP simulation has already run and can not be reused"; d_cosim's input and
+   output counts 5/0 and 4/0): Icarus runs once in an ngspice process, so a deck whose
+   sequencer is co-simulated cannot reset after an analysis. The `.save` lines also keep an
+   operating point's vectors to the saved nets, so the twin's nets needed a `save` of their own.
+   A stand-in sequencer for the first operating point cannot be chosen by `.if` either: in
+   ngspice 45 `.if` switches instance lines but not subcircuit definitions (hand decks in
+   /tmp/disc2/iftest). Reverted (the make rules and the deck lines).
+   The power-up start (`uic`, as thr) was not tried: the wake-up, the 1 PE pulse and the
+   threshold steps would move about 2 us later for the twin to settle from a power-up.
+2. rshunt = 1e12 at -40 C (the deck reads the corner's temperature from the variable `temp`).
+   Op-only copies of the deck on main's circuit: at slow_cold 1e12 and 1e13 converged
+   (/tmp/disc2/opTM_slow_cold, opTM13_slow_cold); at slow_hot both fell back
+   (opTM_slow_hot, opTM13_slow_hot), where the deck without rshunt converges, so the setting
+   is not taken at 3.0 V but at -40 C only. thline, run /tmp/disc2/t1 (schematic, as
+   `signoff sim` builds it): slow_cold converged (dynamic gmin stepping), vth_pulse 0.2742 mV,
+   vth_wake 0.0054 mV (both met), errors 3 (the 0.6, 3 and 12 PE pulses, as at the other
+   corners), g1 20.93 mV; tt, where the deck is unchanged, as on main (0.3614 / 0.0024 mV,
+   errors 3); slow_hot and fast_hot (run /tmp/disc2/t2) 0.307 / 0.0061 and 0.484 / 0.0008 mV,
+   errors 3. Kept. It is a shunt setting and not a nodeset: the next change to any block can
+   move which corner converges again (item 18).

@@ -138,6 +138,23 @@ shift; with main's circuit 3 errors. The row stays pending.
    -0.007 V (tt), -0.005 V (fast_hot). Wake, run /tmp/disc/f5: 0.2726 V at fast_hot and
    0.2349 V at slow_hot (both the bias net ip_rgcs, the disc no longer the worst net: met);
    tt and slow_cold: the transient operating point failed. Reverted with the rest.
+3. On main's circuit (commit 05ba23f, with rails_startup_avdd attempt 2): MKO3n and the ratioed
+   inverter of attempt 2, unchanged. Wake, run /tmp/disc2/w1 (schematic, four corners): 0.3551 V
+   at tt and 0.2800 V at fast_hot (main 0.508 V at tt, run /tmp/disc/w0); o3 is no longer the
+   worst net: the worst is now o2, above AVDD at 0.68 us, as the Open list below gives for main
+   (not analysed further; RO, 120 k to p8, does not hold it, where the faster circuit's 15 k
+   kept o2 from being the worst net). slow_cold: the
+   operating point failed (the transient fallback too); slow_hot: it fell back to a transient
+   one (refused). Op-only copies of the wake deck at slow_cold (/tmp/disc2/opK_slow_cold,
+   opS_slow_cold, opM_slow_cold): main's disc converges; with MKO3n alone, and with the
+   one-shots alone, each falls back. No same-corner nodeset can mend it in this deck (see
+   doc/notes/benches.md, attempts on vth_line at slow_cold: the co-simulated sequencer cannot
+   run again after `reset`). With both changes, op-only copies converged with rshunt = 1e12 at
+   slow_cold (/tmp/disc2/opW) and 1e13 at slow_cold and slow_hot (opC13, opH1e13), and fell
+   back with none, 1e10, 1e11 and 1e12 at slow_hot: a shunt setting for wake was not taken,
+   being neither a nodeset nor checked on the other benches. Reverted. The row missed after
+   three attempts: best figure 0.3551 V at tt (o2), schematic, with this attempt; main's 0.49
+   to 0.60 V (o3) stands.
 
 ### Attempts on rails_startup_avdd
 
@@ -147,6 +164,21 @@ shift; with main's circuit 3 errors. The row stays pending.
    -0.407 V to -0.0002 V. Startup, tt, AVDD first = 0 (run /tmp/disc/f8): rail_avdd 0.2583 V, the
    bias net ip_rgcs the worst (main 0.497 V, the disc's pk); early 0, settle 1.4945 us. The other
    order and the other corners were not run. Reverted with the rest.
+2. On main's circuit (commit 05ba23f, with rails_wake_avdd attempt 3): the one-shots of attempt 1,
+   unchanged, and the clamps MHC and MPC removed (a logic node needs none). Startup, run
+   /tmp/disc2/s1 (schematic), AVDD first = 0 / 1: tt 0.2582 / 0.2575 V, slow_cold 0.2772 /
+   0.2772 V, slow_hot 0.2404 / 0.2396 V, fast_hot 0.2799 / 0.2772 V (main 0.39 to 0.60 V, the
+   disc's pk). The worst nets: the bias net ip_rgcs below AVSS, and the hold-off NOR's inner
+   node pm above AVDD at 5.9 us (the PMOS stack's middle, floating while out holds MPAP off,
+   kicked by dp through MPBP); pk itself stays within the rails. Every operating point
+   converged (dynamic gmin stepping); early and settle as on main (early 1, settle 3 us at
+   slow_hot, pending there already). hyst, tt, run /tmp/disc2/h1 (schematic): rising trip
+   -0.175 mV, hysteresis 4.53 mV, hold-off 149 / 141 ns (5 / 15 mV over vth), 1-PE delay 43 ns:
+   the hold-off and the hysteresis start as before. The row was met at all four corners in both
+   orders, but the change makes wake's operating point fall back at slow_cold (op-only copy,
+   above), which no same-corner nodeset can mend in that deck, so it was reverted with attempt
+   3 of rails_wake_avdd. Best figure: 0.2799 V (fast_hot) with this attempt; main's 0.39 V
+   (slow_cold) stands. Not run on it: thr, hits, hitsn, hyst at the other corners.
 
 ### The threshold line with the faster circuit (vth_line_pulse)
 
@@ -187,11 +219,16 @@ operating points by same-corner nodesets.
   here: until the followers' sinks are up (2300 um2 of gates on nf fed 10 uA, about 0.5 us) the
   gout follower floats high, M1 is off and d1 sits at AVSS, so M10 is off; d2 rises, M6 pulls
   o2 down from AVDD while M9 is still off, and M9's gate-drain capacitance pulls the floating o3
-  below AVSS. A hold of o3 until nf is up cured it there (hand runs; wake bench at slow_hot
-  and fast_hot; attempts above), not yet here.
+  below AVSS. A hold of o3 until nf is up cures o3 here too (attempt 3 above: 0.3551 V at tt,
+  o2 then the worst net), but made wake's operating point fall back at slow_cold and slow_hot
+  and was reverted. What is left at wake-up is o2 above AVDD: RO (120 k) does not hold it.
 - pk falls 0.4 to 0.6 V below AVSS at start-up (rails_startup_avdd): the capacitor-coupled edge
-  detector passes every edge of its driver. Logic one-shots cured it on the faster circuit
-  (attempts above), not yet here.
+  detector passes every edge of its driver. Logic one-shots cure it here too (attempt 2 above:
+  at most 0.2799 V over four corners and both orders), but made wake's operating point fall
+  back at slow_cold and were reverted. Kept back by the operating point alone: they can return
+  once wake's operating point can be mended (the co-simulated sequencer does not survive the
+  `reset` that a same-corner nodeset needs: doc/notes/benches.md, attempts on vth_line at
+  slow_cold).
 - Pulses of 1.2 times a raised threshold are missed (function_thresholds, attempts above).
 - The comparator's delay (50 to 60 ns at 10 mV of overdrive) is longer than the first cut's
   (15 ns): the larger devices that the threshold error needs load its internal nodes.
