@@ -50,15 +50,20 @@ Xref AVDD DVDD twin
 * itl1 = 1000, the SPARSE solver with pivrel = 1e-2 (set for every bench in the sign-off
 * configuration), and rshunt = 1e11 (10 pA/V from every node) at 3.3 and 3.6 V only: with it the
 * operating point fell back to a transient one at slow_hot, without it at tt; with KLU at
-* slow_cold (doc/notes/benches.md).
+* slow_cold (doc/notes/benches.md). rshunt = 1e12 at -40 C (the deck reads $temp): with the
+* disc's one-shot edge detectors the operating point failed at slow_cold without it.
 .nodeset v(in)=0.7 v(xref.in)=0.7
 .option itl1=1000
 .csparam dvddc={dvdd}
 .csparam tb50c={tb50}
 .control
 set num_threads=1
+let tempc = $temp
 if vddc gt 3.05
   option rshunt=1e11
+end
+if tempc lt 0
+  option rshunt=1e12
 end
 save v(hit) v(ready) v(xref.xa.gout) v(vth) v(xdut.hit_raw)
 tran 0.2n 5.8u 0 1n

@@ -114,24 +114,27 @@ XMH hs in_disc AVDD AVDD sg13_hv_pmos w=1.2u l=2u ng=1
 * MHS1: on while hy is low: I_h into d2. MHS2: otherwise (hyb low) I_h goes to AVSS.
 XMHS1 d2 hy hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHS2 AVSS hyb hs AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-* hy: the rising edge of out couples through CPH (from eh, below) into pkh; RPH returns pkh to AVSS within about
-* 15 ns, so MHN discharges hy once, at the edge. MHF pulls hy back to AVDD as soon as out falls;
+* hy: pkh = NOR(o3b, dh) is a pulse of about 15 ns at the rising edge of out: o3b falls, and
+* dh (eh, below, through RPH into CPH) follows about 15 ns later, so MHN discharges hy once, at
+* the edge. pkh is logic and rests low in every steady state, never past the rails (a capacitor
+* coupling the edge into a resistor to AVSS took the node 0.4 to 0.6 V below AVSS at start-up).
+* MHF pulls hy back to AVDD as soon as out falls;
 * if out stays high, RH recharges CH and ends the hysteresis after about 3 us (RH CH ln 2). In a
 * steady state hy sits at AVDD through RH, so no operating point holds a latch: the comparator
 * has one DC solution at any input, and a hit cannot hold out high for ever. A resistor, not a
 * current source, charges CH, so hy has a firm DC level while an operating point is solved.
-* CPH: MIM 5.8u x 5.8u, about 50 fF. RPH: rhigh 0.5u x 74u, about 200 k.
-XCPH eh pkh cap_cmim w=5.8u l=5.8u
-XRPH pkh AVSS AVSS rhigh w=0.5u l=74u
-* eh: out delayed by two minimum inverters. MHC holds pkh at AVSS while o3b is high: o3b rises
-* three gate delays before eh falls, so the falling edge finds pkh clamped and cannot kick it
-* below AVSS (it went 2.6 V below at wake-up without this); on the rising edge o3b has fallen
-* first and pkh is free.
+* RPH: rhigh 0.5u x 74u, about 200 k. CPH: MIM 8.2u x 8.2u, about 100 fF (RC ln 2 about 15 ns).
+XRPH eh dh AVSS rhigh w=0.5u l=74u
+XCPH dh AVSS cap_cmim w=8.2u l=8.2u
+* eh: out delayed by two minimum inverters. MHAP/MHBP/MHAN/MHBN: the NOR.
 XMEH1P ehb out AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMEH1N ehb out AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMEH2P eh ehb AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMEH2N eh ehb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMHC pkh o3b AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMHAP pkm o3b AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMHBP pkh dh pkm AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMHAN pkh o3b AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMHBN pkh dh AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * MHN: 10u/0.45u, discharges CH (3 pF) within about 7 ns of the edge.
 XMHN hy pkh AVSS AVSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMHF hy out AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
@@ -150,21 +153,25 @@ XMHO ho in_disc AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2
 * AVSS, so MHO's drain is never left floating.
 XMHO1 d1 hob ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMHO3 AVSS hon ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-* timer: the falling edge of out (o3b rising) couples through CP (from ep, below) into pk; RP returns pk to AVSS
-* within about 10 ns, so MRN discharges rb once, at the edge. In a steady state MRN is off and rb
+* timer: pk = NOR(out, dp) is a pulse of about 7 ns at the falling edge of out: out falls, and
+* dp (ep, below, through RP into CP) rises about 7 ns later, so MRN discharges rb once, at the
+* edge; pk is logic and rests low in every steady state, never past the rails. In a steady state
+* MRN is off and rb
 * sits at AVDD through RR, so the hold-off never takes part in an operating point: only the edge
 * starts it. RR then recharges CR, and rb passes the inverter's threshold about 60 to 100 ns later
 * (RR CR ln 2), ending the hold-off.
-* CP: MIM 5.8u x 5.8u, about 50 fF. RP: rhigh 0.5u x 74u, about 200 k.
-XCP ep pk cap_cmim w=5.8u l=5.8u
-XRP pk AVSS AVSS rhigh w=0.5u l=74u
-* ep: o3b delayed by two minimum inverters. MPC holds pk at AVSS while o3 is high: o3 rises
-* three gate delays before ep falls, so that edge cannot kick pk below AVSS.
+* RP: rhigh 0.5u x 74u, about 200 k. CP: MIM 5.8u x 5.8u, about 50 fF.
+XRP ep dp AVSS rhigh w=0.5u l=74u
+XCP dp AVSS cap_cmim w=5.8u l=5.8u
+* ep: o3b delayed by two minimum inverters. MPAP/MPBP/MPAN/MPBN: the NOR.
 XMEP1P epb o3b AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMEP1N epb o3b AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMEP2P ep epb AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMEP2N ep epb AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMPC pk o3 AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMPAP pm out AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMPBP pk dp pm AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMPAN pk out AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPBN pk dp AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * MRN: 4u/0.45u, discharges CR within about 3 ns of the edge.
 XMRN rb pk AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1
 * RR: rhigh 0.5u x 70u, about 190 k. CR: MIM 16.3u x 16.3u, about 0.4 pF. With 410 k the hold-off

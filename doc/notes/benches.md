@@ -236,3 +236,10 @@ co-simulated sequencer and the awake twin, as the wake deck does.
    errors 3); slow_hot and fast_hot (run /tmp/disc2/t2) 0.307 / 0.0061 and 0.484 / 0.0008 mV,
    errors 3. Kept. It is a shunt setting and not a nodeset: the next change to any block can
    move which corner converges again (item 18).
+
+23. **wake and hits at slow_cold fell back to a transient operating point** once the disc's edge
+    detectors became logic one-shots (two NOR gates in place of the capacitor-coupled nodes;
+    runs /tmp/lead/os_w, os_c). Fix: rshunt = 1e12 at -40 C in both decks, as thline has
+    (each reads $temp); wake then converged at the four corners (os_w2, os_w3) and hits at
+    slow_cold gave 0 errors with no fallback (os_h). One more corner-selected setting: the
+    review's finding that these settings are fragile stands.

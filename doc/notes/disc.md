@@ -179,6 +179,17 @@ shift; with main's circuit 3 errors. The row stays pending.
    above), which no same-corner nodeset can mend in that deck, so it was reverted with attempt
    3 of rails_wake_avdd. Best figure: 0.2799 V (fast_hot) with this attempt; main's 0.39 V
    (slow_cold) stands. Not run on it: thr, hits, hitsn, hyst at the other corners.
+3. Attempt 2's one-shots alone (no o3 hold), with the wake and hits decks taking rshunt = 1e12
+   at -40 C, as thline does (their operating points failed at slow_cold without it; a bench
+   aid of 1 pA/V, not a change of the circuit). Runs on the extracted core (`signoff sim`,
+   /tmp/lead/os_w2, os_w3, os_c, os_h): wake converged at the four corners (settle 1.60 /
+   1.79 / 3.5 (pending) / 1.43 us, rails AVDD 0.52 / 0.58 / 0.50 / 0.44 V: rails_wake_avdd still
+   missed, o3); startup, AVDD first = 0 / 1: rail_avdd 0.2582 / 0.2576, 0.2772 / 0.2772,
+   0.2404 / 0.2396, 0.2799 / 0.2772 V at tt / slow_cold / slow_hot / fast_hot (met), settle and
+   early as before; hits 0 errors at the four corners; hitsn 0 errors at the four corners;
+   cycle (tt) 0 errors; thline: vth_line_pulse 0.27 to 0.48 mV, vth_line_wake at most
+   0.006 mV (met), function_thresholds 2 to 3 errors (still missed). Every operating point
+   converged directly. Kept: rails_startup_avdd is met.
 
 ### The threshold line with the faster circuit (vth_line_pulse)
 
