@@ -37,14 +37,21 @@ Xl2 awake DVDD ldbuf
 
 * For the first operating point: itl1 = 1000 and a .nodeset of gout near its baseline.
 .option itl1=1000
+.csparam vddc={vdd}
 .nodeset v(xdut.gout)={vdd-1.45}
 * Operating points: the first, with the threshold far from gout, converges by itself; the next,
 * with the threshold 10 mV above the baseline, start from it (every net's voltage becomes its
 * .nodeset through build/benches/ns_afe.inc, same corner and sample). Started from nothing, that
 * one failed gmin and source stepping at slow_cold (pe) and at the hot corners (lin), and fell
 * back to a transient operating point.
+* rshunt = 1e11 at 3.6 V (10 pA/V from every node): with the disc's one-shot edge detectors the
+* first operating point fell back at fast_hot without it; it moves the 1-PE peak there by
+* 0.15 mV (17.39 to 17.54 mV, pe).
 .control
 set num_threads=1
+if vddc gt 3.5
+  option rshunt=1e11
+end
 op
 let thl = v(xdut.gout) + 10m - v(avdd)
 let nsi = 0

@@ -243,3 +243,11 @@ co-simulated sequencer and the awake twin, as the wake deck does.
     (each reads $temp); wake then converged at the four corners (os_w2, os_w3) and hits at
     slow_cold gave 0 errors with no fallback (os_h). One more corner-selected setting: the
     review's finding that these settings are fragile stands.
+
+24. **pe and lin at fast_hot fell back in CI** (the CI run of commit 4b686c9 on a clean clone,
+    after the one-shots): their first operating point, with the threshold far below the
+    baseline, failed every stepping at fast_hot; the other corners and the benches run before
+    the change (item 23) converged. Tried on a copy of pe at fast_hot: the threshold started
+    above the baseline (thlp = -1.0) still fell back (/tmp/lead/peB); rshunt = 1e11 at 3.6 V
+    converged (/tmp/lead/peA), and moves the 1-PE peak there from 17.39 to 17.54 mV. Fix:
+    rshunt = 1e11 at 3.6 V in pe and lin, as the twin benches have at 3.3 and 3.6 V.
