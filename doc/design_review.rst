@@ -154,7 +154,8 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - high
      - An RC to AVDD at the disc's ``vth`` input.
      - Own rows vth_line_pulse, vth_line_wake and function_thresholds (bench thline) at every
-       corner in CI; those that still fail are in ``signoff/pending`` with their figures.
+       corner in CI: the threshold line is met at the four corners (slow_cold measured since
+       thline takes rshunt 1e12 at -40 C); function_thresholds is in ``signoff/pending``.
        function_thresholds: three attempts recorded (``doc/notes/disc.md``); a pulse 1.8 mV over
        the threshold for about 30 ns asks a one-pole comparator for 3 to 4 GHz of unity gain, and
        the faster first stage that met it at three corners cost the threshold error
@@ -165,8 +166,10 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - The gain stage's bleeds and tails switch together; start-up pin sources referred to
        their own supply.
      - Own rows rails_wake_avdd, rails_wake_dvdd, rails_startup_avdd, rails_startup_dvdd
-       (benches wake and startup) in CI: ``gout`` no longer passes AVDD, but the disc's o3 and
-       pk still fall 0.39 to 0.60 V below AVSS (``signoff/pending``); the DVDD rows are met.
+       (benches wake and startup) in CI: ``gout`` no longer passes AVDD; at start-up the
+       disc's edge detectors are now logic one-shots and every AVDD net stays within 0.28 V of
+       its rails (met); at wake-up the disc's o3 still falls about 0.5 V below AVSS (three
+       attempts recorded in ``doc/notes/disc.md``, ``signoff/pending``); the DVDD rows are met.
    * - R15
      - The 1-PE peak was 16.6 mV at fast_hot (0.6 mV of margin).
      - medium
