@@ -8,12 +8,10 @@ cascode mirror bank on a 10 uA reference, level shifters, and a small sequencer 
 discriminator until wake-up completes.
 
 Each figure names its run and its source. "signoff run" is ``signoff run signoff/clupix.toml``,
-the CI command: run r3 of 2026-12-21 (``doc/runs.rst``), with the ``rgc`` input core from its
-drawn layout, extracted with capacitance only, and every other block from its schematic
-("extracted core"); the start-up figures come from the CI run of the same day (commit
-3c3f271, ``doc/runs.rst``), which gave the others to the printed digits. "make NAME" is
-a block bench run by that make target on the schematic, recorded in ``doc/runs.rst`` (the
-earlier circuit where that file says so).
+the CI command, in the CI run of commit 454c0cf on 2026-12-21 (``doc/runs.rst``), with the
+``rgc`` input core from its drawn layout, extracted with capacitance only, and every other block
+from its schematic ("extracted core"). "make NAME" is a block bench run by that make target on
+the schematic, recorded in ``doc/runs.rst`` (the earlier circuit where that file says so).
 
 Operating conditions
 --------------------
@@ -52,13 +50,13 @@ Signal path
      - 19.37
      - 21.43
      - 20.71
-     - 17.39
+     - 17.54
      - signoff run (pe), extracted core
    * - rise time 10-90%, 1 PE, ns
      - 12.87
      - 13.99
      - 14.45
-     - 11.74
+     - 11.86
      - signoff run (pe), extracted core
    * - rms noise at gout (.noise, 10 kHz-1 GHz), mV
      - 1.49
@@ -70,7 +68,7 @@ Signal path
      - 12.98
      - 16.12
      - 12.97
-     - 10.55
+     - 10.64
      - signoff run (pe), extracted core
    * - worst deviation from a line through zero, 1-50 PE, %
      - 0.98
@@ -104,8 +102,10 @@ seeded samples at tt (signoff run, thr, schematic; limit 4 mV). The hysteresis (
 make hyst before the last disc changes, schematic) lies on the falling trip, so that the rising trip lies at ``vth``; a
 re-trigger hold-off keeps one photoelectron to one hit under noise (the own row function_noise).
 A pulse that exceeds the threshold by 20% for only about 9 ns is missed at thresholds of 0.5,
-2.5 and 10 PE (thline, ``signoff/pending``): set the threshold at least 0.5 PE below the
-smallest pulse to be counted.
+2.5 and 10 PE (thline, 2 to 3 of 5 pulses over the corners, ``signoff/pending``): set the
+threshold at least 0.5 PE below the smallest pulse to be counted. The threshold net at the
+comparator moves at most 0.48 mV during a 50 PE pulse and is within 0.006 mV of its final
+value when ``ready`` rises (signoff run, thline, four corners, extracted core).
 
 Power and wake-up
 -----------------
@@ -126,13 +126,14 @@ Power and wake-up
      - fast_hot
      - signoff run (pd), extracted core
    * - wake-up, ``en`` to gout within 1 mV
-     - 1.43 to 1.63 us; at slow_hot not within 1 mV by 3.5 us (3.6 mV off)
+     - 1.43 to 1.79 us; at slow_hot not within 1 mV by 3.5 us (3.6 mV off); after about
+       10 us the baseline moves again, by +2.2 to +12 mV at 25 us (make wake-long)
      - all four
      - signoff run (wake), extracted core
    * - start-up, later supply to gout within 1 mV, both orders
      - 1.38 to 1.50 us; at slow_hot not within 1 mV (4.2 mV off)
      - all four
-     - CI run (startup), extracted core
+     - signoff run (startup), extracted core
    * - ``ready`` after ``en``
      - 1.95 us (2.0 us at most by design; 2.84 us with ``hit_raw`` held high, the sequencer's Icarus bench)
      - all four
@@ -153,5 +154,8 @@ Use
 Not yet characterised
 ---------------------
 
-The channel's model, the sequencer's flow, the gain stage under mismatch at the hot corners,
-supply rejection above about 3 MHz, and the rows listed in ``signoff/pending``.
+The channel's model, the sequencer's flow, and the rows listed in ``signoff/pending``: among
+them the baseline's drift after wake-up (above), supply rejection above about 1 MHz (AVDD
+ripple reaches gout - vth at -6 to -9 dB at 10 MHz, make gd-blocks, schematic), the gain stage's
+mismatch rows (every sample that converged holds, make mismatch), and the disc's o3 falling
+about 0.5 V below AVSS at wake-up.

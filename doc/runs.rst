@@ -554,3 +554,14 @@ fast_hot.
   the 50 PE pulse 0.2742 mV, after wake-up 0.0054 mV, errors 3; tt 0.3614 / 0.0024 mV, errors 3;
   slow_hot 0.307 / 0.0061 mV, errors 3; fast_hot 0.484 / 0.0008 mV, errors 3 (vth_line_pulse and
   vth_line_wake met at the four corners; function_thresholds 3 errors at each).
+
+CI run of 2026-12-21 (commit 4b686c9): failed
+---------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 4b686c9 (the disc's logic one-shots and rshunt
+1e12 at -40 C in wake, hits and thline), empty HOME, beside ``../shared``: 28 minutes 21
+seconds, exit 2, SIGNOFF FAIL. pe and lin at fast_hot fell back to a transient operating point
+(their first operating point; ``doc/notes/benches.md`` item 24), so snr_1pe, rise_1pe,
+peak_1pe and linearity read not measured there. Every other figure as in the next run. Fixed by
+rshunt 1e11 at 3.6 V in pe and lin (checked first by ``signoff sim ... pe lin`` at the four
+corners, /tmp/lead/pl: no fallback).

@@ -66,22 +66,20 @@ large capacitor has to recharge.
 
 ## Results
 
-Figures from `signoff run signoff/clupix.toml` (the CI command), run r3 of 2026-12-21
-(`doc/runs.rst`), with the `rgc` core from its drawn layout, extracted with capacitance only,
-and every other block from its schematic; the start-up and hitsn figures are from the CI run of
-the same day (`.ci/run` on a clean clone of commit 3c3f271, which gave the other figures to the
-printed digits; `doc/runs.rst`). CI prints the same table
+Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 454c0cf
+on 2026-12-21 (`.ci/run` on a clean clone; `doc/runs.rst`), with the `rgc` core from its drawn
+layout, extracted with capacitance only, and every other block from its schematic. CI prints the same table
 from `build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row
 names (tt: tt, 3.3 V, 1.2 V, 27 C; slow_cold: ss, 3.0 V, 1.08 V, -40 C, wcs passives;
 slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 
 | row | bench | limit | worst | at | from | status |
 |---|---|---|---|---|---|---|
-| snr_1pe: 1-PE peak over rms noise (.noise estimate, 10 kHz-1 GHz) | pe | >= 6 | 10.55 | fast_hot | extracted core | met |
+| snr_1pe: 1-PE peak over rms noise (.noise estimate, 10 kHz-1 GHz) | pe | >= 6 | 10.64 | fast_hot | extracted core | met |
 | rise_1pe: rise time 10-90%, 1 PE | pe | <= 20 ns | 14.45 ns | slow_hot | extracted core | met |
-| peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 17.39 mV (21.43 at slow_cold) | fast_hot | extracted core | met |
+| peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 17.54 mV (21.43 at slow_cold) | fast_hot | extracted core | met |
 | linearity, 1 to 50 PE | lin | <= 5% | 0.98% | tt | extracted core | met |
-| wake_up: en to gout within 1 mV | wake | <= 2 us | not settled (3.6 mV off at 3.5 us) | slow_hot | extracted core | missed at slow_hot (pending); 1.43 to 1.63 us elsewhere |
+| wake_up: en to gout within 1 mV | wake | <= 2 us | not settled (3.6 mV off at 3.5 us) | slow_hot | extracted core | missed at slow_hot (pending); 1.43 to 1.79 us elsewhere; the baseline moves again after about 10 us (+2.2 to +12 mV at 25 us, `make wake-long`, pending) |
 | pd_current, both supplies | pd | <= 2 uA | 0.691 uA | fast_hot | extracted core (sequencer as kit cells) | met |
 | active_power, both supplies | power | <= 10 mW | 5.47 mW | tt | extracted core (sequencer as kit cells) | met |
 | thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -2.85 / +2.89 mV | tt | schematic (bias, disc) | met |
@@ -95,9 +93,12 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | snr_1pe_stretch (stretch) | pe | >= 10 | 12.98 | tt | extracted core | met |
 | rise_1pe_stretch (stretch) | pe | <= 10 ns | 12.87 ns | tt | extracted core | missed (gates nothing) |
 
-The project's own rows (same runs): function_noise (hitsn) and the rails, threshold-line and
-start-up blanking rows are listed with their figures in `signoff/pending` where they miss;
-rails_wake_dvdd and rails_startup_dvdd are met (0.17 and 0.20 V at most). The drawn core alone
+The project's own rows (same run): function_noise (hitsn, 0 errors at every corner), the
+threshold line (vth_line_pulse at most 0.48 mV, vth_line_wake at most 0.006 mV, four corners),
+rails_startup_avdd (0.28 V at most), rails_wake_dvdd and rails_startup_dvdd are met;
+rails_wake_avdd (the disc's o3 0.44 to 0.58 V below AVSS at wake-up), startup_blanked (slow_hot)
+and function_thresholds (2 to 3 of 5 pulses missed) are listed in `signoff/pending` with their
+figures and attempts. The drawn core alone
 (`signoff run signoff/rgc.toml`: DRC, LVS, capacitance extraction, and its two loops' phase
 margin) is signed off in CI as well. Block-level figures (the make targets outside CI) are in
 `doc/runs.rst`; the datasheet is `doc/datasheet.rst`.
