@@ -565,3 +565,25 @@ seconds, exit 2, SIGNOFF FAIL. pe and lin at fast_hot fell back to a transient o
 peak_1pe and linearity read not measured there. Every other figure as in the next run. Fixed by
 rshunt 1e11 at 3.6 V in pe and lin (checked first by ``signoff sim ... pe lin`` at the four
 corners, /tmp/lead/pl: no fallback).
+
+CI run of 2026-12-21 (commit 454c0cf)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 454c0cf, empty HOME, beside ``../shared``: exit 0 in
+29 minutes 43 seconds of wall time (205 CPU minutes). ``signoff run signoff/clupix.toml``:
+SIGNOFF OPEN, spec 16 of 29 items passed in 1730 s, every miss on ``signoff/pending``, lock and
+faults (rgc_no_ccr caught) passed; ``signoff run signoff/rgc.toml``: SIGNOFF PASS. Unit tests:
+98 checks of the sequencer's bench and 80 script tests passed. Extracted core; tt / slow_cold /
+slow_hot / fast_hot:
+
+- pe: peak 19.37 / 21.43 / 20.71 / 17.54 mV; rise 12.87 / 13.99 / 14.45 / 11.86 ns; SNR 12.98 /
+  16.12 / 12.97 / 10.64. lin: 0.97 / 0.58 / 0.54 / 0.96 %.
+- wake: settle 1.60 / 1.79 / not settled (3.6 mV off at 3.5 us) / 1.43 us; rails AVDD 0.52 /
+  0.58 / 0.50 / 0.44 V (the disc's o3), DVDD at most 0.17 V.
+- startup, AVDD first 0 / 1: settle 1.50 / 1.50, 1.44 / 1.44, not settled (4.2 mV), 1.38 / 1.38
+  us; early 1 at slow_hot only; rails AVDD at most 0.28 V (met), DVDD at most 0.20 V.
+- pd 0.691 uA (fast_hot); power 5.47 mW (tt); thr -2.87 / +2.87 mV (3 sigma, 50 samples, tt);
+  stab 58.3 deg worst (replica 82.3 to 84.0).
+- hits 0 errors at every corner; cycle 0 errors (tt); hitsn 0 errors at every corner.
+- thline: vth during a 50 PE pulse at most 0.484 mV, after wake-up at most 0.006 mV (met at the
+  four corners); function_thresholds 3 / 2 / 3 / 3 errors (pending).
