@@ -71,7 +71,7 @@ Signal path
      - 10.64
      - signoff run (pe), extracted core
    * - worst deviation from a line through zero, 1-50 PE, %
-     - 0.98
+     - 0.97
      - 0.58
      - 0.54
      - 0.96

@@ -78,7 +78,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | snr_1pe: 1-PE peak over rms noise (.noise estimate, 10 kHz-1 GHz) | pe | >= 6 | 10.64 | fast_hot | extracted core | met |
 | rise_1pe: rise time 10-90%, 1 PE | pe | <= 20 ns | 14.45 ns | slow_hot | extracted core | met |
 | peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 17.54 mV (21.43 at slow_cold) | fast_hot | extracted core | met |
-| linearity, 1 to 50 PE | lin | <= 5% | 0.98% | tt | extracted core | met |
+| linearity, 1 to 50 PE | lin | <= 5% | 0.97% | tt | extracted core | met |
 | wake_up: en to gout within 1 mV | wake | <= 2 us | not settled (3.6 mV off at 3.5 us) | slow_hot | extracted core | missed at slow_hot (pending); 1.43 to 1.79 us elsewhere; the baseline moves again after about 10 us (+2.2 to +12 mV at 25 us, `make wake-long`, pending) |
 | pd_current, both supplies | pd | <= 2 uA | 0.691 uA | fast_hot | extracted core (sequencer as kit cells) | met |
 | active_power, both supplies | power | <= 10 mW | 5.47 mW | tt | extracted core (sequencer as kit cells) | met |
