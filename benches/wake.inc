@@ -35,8 +35,9 @@ Xref AVDD DVDD twin
 * itl1 = 1000, the SPARSE solver with pivrel = 1e-2 (set for every bench in the sign-off
 * configuration), and rshunt = 1e11 (10 pA/V from every node) at 3.3 and 3.6 V only: with it the
 * operating point fell back to a transient one at slow_hot, without it at tt; with KLU at
-* slow_cold (doc/notes/benches.md). The wake deck takes rshunt = 1e12 at -40 C (it reads $temp):
-* with the disc's one-shot edge detectors its operating point failed at slow_cold without it.
+* slow_cold (doc/notes/benches.md). Both decks take rshunt = 1e12 at -40 C (they read $temp):
+* with the disc's one-shot edge detectors the wake deck's operating point failed at slow_cold
+* without it.
 .nodeset v(in)=0.7 v(xref.in)=0.7
 .option itl1=1000
 .csparam dvddc={dvdd}

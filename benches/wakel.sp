@@ -12,8 +12,12 @@
 .csparam vddc={vdd}
 .control
 set num_threads=1
+let tempc = $temp
 if vddc gt 3.05
   option rshunt=1e11
+end
+if tempc lt 0
+  option rshunt=1e12
 end
 tran 0.2n 25u 0 10n
 let g = v(xdut.xafe.gout)

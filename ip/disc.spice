@@ -156,9 +156,8 @@ XMHO3 AVSS hon ho AVDD sg13_hv_pmos w=1u l=0.45u ng=1
 * timer: pk = NOR(out, dp) is a pulse of about 7 ns at the falling edge of out: out falls, and
 * dp (ep, below, through RP into CP) rises about 7 ns later, so MRN discharges rb once, at the
 * edge; pk is logic and rests low in every steady state, never past the rails. In a steady state
-* MRN is off and rb
-* sits at AVDD through RR, so the hold-off never takes part in an operating point: only the edge
-* starts it. RR then recharges CR, and rb passes the inverter's threshold about 60 to 100 ns later
+* MRN is off and rb sits at AVDD through RR, so the hold-off never takes part in an operating
+* point: only the edge starts it. RR then recharges CR, and rb passes the inverter's threshold about 60 to 100 ns later
 * (RR CR ln 2), ending the hold-off.
 * RP: rhigh 0.5u x 74u, about 200 k. CP: MIM 5.8u x 5.8u, about 50 fF.
 XRP ep dp AVSS rhigh w=0.5u l=74u
