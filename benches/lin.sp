@@ -106,5 +106,13 @@ else
   echo "lin: the 1 photoelectron peak is not positive"
   quit 1
 end
+* for the datasheet's plots (make plots): the six peaks against photoelectrons
+set tp = $curplot
+setplot new
+let n_pe = {$tp}.npe
+let peak_v = {$tp}.pk
+setscale n_pe
+write lin_peaks.raw peak_v
+setplot $tp
 .endc
 .end

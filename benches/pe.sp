@@ -62,12 +62,19 @@ alterparam ns_d_use = 1
 alterparam thlp = $&thl
 reset
 noise v(xdut.gout) Iph dec 40 10k 1G 1
+* for the datasheet's plots (make plots): the noise density at gout and the 1-PE pulse
+set filetype=binary
+setplot noise1
+write pe_noise.raw onoise_spectrum
 setplot noise2
 let vn = onoise_total
 set vnv = $&vn
 save v(xdut.gout)
 tran 0.05n 400n 0 0.2n
 let base = $basev
+* the pulse, with the baseline the figures are taken from (the first operating point)
+let gbase = v(xdut.gout)*0 + base
+write pe_tran.raw v(xdut.gout) gbase
 meas tran gmax max v(xdut.gout) from=100n to=300n
 let gpk = gmax - base
 let lo = base + 0.1*gpk

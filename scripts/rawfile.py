@@ -7,9 +7,10 @@ class RawError(Exception):
     pass
 
 
-def read_raw(path):
+def read_raw(path, scale="time"):
     """Return (names, columns): names as written ("time", "v(xdut.gout)", "i(vavdd)"), in lower
-    case; columns a list of lists of floats, one per variable."""
+    case; columns a list of lists of floats, one per variable. The first variable must be
+    `scale` ("frequency" for a noise plot)."""
     try:
         with open(path, "rb") as f:
             data = f.read()
@@ -78,8 +79,8 @@ def read_raw(path):
     for j, c in enumerate(cols):
         if any(math.isnan(x) or math.isinf(x) for x in c):
             raise RawError("%s: %s holds NaN or infinity" % (path, names[j]))
-    if names[0] != "time":
-        raise RawError("%s: the first variable is %s, not time" % (path, names[0]))
+    if names[0] != scale:
+        raise RawError("%s: the first variable is %s, not %s" % (path, names[0], scale))
     return names, cols
 
 
