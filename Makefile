@@ -4,6 +4,7 @@
 #   make test       the project's own script tests, then `signoff run` on each configuration
 #   make check      `signoff run` on each configuration in signoff/ (the sign-off command)
 #   make sim B=pe C=tt    one bench at one corner, while designing
+#   make plots      the datasheet's plots from a sign-off run's folder (mk/plots.mk)
 #
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -29,6 +30,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/runs.mk
 include mk/gaindisc.mk
+include mk/plots.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py
