@@ -4,7 +4,8 @@
 //
 //   input        i = (V(in) - V_in0) / R_in              the detector current, into `in`
 //   front end    tau_t d(v_t)/dt + v_t = Z_T i             tia_out above its baseline
-//   gain stage   tau_g d(v_g)/dt + v_g = S tanh(A v_t / S) gout above its baseline
+//   gain stage   tau_g d(v_g)/dt + v_g = S lim(A v_t / S)  gout above its baseline
+//                lim(u) = sgn(u) tanh(|u|^n)^(1/n)        n = 1: tanh; larger n, a sharper knee
 //   gout         = AVDD - w (AVDD - V_gout0) + w v_g      V_gout0 = AVDD - dV_gout (awake baseline)
 //   comparator   d = (1 + tanh((V(gout) - V(vth) - V_off - h) / v_s)) / 2
 //   hysteresis   tau_h dh/dt + h = -H d                  the falling trip lies H below the rising one
@@ -35,6 +36,7 @@ module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
     parameter real a_g = 3.4 from (0:inf);
     parameter real tau_g = 5e-9 from (0:inf);       // s
     parameter real swing = 2.8 from (0:inf);        // V
+    parameter real sharp = 1 from [1:20];           // n of the limit
     parameter real dv_gout = 1.4 from (0:inf);      // V
     // comparator: width, rising-trip offset, hysteresis and the time constant of its state
     parameter real v_s = 0.5e-3 from (0:inf);       // V
@@ -50,7 +52,7 @@ module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
     parameter real i_avdd = 1.43e-3 from [0:inf);   // A, awake
     parameter real i_dvdd = 0 from [0:inf);         // A, awake
 
-    real i, p, d, vav, vdv;
+    real i, p, d, vav, vdv, u, x, g, vg;
 
     analog begin
         vav = V(AVDD, AVSS);
@@ -69,9 +71,16 @@ module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
         I(tia, AVSS) <+ V(tia, AVSS) - z_t * i;
         I(tia, AVSS) <+ ddt(tau_t * V(tia, AVSS));
 
-        // gain stage: A (1 + s tau_g)^-1 with a tanh limit at its swing, about its baseline
-        I(gout, AVDD) <+ V(gout, AVDD) + V(wk, AVSS) * dv_gout
-                         - V(wk, AVSS) * swing * tanh(a_g * V(tia, AVSS) / swing);
+        // gain stage: A (1 + s tau_g)^-1 with a tanh limit at its swing, about its baseline;
+        // lim(u) written as u g(x)^(1/n), g(x) = tanh(x)/x, x = |u|^n, smooth through u = 0
+        u = a_g * V(tia, AVSS) / swing;
+        x = pow(abs(u), sharp);
+        if (x < 1e-3)
+            g = 1 - x * x / 3;
+        else
+            g = tanh(x) / x;
+        vg = swing * u * pow(g, 1 / sharp);
+        I(gout, AVDD) <+ V(gout, AVDD) + V(wk, AVSS) * (dv_gout - vg);
         I(gout, AVDD) <+ ddt(tau_g * V(gout, AVDD));
 
         // comparator with hysteresis following its own output

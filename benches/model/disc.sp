@@ -1,0 +1,72 @@
+* model/disc: the discriminator's parameters for the channel model (scripts/model_bench.py)
+*
+* bias, disc and lsdn awake; the threshold pin 1.39 V below AVDD through the bench pin (10 k,
+* 1 nH, 1 pF); gout driven through 14 k (the gain stage's output resistance) with 200 fF.
+* DC: gout swept up through the threshold (0.25 uV steps near the trip); out's 10, 50 and 90 %
+* crossings.
+* Transient: gout steps 10 mV over the threshold (the hit and its hysteresis start), then falls
+* at 20 mV/us; out's falling crossing (the comparator's delay at this slope, about 1 mV, is in it).
+*   trip_uv        rising trip minus the threshold (uV)
+*   w1090_nv       gout's span between out's 10 and 90 % crossings (nV)
+*   fall_uv        gout at the falling crossing minus the threshold (uV)
+Vdd AVDD 0 {vdd}
+Vdv DVDD 0 {dvdd}
+Xi iref AVDD irefpin
+Xb iref ip_rgcs in_rgcb ikeep ip_gain in_gain in_disc pwr_a pwr_ab AVDD 0 bias
+XL1 in_rgcb in_rgcb AVDD AVDD sg13_hv_pmos w=4u l=2u
+XL2 in_gain in_gain AVDD AVDD sg13_hv_pmos w=4u l=2u
+XL4 ip_rgcs ip_rgcs 0 0 sg13_hv_nmos w=2u l=4u
+XL5 ip_gain ip_gain 0 0 sg13_hv_nmos w=2u l=2u
+XL6 ikeep ikeep 0 0 sg13_hv_nmos w=1u l=20u
+Vpwr pwrs 0 {vdd}
+Rpwr pwrs pwr_a 100
+Vpwrb pwrbs 0 0
+Rpwrb pwrbs pwr_ab 100
+Vtl tl 0 dc -1.39
+Xt vth AVDD tl 0 vthpin ofs=0
+* gout: AVDD - 1.39 V, + Vsw (the DC sweep; -10 mV in the transient), + the transient's step
+* and ramp
+Vbase gb 0 {vdd-1.39}
+Vsw gw gb dc 0
+Vtr gs gw pwl(0 0 50n 0 52n 20m 150n 20m 1150n 0)
+Rg gs gout 14k
+Cg gout 0 200f
+Xd gout vth dout in_disc pwr_a pwr_ab AVDD 0 disc
+Xs dout hit DVDD 0 lsdn
+Cl hit 0 5f
+.option rshunt=1e11 itl1=1000
+.control
+set num_threads=1
+op
+let vt = v(vth)
+set vtv = $&vt
+let gb = v(gb)
+set gbv = $&gb
+let a10 = 0.1*v(avdd)
+let a50 = 0.5*v(avdd)
+let a90 = 0.9*v(avdd)
+set s10 = $&a10
+set s50 = $&a50
+set s90 = $&a90
+* coarse: the trip within 20 uV; fine: 0.25 uV steps 25 uV either side of it
+dc vsw -3m 3m 20u
+meas dc c50 find v(gout) when v(dout)=$s50 rise=1
+let lo = c50 - $gbv - 25u
+let hi = c50 - $gbv + 25u
+set slo = $&lo
+set shi = $&hi
+dc vsw $slo $shi 0.25u
+meas dc g10 find v(gout) when v(dout)=$s10 rise=1
+meas dc g50 find v(gout) when v(dout)=$s50 rise=1
+meas dc g90 find v(gout) when v(dout)=$s90 rise=1
+let trip_uv = (g50 - $vtv)*1e6
+let w1090_nv = (g90 - g10)*1e9
+echo "trip_uv = $&trip_uv"
+echo "w1090_nv = $&w1090_nv"
+alter vsw dc=-10m
+tran 0.5n 1200n
+meas tran gf find v(gout) when v(dout)=$s50 fall=1 from=150n
+let fall_uv = (gf - $vtv)*1e6
+echo "fall_uv = $&fall_uv"
+.endc
+.end
