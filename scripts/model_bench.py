@@ -38,7 +38,7 @@ FALLBACK = "Transient op started"
 WANT = {
     "rgc": ("v_in0", "v_to", "v_tr", "r_in", "z_t", "tau_t"),
     "gain": ("dv_gout", "a_g", "tau_g") + tuple("step_%d" % k for k in STEPS),
-    "disc": ("trip_uv", "w1090_nv", "fall_uv"),
+    "disc": ("trip_uv", "w1090_nv", "w_step_nv", "fall_uv"),
     "wake": ("g_sleep", "g_final", "t_pwr", "t_63"),
     "chan": ("chan_base", "chan_peak"),
     "mpe": ("model_base", "model_peak"),
@@ -127,7 +127,8 @@ def params_from(rgc, gain, disc, wake):
         "tau_g": gain["tau_g"],
         "dv_gout": gain["dv_gout"],
         "v_off": disc["trip_uv"] * 1e-6,
-        "v_s": disc["w1090_nv"] * 1e-9 / W1090,
+        # the DC edge is often sharper than the fine sweep's step: the step bounds it
+        "v_s": max(disc["w1090_nv"], disc["w_step_nv"]) * 1e-9 / W1090,
         "hyst": (disc["trip_uv"] - disc["fall_uv"]) * 1e-6,
         "tau_w": wake["t_63"] - wake["t_pwr"],
     }

@@ -2,12 +2,13 @@
 *
 * bias, disc and lsdn awake; the threshold pin 1.39 V below AVDD through the bench pin (10 k,
 * 1 nH, 1 pF); gout driven through 14 k (the gain stage's output resistance) with 200 fF.
-* DC: gout swept up through the threshold (0.25 uV steps near the trip); out's 10, 50 and 90 %
-* crossings.
 * Transient: gout steps 10 mV over the threshold (the hit and its hysteresis start), then falls
 * at 20 mV/us; out's falling crossing (the comparator's delay at this slope, about 1 mV, is in it).
+* DC, at tight tolerances: gout swept up through the threshold (0.25 uV steps near the trip);
+* out's 10, 50 and 90 % crossings.
 *   trip_uv        rising trip minus the threshold (uV)
 *   w1090_nv       gout's span between out's 10 and 90 % crossings (nV)
+*   w_step_nv      the fine sweep's step (nV): the width is known to no better
 *   fall_uv        gout at the falling crossing minus the threshold (uV)
 Vdd AVDD 0 {vdd}
 Vdv DVDD 0 {dvdd}
@@ -48,6 +49,15 @@ let a90 = 0.9*v(avdd)
 set s10 = $&a10
 set s50 = $&a50
 set s90 = $&a90
+alter vsw dc=-10m
+tran 0.5n 1200n
+meas tran gf find v(gout) when v(dout)=$s50 fall=1 from=150n
+let fall_uv = (gf - $vtv)*1e6
+echo "fall_uv = $&fall_uv"
+alter vsw dc=0
+* the DC edge is steeper than the solver resolves at reltol 1e-4 (gout moved in 1 uV grains):
+* the sweeps run at reltol 1e-7, vntol 1e-10
+option reltol=1e-7 vntol=1e-10
 * coarse: the trip within 20 uV; fine: 0.25 uV steps 25 uV either side of it
 dc vsw -3m 3m 20u
 meas dc c50 find v(gout) when v(dout)=$s50 rise=1
@@ -63,10 +73,7 @@ let trip_uv = (g50 - $vtv)*1e6
 let w1090_nv = (g90 - g10)*1e9
 echo "trip_uv = $&trip_uv"
 echo "w1090_nv = $&w1090_nv"
-alter vsw dc=-10m
-tran 0.5n 1200n
-meas tran gf find v(gout) when v(dout)=$s50 fall=1 from=150n
-let fall_uv = (gf - $vtv)*1e6
-echo "fall_uv = $&fall_uv"
+let w_step_nv = 0.25u*1e9
+echo "w_step_nv = $&w_step_nv"
 .endc
 .end
