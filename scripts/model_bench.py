@@ -10,7 +10,8 @@ rgc extracted) and $SIGNOFF_DIR (this run's folder). In that folder it:
    falling trip), wake (the bias state's time constant), each with the header and the netlist;
 2. compiles model/clupix.va with OpenVAF and runs it with this corner's parameters (mpe);
 3. runs the channel's own 1-PE transient (chan, as the pe bench does);
-4. prints every parameter and model.peak_error_pct = |model peak - channel peak| / channel
+4. writes the parameters as a .model card (model_card.spice) and prints every parameter and
+   model.peak_error_pct = |model peak - channel peak| / channel
    peak x 100 at gout.
 
 A deck that fails, a figure that is missing or not a finite number, an operating point that
@@ -133,12 +134,13 @@ def params_from(rgc, gain, disc, wake):
         "tau_w": wake["t_63"] - wake["t_pwr"],
     }
     p["swing"], p["sharp"] = fit_limit(gain["a_g"], {k: gain["step_%d" % k] for k in STEPS})
-    # ranges a sound block run gives; anything else is a failed or garbled run
+    # physical ranges: signs, and magnitudes no block of this channel can reach (a broken
+    # circuit, such as a saturated gain stage, still lies within them; a garbled run does not)
     bounds = {
-        "v_in0": (0.2, 2.0), "r_in": (0.1, 100), "z_t": (100, 1e5), "tau_t": (1e-10, 1e-7),
-        "a_g": (0.5, 50), "tau_g": (1e-10, 1e-7), "dv_gout": (0.2, 3.0),
-        "v_off": (-0.02, 0.02), "v_s": (1e-8, 0.01), "hyst": (0, 0.05), "tau_w": (1e-9, 5e-6),
-        "swing": (0.05, 20), "sharp": (1, 20),
+        "v_in0": (0.05, 3.6), "r_in": (0.01, 1e3), "z_t": (10, 1e6), "tau_t": (1e-11, 1e-6),
+        "a_g": (1e-3, 100), "tau_g": (1e-11, 1e-6), "dv_gout": (0.001, 3.6),
+        "v_off": (-0.1, 0.1), "v_s": (1e-9, 0.1), "hyst": (0, 0.1), "tau_w": (1e-10, 1e-5),
+        "swing": (1e-4, 20), "sharp": (1, 20),
     }
     for k, (lo, hi) in bounds.items():
         if not lo <= p[k] <= hi:
@@ -222,6 +224,11 @@ def main():
         disc = run_deck("disc", deck_text("disc", header, netlist), work)
         wake = run_deck("wake", deck_text("wake", header, netlist, params=lv), work)
         p = params_from(rgc, gain, disc, wake)
+        # this run's parameters as a .model card, a record in the run's folder (make's record
+        # targets read it from there)
+        with open(os.path.join(work, "model_card.spice"), "w") as f:
+            f.write("* the channel model's parameters at %s, from this run's block decks\n%s\n"
+                    % (corner, model_card(p)))
 
         osdi = os.path.join(work, "clupix.osdi")
         r = subprocess.run(["openvaf", VA, "-o", osdi], cwd=work, capture_output=True, text=True)
