@@ -7,9 +7,11 @@ SiPM, pins and logic sources of the channel's benches. Figures are printed as `n
 each line saying that it comes from the model and at which corner.
 
   lin       pulses of 1, 2, 5, 10, 20 and 50 PE, 1 us apart (the lin bench's sweep), then the
-            same with 100 and 200 PE: least-squares slope through zero and the worst deviation,
-            over 1-50 and over 1-200 PE. With --chan, the transistors' lin bench at the same
-            corner (signoff sim) for its figure and CPU time beside the model's.
+            same with 60 to 200 PE added: least-squares slope through zero and the worst
+            deviation over 1-50 and over 1-200 PE, each peak's deviation from the 1-50 PE line,
+            and the largest count up to which every peak lies within 5 % of it. With --chan,
+            the transistors' lin bench at the same corner (signoff sim) for its figure and CPU
+            time beside the model's.
   thr       a seeded mix of ten 1, ten 2 and ten 3 PE pulses, with noise, while the threshold
             stands at 0.5, 1.5 and 2.5 PE above the baseline (one run each): hit counts
             (hit_raw's rising edges) against the 30, 20 and 10 that the mix holds.
@@ -81,13 +83,12 @@ def run(deck, text, out):
     return t, cpu
 
 
-def head(title, header, card, seed):
+def head(title, header, card):
     return "\n".join([
         "* %s" % title,
         ".include %s" % header,
         ".include %s" % os.path.join(ROOT, "benches", "bench.inc"),
         ".include %s" % card,
-        ".option seed=%d" % seed,
         "Vavdd AVDD 0 {vdd}",
         "Vdvdd DVDD 0 {dvdd}",
         "NX1 in vth iref pwr fast hit_raw awake AVDD 0 DVDD 0 clupix_m",
@@ -118,6 +119,7 @@ def pulses(train):
 
 CONTROL_OP = """.control
 set num_threads=1
+setseed %(seed)d
 pre_osdi %(osdi)s
 op
 let base = v(nx1#gout)
@@ -126,7 +128,8 @@ echo "base = $&base"
 """
 
 # the series source's scale: rms at gout of the 1 mV, 2 ns sequence, from the AC transfer
-CONTROL_CAL = """ac dec 40 10k 1G
+CONTROL_CAL = """alter enz gain = 1
+ac dec 40 10k 1G
 let h2 = mag(v(nx1#gout))*mag(v(nx1#gout))
 let f = real(frequency)
 let x = pi*f*2n
@@ -147,12 +150,13 @@ def lin_fit(npe, pk):
 
 
 def rec_lin(a, out):
-    sets = {"lin50": (1, 2, 5, 10, 20, 50), "lin200": (1, 2, 5, 10, 20, 50, 100, 200)}
+    sets = {"lin50": (1, 2, 5, 10, 20, 50),
+            "lin200": (1, 2, 5, 10, 20, 50, 60, 70, 80, 90, 100, 150, 200)}
     res = {}
     for name, npes in sets.items():
         train = [(0.2e-6 + k * 1e-6, n) for k, n in enumerate(npes)]
         tend = train[-1][0] + 0.6e-6
-        body = pulses(train) + CONTROL_OP % {"osdi": a.osdi}
+        body = pulses(train) + CONTROL_OP % {"osdi": a.osdi, "seed": a.seed}
         body += ("let thl = base + 10m - v(avdd)\nalterparam thlp = $&thl\nreset\n"
                  "save v(nx1#gout)\ntran 0.1n %.4g 0 0.25n\n" % tend)
         for k, (t, n) in enumerate(train):
@@ -161,8 +165,8 @@ def rec_lin(a, out):
                      "let pk%d = m%d - b%d\necho \"pk%d = $&pk%d\"\n"
                      % (k, t - 5e-9, k, t, t + 0.4e-6, k, k, k, k, k))
         body += ".endc\n.end\n"
-        text, cpu = run("model_" + name, head("model %s: %s PE" % (name, npes), a.header,
-                                                a.card, a.seed) + body, out)
+        text, cpu = run("model_" + name,
+                        head("model %s: %s PE" % (name, npes), a.header, a.card) + body, out)
         pk = need(figures(text), ["pk%d" % k for k in range(len(npes))], name)
         res[name] = (npes, pk, cpu)
     npes, pk, cpu50 = res["lin50"]
@@ -176,6 +180,10 @@ def rec_lin(a, out):
         print("peak_%dpe_mv = %.4f   (%s; line through 1-50 PE: %.4f, deviation %+.2f %%)"
               % (n, p * 1e3, tag, s_small * n * 1e3, (p / (s_small * n) - 1) * 100))
     print("lin_error_1_50_pct = %.3f   (%s, the lin bench's sweep)" % (e50, tag))
+    within = [n for n, p in zip(npes2, pk2) if abs(p / (s_small * n) - 1) <= 0.05]
+    last = max(n for n in within if all(m in within for m in npes2 if m <= n))
+    print("lin_5pct_up_to_pe = %d   (%s: every point up to it within 5 %% of the 1-50 PE line)"
+          % (last, tag))
     print("lin_error_1_200_pct = %.3f   (%s, slope through zero fitted to 1-200 PE)" % (e200, tag))
     print("model_cpu_lin_s = %.2f   (%s, ngspice CPU seconds of the 1-50 PE sweep)" % (cpu50, tag))
     if a.chan:
@@ -195,11 +203,11 @@ def rec_lin(a, out):
 
 
 def pe_peak(a, out):
-    body = pulses([(0.1e-6, 1)]) + CONTROL_OP % {"osdi": a.osdi}
+    body = pulses([(0.1e-6, 1)]) + CONTROL_OP % {"osdi": a.osdi, "seed": a.seed}
     body += ("save v(nx1#gout)\ntran 0.05n 0.4u 0 0.2n\nlet base = $basev\n"
              "meas tran gmax max v(nx1#gout) from=100n to=300n\nlet pe = gmax - base\n"
              "echo \"pe = $&pe\"\n.endc\n.end\n")
-    text, _ = run("model_pe", head("model 1 PE", a.header, a.card, a.seed) + body, out)
+    text, _ = run("model_pe", head("model 1 PE", a.header, a.card) + body, out)
     base, pe = need(figures(text), ["base", "pe"], "model_pe")
     if pe <= 0:
         raise RecordError("model_pe: no positive 1-PE peak")
@@ -208,7 +216,8 @@ def pe_peak(a, out):
 
 def noisy_control(a, extra):
     """Operating point, the noise scale, then EXTRA (the runs) with the scaled source."""
-    return (CONTROL_OP % {"osdi": a.osdi} + CONTROL_CAL % {"target": a.noise_uv * 1e-6}
+    return (CONTROL_OP % {"osdi": a.osdi, "seed": a.seed}
+            + CONTROL_CAL % {"target": a.noise_uv * 1e-6}
             + "reset\nalter enz gain = $gnv\n" + extra)
 
 
@@ -216,6 +225,13 @@ def edges_cmd(t0):
     return ("let h = v(hit_raw) gt 0.5*v(dvdd)\nlet n = length(h)\n"
             "let up = (h[1,n-1] - h[0,n-2]) gt 0\nlet tv = time[1,n-1]\n"
             "let up = up*(tv gt %.6g)\nlet hits = floor(mean(up)*length(up) + 0.5)\n" % t0)
+
+
+def check_noise(sim_uv, target_uv, what):
+    """The noise as simulated before the first pulse must lie within 30 % of the target."""
+    if not 0.7 <= sim_uv / target_uv <= 1.3:
+        raise RecordError("%s: simulated noise %.0f uV rms is not within 30 %% of the .noise "
+                          "target %.0f uV" % (what, sim_uv, target_uv))
 
 
 def rec_thr(a, out):
@@ -232,15 +248,17 @@ def rec_thr(a, out):
     for lv, expect in ((0.5, 30), (1.5, 20), (2.5, 10)):
         vth = base + lv * pe
         runs = ("alterparam thlp = %.9g\nreset\nalter enz gain = $gnv\n"
-                "save v(nx1#gout) v(hit_raw) v(dvdd)\ntran 0.1n %.4g 0 0.5n\n" % (vth - a_vdd(a), tend)
+                "save v(nx1#gout) v(hit_raw) v(dvdd)\ntran 0.1n %.4g 0 0.5n\n"
+                % (vth - a_vdd(a), tend)
                 + edges_cmd(0.3e-6) + "echo \"hits = $&hits\"\n"
                 "let d = v(nx1#gout) - %.9g\nlet w = (time gt 0.05u)*(time lt 0.45u)\n"
                 "let noise_uv = sqrt(mean(d*d*w)/mean(w))*1e6\necho \"noise_uv = $&noise_uv\"\n"
                 % base)
-        text, cpu = run("model_thr_%g" % lv, head("model threshold %g PE" % lv, a.header, a.card,
-                                                   a.seed) + pulses(train)
+        text, cpu = run("model_thr_%g" % lv, head("model threshold %g PE" % lv, a.header, a.card)
+                        + pulses(train)
                         + noisy_control(a, runs) + ".endc\n.end\n", out)
         hits, nz = need(figures(text), ["hits", "noise_uv"], "thr %g" % lv)
+        check_noise(nz, a.noise_uv, "thr %g" % lv)
         rows.append((lv, hits, expect))
         print("hits_at_%spe = %d   (%s; the mix holds %d at or above it; noise %.0f uV rms "
               "simulated, %.1f CPU s)" % (str(lv).replace(".", "p"), hits, tag, expect, nz, cpu))
@@ -273,10 +291,15 @@ def rec_spectrum(a, out):
     tend = train[-1][0] + 0.4e-6
     data = os.path.join(out, "model_spectrum.dat")
     runs = ("alterparam thlp = %.9g\nreset\nalter enz gain = $gnv\n"
-            "save v(nx1#gout)\ntran 0.2n %.4g 0 0.5n\nlinearize v(nx1#gout)\n"
-            "wrdata %s v(nx1#gout)\n" % (base + 0.5 * pe - a_vdd(a), tend, data))
-    text, cpu = run("model_spectrum", head("model spectrum", a.header, a.card, a.seed)
+            "save v(nx1#gout)\ntran 0.2n %.4g 0 0.5n\n"
+            "let d = v(nx1#gout) - %.9g\nlet w = (time gt 0.05u)*(time lt 0.45u)\n"
+            "let noise_uv = sqrt(mean(d*d*w)/mean(w))*1e6\necho \"noise_uv = $&noise_uv\"\n"
+            "linearize v(nx1#gout)\nwrdata %s v(nx1#gout)\n"
+            % (base + 0.5 * pe - a_vdd(a), tend, base, data))
+    text, cpu = run("model_spectrum", head("model spectrum", a.header, a.card)
                     + pulses(train) + noisy_control(a, runs) + ".endc\n.end\n", out)
+    nz = need(figures(text), ["noise_uv"], "spectrum")[0]
+    check_noise(nz, a.noise_uv, "spectrum")
     t, v = [], []
     with open(data) as f:
         for line in f:
@@ -286,13 +309,18 @@ def rec_spectrum(a, out):
                 v.append(float(p[1]))
     if not t or t[-1] < tend * 0.99:
         raise RecordError("spectrum: the waveform stops at %s s" % (t[-1] if t else "none"))
-    # each event: the peak in [t0, t0 + 150 ns] above the baseline before it, in PE
+    # each event: the peak in [t0, t0 + 150 ns] above the mean of [t0 - 60 ns, t0 - 5 ns], in PE
     peaks = []
     j = 0
     for t0, n in train:
-        while t[j] < t0 - 10e-9:
+        while t[j] < t0 - 60e-9:
             j += 1
-        b = v[j]
+        i = j
+        while t[j] < t0 - 5e-9:
+            j += 1
+        if j == i:
+            raise RecordError("spectrum: no samples before the event at %g s" % t0)
+        b = sum(v[i:j]) / (j - i)
         k = j
         m = -1e9
         while t[k] < t0 + 150e-9:
@@ -301,8 +329,8 @@ def rec_spectrum(a, out):
         peaks.append(((m - b) / pe, n))
     tag = "model, %s" % a.corner
     print("# PE spectrum through the model (%s): %d events, Poisson mean %.2f, seed %d, noise "
-          "%.0f uV rms (the channel's .noise), 1-PE peak %.3f mV, %.1f CPU s"
-          % (tag, n_ev, a.mu, a.seed, a.noise_uv, pe * 1e3, cpu))
+          "%.0f uV rms (the channel's .noise; %.0f simulated), 1-PE peak %.3f mV, %.1f CPU s"
+          % (tag, n_ev, a.mu, a.seed, a.noise_uv, nz, pe * 1e3, cpu))
     bins = {}
     for x, _ in peaks:
         b = math.floor(x / 0.1)
@@ -336,6 +364,8 @@ def main(argv=None):
     ap.add_argument("--events", type=int, default=300)
     ap.add_argument("--mu", type=float, default=1.5)
     a = ap.parse_args(argv)
+    a.bench_dir = os.path.abspath(a.bench_dir)
+    a.out = os.path.abspath(a.out)
     a.header = os.path.join(a.bench_dir, "header.spice")
     a.card = os.path.join(a.bench_dir, "model_card.spice")
     a.osdi = os.path.join(a.bench_dir, "clupix.osdi")

@@ -255,3 +255,43 @@ def test_model_comparator_polarity(tmp_path, osdi):
     # gout 1.9 V: a threshold 5 mV above it gives no hit, 5 mV below it a hit at DVDD
     assert model_op(tmp_path, osdi, 0.0, 1.905)["hit"] < 0.01
     assert model_op(tmp_path, osdi, 0.0, 1.895)["hit"] == pytest.approx(1.2, abs=0.01)
+
+
+# ---- the records through the model (scripts/model_records.py) ----
+
+import model_records as mr  # noqa: E402
+
+
+def test_records_lin_fit_known_answer():
+    # peaks on a line of 19 mV/PE with the 50 PE point 2 % low: the slope through zero is
+    # 19 mV x (1 - 50/3030) (sum of n^2 = 3030), so the small points lie 1.678 % above it and the
+    # 50 PE point 0.356 % below: the worst deviation is the small points', not the mean one
+    npe = (1, 2, 5, 10, 20, 50)
+    pk = [19e-3 * n for n in npe[:-1]] + [19e-3 * 50 * 0.98]
+    s, e = mr.lin_fit(npe, pk)
+    assert s == pytest.approx(19e-3 * (1 - 50 / 3030))
+    assert e == pytest.approx((1 / (1 - 50 / 3030) - 1) * 100)
+    assert e == pytest.approx(1.678, abs=1e-3)
+
+
+def test_records_missing_figure_fails():
+    with pytest.raises(mr.RecordError, match="pk3"):
+        mr.need({"pk0": 1.0, "pk1": 2.0, "pk2": float("nan")}, ["pk0", "pk1", "pk3"], "lin50")
+    with pytest.raises(mr.RecordError, match="pk2"):
+        mr.need({"pk0": 1.0, "pk1": 2.0, "pk2": float("nan")}, ["pk2"], "lin50")
+
+
+def test_records_need_a_bench_run(tmp_path):
+    r = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_records.py"), "lin",
+                        "--corner", "tt", "--bench-dir", str(tmp_path), "--out",
+                        str(tmp_path / "o")], capture_output=True, text=True)
+    assert r.returncode != 0 and "= " not in r.stdout
+
+
+def test_records_noise_needs_a_figure(tmp_path):
+    for f in ("header.spice", "model_card.spice", "clupix.osdi"):
+        (tmp_path / f).write_text("*\n")
+    r = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_records.py"), "thr",
+                        "--corner", "tt", "--bench-dir", str(tmp_path), "--out",
+                        str(tmp_path / "o")], capture_output=True, text=True)
+    assert r.returncode != 0 and "noise" in r.stderr

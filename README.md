@@ -9,8 +9,9 @@ wakes in 2 us. The analog path runs on sg13_hv devices at 3.0 to 3.6 V, the logi
 
 Every block is transistors, the `rgc` input core is drawn (`layout/rgc.py`, on the kit's
 PCells) and extracted, and the whole channel is simulated with its sequencer at four corners
-with that core's extracted netlist. The channel's model and the logic's own sign-off (bench,
-reset test, flow) are still to come (see the open items below).
+with that core's extracted netlist. A Verilog-A model of the channel (`model/clupix.va`) takes
+its parameters from block runs at each corner and is held to the transistors' 1-PE peak; the
+logic's own sign-off (bench, reset test, flow) is still to come (see the open items below).
 
 ## Block diagram
 
@@ -87,7 +88,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | startup: later supply to gout within 1 mV, both orders | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere |
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
-| model_peak | model | <= 10% | none | | | not built (pending) |
+| model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% | fast_hot | model against extracted core | met in `signoff sim` at the four corners (1.71 to 2.42%), not yet in a CI run |
 | logic_bench, logic_reset | seq, reset | 0 | none | | | not built (pending) |
 | flow_violations, setup/hold slack slow and fast | flow | 0 / >= 0 ns | none | | | not built (pending) |
 | snr_1pe_stretch (stretch) | pe | >= 10 | 12.98 | tt | extracted core | met |
@@ -106,7 +107,8 @@ margin) is signed off in CI as well. Block-level figures (the make targets outsi
 ## Building and testing
 
 The project needs, on PATH: `ngspice` (45, with d_cosim), `iverilog`/`vvp`, `yosys` (with
-`read_slang`), `klayout` (it draws the core from `layout/rgc.py`), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`read_slang`), `klayout` (it draws the core from `layout/rgc.py`), `openvaf` (it compiles the
+model), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 **`signoff`**, the sign-off command of this machine, which the project uses and does not
 contain. `.ci/run` checks for each and installs pytest where it is missing.
 
@@ -130,7 +132,8 @@ While designing, one bench at one corner: `signoff sim signoff/clupix.toml pe --
 the project's own); `signoff/` the configuration, the locked limits (an unchanged copy) and the
 open items; `doc/` the datasheet, the design review, the design notes; `scripts/` and `mk/`
 build helpers; `tests/` the scripts' tests and, under `tests/faults/`, the planted faults (patches that
-`signoff run` applies to a copy: C_Cr left out, two M1 fingers swapped; the other two planned
-faults wait for the model and the logic's bench); `layout/` the core's layout script and its
+`signoff run` applies to a copy: C_Cr left out, two M1 fingers swapped, R_D drawn at half its
+length; the logic's fault waits for its bench); `model/` the channel's Verilog-A model, with its
+block decks in `benches/model/`; `layout/` the core's layout script and its
 plot. The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
 `scripts/gen_cycle.py`, and a unit test checks that the committed deck is its output.
