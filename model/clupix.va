@@ -7,15 +7,19 @@
 //   gain stage   tau_g d(v_g)/dt + v_g = S lim(A v_t / S)  gout above its baseline
 //                lim(u) = sgn(u) tanh(|u|^n)^(1/n)        n = 1: tanh; larger n, a sharper knee
 //   gout         = AVDD - w (AVDD - V_gout0) + w v_g      V_gout0 = AVDD - dV_gout (awake baseline)
-//   comparator   d = (1 + tanh((V(gout) - V(vth) - V_off - h) / v_s)) / 2
+//   comparator   d = (1 + tanh((V(gout) - V(vth) - V_off - h - r) / v_s)) / 2
 //   hysteresis   tau_h dh/dt + h = -H d                  the falling trip lies H below the rising one
+//   hold-off     tau_h dl/dt + l = d;  q follows l up with tau_h, down with tau_ho;
+//                r = H_o pos(q - l) raises the rising trip after a hit, decaying with tau_ho
+//                (q lags l only on the way up, where pos(x) = (x + sqrt(x^2 + e^2)) / 2 is 0)
 //   wake-up      tau_w dw/dt + w = p                     p = the pwr level (smooth), w the bias state
 //   outputs      hit_raw = DVDD d w, awake = DVDD p       through R_out
 //
 // Parameters come from block runs at one corner (scripts/model_bench.py); the defaults are the
 // typical values of the plan.
 //
-// Internal nodes: tia (v_t), gout (absolute voltage), hy (h), wk (w). Each first-order state is
+// Internal nodes: tia (v_t), gout (absolute voltage), hy (h), dl (l), hq (q), wk (w). Each
+// first-order state is
 // a node driven by a 1 S conductance to its target, with tau as its capacitance.
 
 `include "disciplines.vams"
@@ -24,7 +28,7 @@
 module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
     inout in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS;
     electrical in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS;
-    electrical tia, gout, hy, wk;
+    electrical tia, gout, hy, dl, hq, wk;
 
     // input: R_in against the detector, about the awake level of `in` (above AVSS)
     parameter real r_in = 15 from (0:inf);          // ohm
@@ -43,6 +47,9 @@ module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
     parameter real v_off = 0 from (-inf:inf);       // V
     parameter real hyst = 3e-3 from [0:inf);        // V
     parameter real tau_h = 2e-9 from (0:inf);       // s
+    // re-trigger hold-off: its height at the falling edge and its decay
+    parameter real h_ho = 0 from [0:inf);           // V
+    parameter real tau_ho = 20e-9 from (0:inf);     // s
     // wake-up: time constant of the bias state
     parameter real tau_w = 0.3e-6 from (0:inf);     // s
     // pins: reference-current input, logic input threshold width, output resistance, supply
@@ -52,7 +59,7 @@ module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
     parameter real i_avdd = 1.43e-3 from [0:inf);   // A, awake
     parameter real i_dvdd = 0 from [0:inf);         // A, awake
 
-    real i, p, d, vav, vdv, u, x, g, vg;
+    real i, p, d, vav, vdv, u, x, g, vg, r, k;
 
     analog begin
         vav = V(AVDD, AVSS);
@@ -83,10 +90,18 @@ module clupix(in, vth, iref, pwr, fast, hit_raw, awake, AVDD, AVSS, DVDD, DVSS);
         I(gout, AVDD) <+ V(gout, AVDD) + V(wk, AVSS) * (dv_gout - vg);
         I(gout, AVDD) <+ ddt(tau_g * V(gout, AVDD));
 
-        // comparator with hysteresis following its own output
-        d = 0.5 * (1 + tanh((V(gout, AVSS) - V(vth, AVSS) - v_off - V(hy, AVSS)) / v_s));
+        // comparator with hysteresis following its own output, and the hold-off after a hit
+        x = V(hq, AVSS) - V(dl, AVSS);
+        r = h_ho * 0.5 * (x + sqrt(x * x + 1e-8));
+        d = 0.5 * (1 + tanh((V(gout, AVSS) - V(vth, AVSS) - v_off - V(hy, AVSS) - r) / v_s));
         I(hy, AVSS) <+ V(hy, AVSS) + hyst * d;
         I(hy, AVSS) <+ ddt(tau_h * V(hy, AVSS));
+        I(dl, AVSS) <+ V(dl, AVSS) - d;
+        I(dl, AVSS) <+ ddt(tau_h * V(dl, AVSS));
+        // q: rate 1/tau_h while l lies above it, 1/tau_ho while below (a smooth switch of 10 %)
+        k = 0.5 * (1 + tanh((V(dl, AVSS) - V(hq, AVSS)) / 0.1));
+        I(hq, AVSS) <+ (V(hq, AVSS) - V(dl, AVSS)) * (k + (1 - k) * tau_h / tau_ho);
+        I(hq, AVSS) <+ ddt(tau_h * V(hq, AVSS));
 
         // outputs at DVDD level, blanked asleep by the bias state
         I(hit_raw, DVSS) <+ (V(hit_raw, DVSS) - vdv * d * V(wk, AVSS)) / r_out;

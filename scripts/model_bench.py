@@ -7,7 +7,7 @@ rgc extracted) and $SIGNOFF_DIR (this run's folder). In that folder it:
 
 1. runs the block decks of benches/model/: rgc (R_in, Z_T, tau_t, the level of `in`), gain
    (A, tau_g, the baseline, steps of 1 to 200 PE for the limit), disc (rising trip, width,
-   falling trip), wake (the bias state's time constant), each with the header and the netlist;
+   falling trip, re-trigger hold-off), wake (the bias state's time constant), each with the header and the netlist;
 2. compiles model/clupix.va with OpenVAF and runs it with this corner's parameters (mpe);
 3. runs the channel's own 1-PE transient (chan, as the pe bench does);
 4. writes the parameters as a .model card (model_card.spice) and prints every parameter and
@@ -39,7 +39,7 @@ FALLBACK = "Transient op started"
 WANT = {
     "rgc": ("v_in0", "v_to", "v_tr", "r_in", "z_t", "tau_t"),
     "gain": ("dv_gout", "a_g", "tau_g") + tuple("step_%d" % k for k in STEPS),
-    "disc": ("trip_uv", "w1090_nv", "w_step_nv", "fall_uv"),
+    "disc": ("trip_uv", "w1090_nv", "w_step_nv", "fall_uv", "d10_ns", "ho5_ns", "ho15_ns"),
     "wake": ("g_sleep", "g_final", "t_pwr", "t_63"),
     "chan": ("chan_base", "chan_peak"),
     "mpe": ("model_base", "model_peak"),
@@ -117,6 +117,18 @@ def fit_limit(a_g, steps, vpe=VPE):
     return s, n
 
 
+def holdoff(d10_ns, ho5_ns, ho15_ns):
+    """Height and decay of the hold-off r = H_o exp(-t / tau_ho) from the times to a second
+    trip with 5 and 15 mV of overdrive, less the comparator's delay (the model has none):
+    tau_ho = (t5 - t15) / ln 3, H_o = 5 mV exp(t5 / tau_ho)."""
+    t5, t15 = ho5_ns - d10_ns, ho15_ns - d10_ns
+    if not 0 < t15 < t5:
+        raise BenchError("disc: hold-off times out of order (delay %g, 5 mV %g, 15 mV %g ns)"
+                         % (d10_ns, ho5_ns, ho15_ns))
+    tau = (t5 - t15) / math.log(3) * 1e-9
+    return 5e-3 * math.exp(t5 * 1e-9 / tau), tau
+
+
 def params_from(rgc, gain, disc, wake):
     """The model's parameters (SI units) from the block runs' raw figures."""
     p = {
@@ -133,6 +145,7 @@ def params_from(rgc, gain, disc, wake):
         "hyst": (disc["trip_uv"] - disc["fall_uv"]) * 1e-6,
         "tau_w": wake["t_63"] - wake["t_pwr"],
     }
+    p["h_ho"], p["tau_ho"] = holdoff(disc["d10_ns"], disc["ho5_ns"], disc["ho15_ns"])
     p["swing"], p["sharp"] = fit_limit(gain["a_g"], {k: gain["step_%d" % k] for k in STEPS})
     # physical ranges: signs, and magnitudes no block of this channel can reach (a broken
     # circuit, such as a saturated gain stage, still lies within them; a garbled run does not)
@@ -140,7 +153,7 @@ def params_from(rgc, gain, disc, wake):
         "v_in0": (0.05, 3.6), "r_in": (0.01, 1e3), "z_t": (10, 1e6), "tau_t": (1e-11, 1e-6),
         "a_g": (1e-3, 100), "tau_g": (1e-11, 1e-6), "dv_gout": (0.001, 3.6),
         "v_off": (-0.1, 0.1), "v_s": (1e-9, 0.1), "hyst": (0, 0.1), "tau_w": (1e-10, 1e-5),
-        "swing": (1e-4, 20), "sharp": (1, 20),
+        "swing": (1e-4, 20), "sharp": (1, 20), "h_ho": (0, 10), "tau_ho": (1e-10, 1e-6),
     }
     for k, (lo, hi) in bounds.items():
         if not lo <= p[k] <= hi:
@@ -160,7 +173,7 @@ def peak_error_pct(model_peak, chan_peak):
 
 def model_card(p, name="clupix_m"):
     keys = ("v_in0", "r_in", "z_t", "tau_t", "a_g", "tau_g", "swing", "sharp", "dv_gout",
-            "v_s", "v_off", "hyst", "tau_w")
+            "v_s", "v_off", "hyst", "h_ho", "tau_ho", "tau_w")
     return ".model %s clupix %s" % (name, " ".join("%s=%.6g" % (k, p[k]) for k in keys))
 
 
@@ -253,6 +266,8 @@ def main():
     print("v_off_mv = %.4g" % (p["v_off"] * 1e3))
     print("v_s_uv = %.4g" % (p["v_s"] * 1e6))
     print("hyst_mv = %.4g" % (p["hyst"] * 1e3))
+    print("h_ho_mv = %.4g" % (p["h_ho"] * 1e3))
+    print("tau_ho_ns = %.4g" % (p["tau_ho"] * 1e9))
     print("tau_w_ns = %.4g" % (p["tau_w"] * 1e9))
     print("model_peak_mv = %.4f" % (mpe["model_peak"] * 1e3))
     print("chan_peak_mv = %.4f" % (chan["chan_peak"] * 1e3))

@@ -15,7 +15,8 @@ import model_bench as mb  # noqa: E402
 # raw block figures of a typical corner (the shape of tt's run), in the decks' units
 RGC = {"v_in0": 0.703, "v_to": 2.092, "v_tr": 2.092, "r_in": 3.8, "z_t": 2488.0,
        "tau_t": 6.04e-9}
-DISC = {"trip_uv": -156.0, "w1090_nv": 1000.0, "w_step_nv": 250.0, "fall_uv": -4689.0}
+DISC = {"trip_uv": -156.0, "w1090_nv": 1000.0, "w_step_nv": 250.0, "fall_uv": -4689.0,
+        "d10_ns": 47.0, "ho5_ns": 117.5, "ho15_ns": 96.5}
 WAKE = {"g_sleep": 3.3, "g_final": 1.928, "t_pwr": 100.5e-9, "t_63": 248.0e-9}
 
 
@@ -46,6 +47,18 @@ def test_params_known_answer():
     assert p["v_s"] == pytest.approx(250e-9 / 2.1972, rel=1e-3)
     # tau_w: from pwr_a's edge to the 63 % point, 147.5 ns
     assert p["tau_w"] == pytest.approx(147.5e-9, rel=1e-6)
+    # hold-off: 70.5 and 49.5 ns past the delay; tau = 21 ns / ln 3 = 19.11 ns,
+    # H_o = 5 mV exp(70.5 / 19.11) = 200 mV; the model's raise then reaches 5 and 15 mV there
+    assert p["tau_ho"] == pytest.approx(21e-9 / math.log(3), rel=1e-6)
+    assert p["h_ho"] * math.exp(-70.5e-9 / p["tau_ho"]) == pytest.approx(5e-3, rel=1e-6)
+    assert p["h_ho"] * math.exp(-49.5e-9 / p["tau_ho"]) == pytest.approx(15e-3, rel=1e-6)
+
+
+def test_holdoff_swapped_overdrives_fail():
+    with pytest.raises(mb.BenchError, match="hold-off"):
+        mb.holdoff(47.0, 96.5, 117.5)
+    with pytest.raises(mb.BenchError, match="hold-off"):
+        mb.holdoff(100.0, 117.5, 96.5)
 
 
 def test_limit_fit_recovers_swing_and_sharpness():
@@ -137,7 +150,8 @@ open(sys.argv[sys.argv.index("-o") + 1], "w").write("osdi")
 LOGS = {
     "rgc": "v_in0 = 0.703\nv_to = 2.092\nv_tr = 2.092\nr_in = 3.8\nz_t = 2488\ntau_t = 6.04e-9\n",
     "gain": "".join("%s = %r\n" % kv for kv in gain_run().items()),
-    "disc": "trip_uv = -156\nw1090_nv = 1000\nw_step_nv = 250\nfall_uv = -4689\n",
+    "disc": ("trip_uv = -156\nw1090_nv = 1000\nw_step_nv = 250\nfall_uv = -4689\n"
+             "d10_ns = 47\nho5_ns = 117.5\nho15_ns = 96.5\n"),
     "wake": "g_sleep = 3.3\ng_final = 1.928\nt_pwr = 1.005e-7\nt_63 = 2.48e-7\n",
     "mpe": "model_base = 1.928\nmodel_peak = 0.01896\n",
     "chan": "chan_base = 1.928\nchan_peak = 0.019374\n",
