@@ -139,6 +139,41 @@ Power and wake-up
      - all four
      - signoff run (wake), extracted core
 
+Behavioural model
+-----------------
+
+``model/clupix.va`` (Verilog-A for OpenVAF, continuous time, no events) has the analog top's
+ports: the input's R_in against the detector, a front end Z_T / (1 + s tau_t), a gain stage
+A / (1 + s tau_g) with a smooth limit at its swing, a smooth comparator with hysteresis and a
+re-trigger hold-off, and a first-order wake-up. Its parameters come from block runs at the
+corner in hand (bench model, ``scripts/model_bench.py``); ``doc/notes/model.md`` gives the
+equations and ``doc/runs.rst`` every parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - corner
+     - run
+   * - model's 1-PE peak against the channel's, at gout
+     - 2.14 / 1.71 / 1.90 / 2.42 % (18.96 against 19.37 mV at tt)
+     - tt / slow_cold / slow_hot / fast_hot
+     - signoff sim (model), against the extracted core
+   * - linearity, 1 to 50 PE
+     - 0.971 % (transistors 0.969 %); within 5 % up to 60 PE, clipping at 1.32 V above the
+       baseline
+     - tt
+     - make model-lin, model
+   * - hits of a mix of ten 1, 2 and 3 PE pulses, thresholds 0.5 / 1.5 / 2.5 PE, with noise
+     - 30 / 20 / 10
+     - tt
+     - make model-thr, model
+   * - CPU time, the 1-50 PE sweep
+     - 1.4 s (transistors 145 s)
+     - tt
+     - make model-lin
+
 Use
 ---
 
@@ -154,7 +189,7 @@ Use
 Not yet characterised
 ---------------------
 
-The channel's model, the sequencer's flow, and the rows listed in ``signoff/pending``: among
+The sequencer's flow, and the rows listed in ``signoff/pending``: among
 them the baseline's drift after wake-up (above), supply rejection above about 1 MHz (AVDD
 ripple reaches gout - vth at -6 to -9 dB at 10 MHz, make gd-blocks, schematic), the gain stage's
 mismatch rows (every sample that converged holds, make mismatch), and the disc's o3 falling

@@ -587,3 +587,66 @@ slow_hot / fast_hot:
 - hits 0 errors at every corner; cycle 0 errors (tt); hitsn 0 errors at every corner.
 - thline: vth during a 50 PE pulse at most 0.484 mV, after wake-up at most 0.006 mV (met at the
   four corners); function_thresholds 3 / 2 / 3 / 3 errors (pending).
+
+The channel model (branch model, 2026-12-21)
+--------------------------------------------
+
+``model/clupix.va`` (OpenVAF) against the channel, and the records made through it
+(``doc/notes/model.md``). The block runs and the channel's transient hold the rgc core extracted
+from its layout (capacitance only) and every other block as its schematic.
+
+Bench model, ``signoff sim signoff/clupix.toml model --corner tt,slow_cold,slow_hot,fast_hot
+-j 2`` (/tmp/model/m7); parameters from the block runs, tt / slow_cold / slow_hot / fast_hot:
+
+- rgc: R_in 3.795 / 3.821 / 4.499 / 3.920 ohm; Z_T 2.488 / 2.709 / 2.765 / 2.266 k; tau_t 6.04 /
+  7.12 / 7.26 / 5.06 ns; ``in`` at 0.703 / 0.791 / 0.719 / 0.612 V.
+- gain: A 3.449 / 3.600 / 3.458 / 3.341; tau_g 5.91 / 5.92 / 6.63 / 5.77 ns; baseline 1.372 /
+  1.491 / 1.525 / 1.251 V below AVDD; limit S 1.318 / 1.443 / 1.478 / 1.198 V, n 3.52 / 8.64 /
+  2.22 / 2.92.
+- disc: rising trip -0.156 / -0.114 / -0.169 / -0.212 mV from vth; v_s 0.455 / 0.114 / 0.455 /
+  0.455 uV (the 10-90 % span, or the 0.25 uV step where the edge is sharper); hysteresis 4.53 /
+  4.08 / 5.07 / 4.94 mV; hold-off 194 / 1132 / 297 / 81 mV decaying with 19.4 / 18.8 / 22.3 /
+  18.3 ns (fitted to the second trips at 5 and 15 mV of overdrive).
+- wake: tau_w 147.5 / 138.7 / 177.9 / 153.4 ns.
+- 1-PE peak at gout, model / channel: 18.96 / 19.37, 21.06 / 21.43, 20.32 / 20.71, 17.11 /
+  17.54 mV; **model.peak_error_pct 2.137 / 1.713 / 1.898 / 2.423 %** (row model_peak, at most
+  10 %: met at the four corners).
+- Time: 367 CPU seconds for the four corners (two at a time, 187 s of wall time), about 90 s a
+  corner: chan 23 to 29 s, disc 22 to 29 s, gain 17 to 31 s, wake 9 to 11 s, rgc 6 to 10 s, the
+  model about 1 s.
+
+Before the hold-off and the disc's tight DC tolerances (/tmp/model/m4): 2.137 / not measured
+(the disc's span read 0) / 1.898 / 2.423 %.
+
+Planted fault rd_half_length (R_D at 19.2u in place of 38.4u, schematic and layout):
+``signoff run signoff/clupix.toml --only faults -j 2`` ran the fault's copy (peak_1pe alone):
+peak 1.144 / not measured (the operating point failed, transient fallback too) / 1.216 / 1.287
+mV at tt / slow_cold / slow_hot / fast_hot, so peak_1pe (16 to 24 mV) fails: caught. The run's
+clean copy then started every row of the configuration on one core (``--items=`` empty), and was
+stopped after 825 s; CI's whole run judges the clean side. The model bench on a patched copy
+(/tmp/model/fc/m): Z_T 1.256 k, tia_out 0.60 V above tia_ref, the gain stage saturated (A 0.331,
+gout 80 mV below AVDD); 1-PE peak model / channel 1.079 / 1.144 mV (tt), 1.143 / 1.216
+(slow_hot), 1.131 / 1.287 (fast_hot): peak_error_pct 5.68 / 6.00 / 12.12 %, slow_cold not
+measured (the channel's operating point failed as in pe). The model follows the fault (its peak
+falls 17-fold with the channel's) but, with the gain stage near its limit, the model's
+single-pole stage misses the fast_hot peak by 12 %.
+
+Records through the model (``make model-records``, MODEL_CORNER = tt; build/runs/model/):
+
+- Linearity (model, tt): peaks of 1, 2, 5, 10, 20, 50 PE lie within 0.971 % of the line through
+  zero (the lin bench's sweep; the transistors with the extracted core: 0.969 %, signoff sim lin,
+  same corner). Past 50 PE the gain stage clips at gout's headroom: 60 PE -2.88 %, 70 PE -8.24 %,
+  100 PE -30.5 %, 200 PE -64.9 % from the 1-50 PE line (1.318 V at most); every point within 5 %
+  up to 60 PE. CPU time of the 1-50 PE sweep: model 1.41 s, transistors 145.0 s (``signoff sim
+  lin``, ngspice and signoff): 103 times (an earlier run of the same: 1.26 and 154.7 s).
+- Threshold scan (model, tt, seed 11, noise 1493 uV rms from the pe bench's .noise, 1536 uV
+  simulated): ten 1, ten 2 and ten 3 PE pulses, 400 ns apart; hits 30 / 20 / 10 at 0.5 / 1.5 /
+  2.5 PE (1 PE = 18.96 mV), as the mix holds. Without the hold-off state the 0.5 PE run counted
+  31 (a second edge 113 ns after the last 2 PE pulse); with a first hold-off that multiplied the
+  lagged output's complement, 114 / 60 / 30 (it switched the comparator back during each rise).
+- PE spectrum (model, tt, seed 11, 300 events 400 ns apart, Poisson mean 1.5, the same noise):
+  each event's peak in 150 ns above the mean of the 55 ns before it, in PE: centres 0.186 /
+  1.079 / 2.053 / 3.031 / 4.043 / 5.078 for 0 to 5 PE, sigma 0.038 / 0.062 / 0.072 / 0.065 /
+  0.076 / 0.048 PE (73 / 91 / 72 / 41 / 14 / 8 events; 1532 uV rms simulated); the histogram
+  is empty between the 1 and 2 PE peaks (0.1 PE bins). The 0 PE centre lies at 0.19 PE because
+  an event's peak is the largest value of its window. 67 CPU seconds.

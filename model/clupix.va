@@ -11,7 +11,7 @@
 //   hysteresis   tau_h dh/dt + h = -H d                  the falling trip lies H below the rising one
 //   hold-off     tau_h dl/dt + l = d;  q follows l up with tau_h, down with tau_ho;
 //                r = H_o pos(q - l) raises the rising trip after a hit, decaying with tau_ho
-//                (q lags l only on the way up, where pos(x) = (x + sqrt(x^2 + e^2)) / 2 is 0)
+//                pos(x) = (x + sqrt(x^2 + e^2)) / 2, e = 1e-4: on the way up q lags l and r = 0
 //   wake-up      tau_w dw/dt + w = p                     p = the pwr level (smooth), w the bias state
 //   outputs      hit_raw = DVDD d w, awake = DVDD p       through R_out
 //
@@ -19,8 +19,8 @@
 // typical values of the plan.
 //
 // Internal nodes: tia (v_t), gout (absolute voltage), hy (h), dl (l), hq (q), wk (w). Each
-// first-order state is
-// a node driven by a 1 S conductance to its target, with tau as its capacitance.
+// first-order state is a node driven by a 1 S conductance to its target, with tau as its
+// capacitance; a bench reads gout as v(INSTANCE#gout).
 
 `include "disciplines.vams"
 `include "constants.vams"

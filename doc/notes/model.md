@@ -16,6 +16,7 @@ block from its schematic; figures of record are in `doc/runs.rst`.
 | gain stage | tau_g dv_g/dt + v_g = S lim(A v_t / S), lim(u) = tanh(\|u\|^n)^(1/n) sgn(u) | A, tau_g: gain run (AC at 1 MHz, -3 dB); S, n: fitted to its 1 to 200 PE steps; the baseline AVDD - dV_gout from its op |
 | comparator | d = (1 + tanh((V(gout) - V(vth) - V_off - h) / v_s)) / 2 | V_off, v_s: disc run (DC sweep: 50 % crossing, 10-90 % span / 2 atanh 0.8) |
 | hysteresis | tau_h dh/dt + h = -H d | H: disc run (rising minus falling trip, transient at 20 mV/us); tau_h 2 ns |
+| hold-off | tau_h dl/dt + l = d; q follows l up with tau_h, down with tau_ho; the rising trip rises by H_o pos(q - l) | H_o, tau_ho: disc run (from out's fall to its next rise at 5 and 15 mV of overdrive, less the delay at 10 mV): tau_ho = (t5 - t15) / ln 3, H_o = 5 mV e^(t5/tau_ho) |
 | wake-up | tau_w dw/dt + w = p(pwr) | tau_w: wake run (pwr_a's edge to 63 % of gout's way from sleep to awake) |
 
 gout = AVDD - w (dV_gout - v_g), hit_raw = DVDD d w, awake = DVDD p, each output through 1 k.
@@ -57,6 +58,15 @@ rgc's output pole is not counted twice either.
    stage saturates (A = 0.33 at tt) and the first ranges (A from 0.5) stopped the bench. The
    ranges now hold only signs and magnitudes no block of this channel can reach, so the model
    follows a broken block, as it must to move with a circuit fault.
+8. **The model counted a pulse's tail twice.** With noise sized from .noise (threshold scan,
+   make model-thr, tt) the 0.5 PE run gave 31 hits for 30 pulses, the extra one 113 ns after a
+   2 PE pulse: after the release the tail and the noise crossed the threshold again, where the
+   disc's one-shot hold-off (MHO, about 150 ns) keeps the channel quiet. Fix: the hold-off as a
+   continuous state (the table above), its height and decay fitted to the disc run's second
+   trips. 30 / 20 / 10 hits at 0.5 / 1.5 / 2.5 PE then.
+9. **The first hold-off switched the comparator back during each rise** (114 / 60 / 30 hits):
+   it raised the trip by H_o q (1 - l), and on the way up q lags l, so the product reached a
+   quarter of H_o (about 50 mV) mid-edge. Fix: H_o pos(q - l), zero while q lags.
 
 ## Attempts on model_peak
 
@@ -67,7 +77,7 @@ rgc's output pole is not counted twice either.
    benches/model/disc.sp sweeps at reltol 1e-7, vntol 1e-10; the script takes the sweep's step
    as the width where the edge is sharper. Judged by the same command, /tmp/model/m5, extracted
    core: 2.137 / 1.713 / 1.898 / 2.423 % at tt / slow_cold / slow_hot / fast_hot. Kept; the row
-   passes.
+   passes (the same figures after the hold-off came in, /tmp/model/m7).
 
 ## The planted fault rd_half_length
 
@@ -75,10 +85,15 @@ rgc's output pole is not counted twice either.
 place of 38.4u in `ip/rgc.spice` and `layout/rgc.py`; `[[fault]]` in `signoff/clupix.toml`
 must fail spec:peak_1pe. R_D is then about 1.26 k, Z_T halves (1.256 k at tt, model bench's
 rgc run) and tia_out rests 0.60 V above tia_ref (2.692 against 2.092 V), which saturates the
-gain stage (gout 80 mV below AVDD, A = 0.33). Figures and runs: `doc/runs.rst`.
+gain stage (gout 80 mV below AVDD, A = 0.33). The fault's run fails peak_1pe (1.14 to
+1.29 mV). The model follows it, since its parameters come from the faulted blocks: its peak
+falls with the channel's, and model.peak_error_pct reads 5.7 / 6.0 / 12.1 % at tt / slow_hot /
+fast_hot (the model's one-pole gain stage near its limit at fast_hot; slow_cold's channel
+operating point failed). Figures and runs: `doc/runs.rst`.
 
 ## CPU time
 
-The model bench takes about 77 CPU seconds a corner (310 s for the four corners, two at a
-time, 2 min 40 s of wall time; /tmp/model/m5), by the decks' log times: chan 19 to 29 s, gain
-15 to 29 s, disc 13 to 16 s, wake 8 to 9 s, rgc 5 to 11 s, the model about 1 s.
+The model bench takes about 90 CPU seconds a corner (367 s for the four corners, two at a
+time, 187 s of wall time; /tmp/model/m7, with the disc's hold-off steps), by the decks' log
+times: chan 23 to 29 s, disc 22 to 29 s, gain 17 to 31 s, wake 9 to 11 s, rgc 6 to 10 s, the
+model about 1 s.
