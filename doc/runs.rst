@@ -650,3 +650,8 @@ Records through the model (``make model-records``, MODEL_CORNER = tt; build/runs
   0.076 / 0.048 PE (73 / 91 / 72 / 41 / 14 / 8 events; 1532 uV rms simulated); the histogram
   is empty between the 1 and 2 PE peaks (0.1 PE bins). The 0 PE centre lies at 0.19 PE because
   an event's peak is the largest value of its window. 67 CPU seconds.
+- The same at slow_hot (``make model-thr model-spectrum MODEL_CORNER=slow_hot``; 1 PE = 20.32
+  mV through the model, noise 1596 uV rms from the pe bench's .noise, 1626 to 1633 uV
+  simulated): hits 30 / 20 / 10; spectrum centres 0.182 / 1.076 / 2.050 / 3.027 / 4.037 / 5.074
+  PE, sigma 0.038 / 0.062 / 0.070 / 0.055 / 0.066 / 0.054 PE, empty between 1 and 2 PE. 72 CPU
+  seconds.
