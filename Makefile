@@ -1,6 +1,6 @@
 # Clupix: builds every generated view from source, and runs the project's tests and sign-off.
 #
-#   make            build everything the benches need (build/kit.inc, the sequencer's views)
+#   make            build everything the benches need (build/kit.inc, the sequencer's views, the model)
 #   make test       the project's own script tests, then `signoff run` on each configuration
 #   make check      `signoff run` on each configuration in signoff/ (the sign-off command)
 #   make sim B=pe C=tt    one bench at one corner, while designing
@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test check unit sim clean blocks fe gainb hyst ls wakeb startup-gaps
 CORNERS := tt slow_cold slow_hot fast_hot
-all: build/kit.inc seq
+all: build/kit.inc seq model
 
 # The kit's standard-cell SPICE, named for the benches (a path under $PDK_ROOT cannot be
 # written into a deck; this generated include carries it).
@@ -29,6 +29,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/runs.mk
 include mk/gaindisc.mk
+include mk/model.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py

@@ -1,4 +1,4 @@
-# plot: PNG of the drawn rgc core
+# plot: PNG of a GDS: the drawn rgc core (make layout-png), the routed sequencer (make seq-flow-png)
 import os
 import pya
 
@@ -10,7 +10,8 @@ LAYERS = [((31, 0), "NWell", 0xd8e8ff, 4), ((1, 0), "Activ", 0x30b030, 2),
           ((5, 0), "GatPoly", 0xd02020, 0), ((8, 0), "Metal1", 0x2040ff, 5),
           ((10, 0), "Metal2", 0x808080, 6), ((30, 0), "Metal3", 0xa000a0, 7),
           ((50, 0), "Metal4", 0x00a0a0, 8), ((67, 0), "Metal5", 0xb0b000, 9),
-          ((36, 0), "MIM", 0x606060, 3), ((126, 0), "TopMetal1", 0xff8000, 10)]
+          ((36, 0), "MIM", 0x606060, 3), ((126, 0), "TopMetal1", 0xff8000, 10),
+          ((134, 0), "TopMetal2", 0xc06000, 11)]
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)

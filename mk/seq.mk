@@ -3,7 +3,10 @@
 #   make seq        builds build/seq/: seq.vvp (d_cosim, ivlng), seq_cosim_local.spice (the
 #                   co-simulation wrapper with the root written in, for decks run by hand),
 #                   seq_syn.v (Yosys, kit cells) and seq_cells.spice (kit-cell subcircuit)
-#   make test-seq   the Icarus bench (tb/seq_tb.sv) and the converter's tests
+#   make test-seq   the Icarus bench (tb/seq_tb.sv), the reset test and the converter's tests
+#   make seq-reset  the reset test (tb/seq_reset_tb.sv)
+#   make seq-flow   the kit's OpenROAD flow on the RTL, violations and slack (flow/seq_flow.sh)
+#   make seq-flow-png  doc/seq_layout.png from that run's GDS
 
 SEQ_DIR := build/seq
 SEQ_PORTS := clk rst_n en hit_raw awake pwr fast hit ready
@@ -41,4 +44,25 @@ seq-tb: $(SEQ_DIR)/seq_tb.vvp
 seq-pytest:
 	$(PYTHON) -m pytest -q tests/test_v2spice.py
 
-test-seq: seq-tb seq-pytest
+test-seq: seq-tb seq-reset seq-pytest
+
+# The reset test (tb/seq_reset_tb.sv): prints "unknowns = N", fails on any unknown output after
+# reset with the clock stopped or running. The flow bench's signoff command is flow/seq_flow.sh.
+$(SEQ_DIR)/seq_reset_tb.vvp: rtl/seq.sv tb/seq_reset_tb.sv
+	@mkdir -p $(SEQ_DIR)
+	$(SEQ_IVERILOG) -o $@ rtl/seq.sv tb/seq_reset_tb.sv
+
+.PHONY: seq-reset
+seq-reset: $(SEQ_DIR)/seq_reset_tb.vvp
+	vvp -n $<
+
+# The sequencer through the kit's stock OpenROAD flow and its slack read (flow/seq_flow.sh,
+# about 2 minutes on 2 cores): build/flow/
+.PHONY: seq-flow
+seq-flow:
+	flow/seq_flow.sh build/flow
+
+# doc/seq_layout.png from the routed block of the last make seq-flow (committed)
+.PHONY: seq-flow-png
+seq-flow-png: build/flow/orfs/results/ihp-sg13g2/seq/base/6_final.gds layout/plot.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd out=doc/seq_layout.png

@@ -15,6 +15,11 @@ clock gate are argued in the comments at the top of `rtl/seq.sv`.
 | synthesis | `flow/synth_seq.tcl` -> `build/seq/seq_syn.v` | `make seq` |
 | kit-cell flavour | `scripts/v2spice.py` -> `build/seq/seq_cells.spice` | `make seq` |
 | both flavours on one stimulus | `benches/seqcheck.sp` (by hand) | |
+| logic bench around the channel's model | `benches/seq.sp`, checks in `scripts/seqbench.py` | `signoff sim signoff/clupix.toml seq` |
+| reset test | `tb/seq_reset_tb.sv` | `make seq-reset`; bench `reset` |
+| the kit's OpenROAD flow, violations and slack | `flow/seq_flow.sh` (`seq_config.mk`, `seq.sdc`, `seq_post_cts.tcl`, `seq_tracks.tcl`, `seq_fastroute.tcl`, `seq_sta.tcl`) | `make seq-flow`; bench `flow` |
+| routed block's picture | `doc/seq_layout.png` | `make seq-flow-png` |
+| planted fault: ready after FAST_CYCLES | `tests/faults/fault_ready_after_fast.patch` | `[[fault]]` in `signoff/clupix.toml` |
 
 A bench run by `signoff sim` reaches them with:
 
@@ -90,9 +95,22 @@ and links the `.vvp` named in a d_cosim `sim_args` into the run's folder.
    fast_hot, schematic). A DVDD power switch for the sequencer stays an option if the AVDD side
    grows.
 
+10. The flow bench's first slack figures were all 0.0000 (run /tmp/seqflow/f1): `flow/seq_sta.tcl`
+   read `sta::worst_slack_cmd`, which returns seconds, and printed them in ns with four decimals.
+   Fix: `sta::worst_slack -max` and `-min`, in the library's unit (ns); 9.0729 / 0.3357 ns at
+   slow in the next run.
+11. The reset test met failure 2 again (`$isunknown` true on 0000 in a task of the bench, 18024
+   "unknowns" on the unchanged RTL). Fix: `(^{...}) === 1'bx`, as the Icarus bench.
+12. Logic bench with the model (run /tmp/seqflow/s2): failures = 1, "1 hit_raw pulses before
+   ready": the model's own wake-up pulse (hit_raw high while w rises and gout is still above the
+   threshold, to about 1.2 us after pwr) ran into the 10 PE at 1.8 us, so the two blanked pulses
+   were one. A stimulus fault, not the RTL's. Fix: those 10 PE at 2.4 us, between the wake-up
+   pulse and ready; run /tmp/seqflow/s3, failures = 0.
+
 ## Runs
 
-Icarus (`make test-seq`): seq_tb 65 passed, 0 failed; tests/test_v2spice.py 20 passed. Timing in
+Icarus (`make test-seq`): seq_tb 65 passed, 0 failed; the reset test 0 unknowns;
+tests/test_v2spice.py 20 passed. Timing in
 the bench (awake 20 ns after pwr): en -> pwr 115 to 140 ns, awake -> fast = 0 680 ns (with FAST_CYCLES 12, since raised to 21 for the wake-up, doc/notes/wake.md), en -> ready
 1.84 to 1.94 us, awake -> ready 1.78 to 1.80 us. Planted slips (ready after FAST_CYCLES, no hit_raw
 condition, clock never gated, pwr falling with ready, counts not waiting for awake) each failed it.
@@ -120,3 +138,101 @@ A private signoff configuration (run folder only, not in the project) ran two 0.
 `signoff sim`: `.include $ROOT/ip/seq_cosim.spice` at tt and `.include $ROOT/build/seq/seq_cells.spice`
 at fast_hot both woke (en -> pwr 147.9 ns); signoff had written the root into the included file
 and linked the .vvp as `./cosimN`.
+
+## Logic bench (row logic_bench)
+
+`benches/seq.sp`: the RTL through d_cosim with the channel's Verilog-A model as its analog side
+(`model/clupix.va`, copied from the model's branch at its commit c840b9f until it lands; OSDI
+from `make model`, loaded by `pre_osdi`; the model's default parameters). pwr reaches the model
+through a kit and2 whose other input is the bench's `avdd_ok`, so holding that low stands for a
+missing AVDD: the model neither wakes nor raises `awake`. The threshold is 30 mV above the
+model's awake gout baseline. Stimulus: reset; two 10 ns en glitches asleep (clk-low and clk-high
+phase); wake 1 with its blanked pulses (the model's own wake-up pulse, hit_raw high from about
+0.2 to 1.2 us after pwr while gout falls to its baseline, and 10 PE at 2.4 us) and 10 PE after
+ready; sleep; wake 2 with awake 5 us late; sleep; wake 3 with 20 uA for 800 ns across the point
+where ready is due, then 10 PE; sleep. `scripts/seqbench.py` reads `seq.raw` and checks every
+edge of pwr, fast, ready and hit against the RTL's counts: en -> pwr in (2T, 3T], fast with pwr,
+awake -> fast = 0 in ((FAST+1)T, (FAST+2)T], awake -> ready >= 1.7 us and <= (WAKE+2)T, en ->
+ready <= 2.0 us, en -> ready fall in (2T, 3T], ready -> pwr fall T, all outputs still asleep, the
+late wake's pwr/fast/ready at 1/1/0 until awake, ready 2T to 3T after the pulse over it, one hit
+with hit_raw's own edges (within 1 ns) for each pulse that starts while ready is up and no other
+hit edge; 2 ns are allowed on the RTL's edges for bridges, buffers and the host's 100 ohm. It
+prints failures; a raw file it cannot read, or a stimulus not as the deck's, stops it with an
+error, so the bench fails.
+
+Run: `signoff sim signoff/clupix.toml seq --out /tmp/seqflow/s3` (tt, RTL and model, kit cells
+as schematics; 28 s): failures = 0; en -> pwr 147.85 ns, awake -> fast = 0 1149.9 ns, en ->
+ready 1947.8 ns, awake -> ready 1799.9 ns (1760.2 ns in the late wake), ready 128.2 ns after the
+pulse over it; 10 hit_raw pulses, 2 of them after ready, 2 hits.
+
+The planted fault (ready once the count reaches FAST_CYCLES) on a patched copy of the tree,
+`signoff sim signoff/clupix.toml seq --out /tmp/seqflow/fs1`: failures = 7 (awake -> ready
+1299.9, 1310.2 and 1249.9 ns in the three wakes, below 1.7 us; ready 922 ns before the end of
+the pulse over it, and up while it was high; the 10 PE at 2.4 us no longer before ready; 4
+pulses while ready instead of 2).
+
+## Reset test (row logic_reset)
+
+`tb/seq_reset_tb.sv`: three copies of the RTL, each from Icarus's unknown start, take rst_n low
+at 0.5 ns with the clock stopped low, stopped high and running, en and hit_raw high through the
+reset. From rst_n's fall each output is sampled every 1 ns and at each change, through the
+release (clock still stopped for the first two), the clock's start, a whole wake with a pulse
+after ready, and the sleep after it; an X or Z counts one unknown, and the test also counts ready
+not up 3 us after en and outputs not 0 after the sleep. `make seq-reset`, and the bench `reset`
+(`signoff sim signoff/clupix.toml reset --out /tmp/seqflow/r1`): unknowns = 0. With the reset of
+ready_q taken out of the RTL (a copy, by hand) it gave 4006 unknowns.
+
+## The kit's OpenROAD flow (rows flow_violations and the four slacks)
+
+`flow/seq_flow.sh` runs the stock ORFS flow (`$FLOW_HOME`, default /opt/orfs/flow, platform
+ihp-sg13g2) on `rtl/seq.sv` with `flow/seq_config.mk`, NUM_CORES = 2, in `$SIGNOFF_DIR` or the
+folder given (`make seq-flow`: build/flow). Settings from the platform, and for the traps of this
+kit: CORNERS = slow fast with a 0.1 ns hold margin; SKIP_CTS_REPAIR_TIMING = 1 and a POST_CTS_TCL
+that sets clock_tree_built, reads the SDC again and repairs; CTS_CLUSTER_SIZE 8 and
+CTS_BUF_DISTANCE 100 (Liberty's fanout of 8); tracks at 0.48 x 0.42 on Metal1 to Metal5 and a
+0.3 layer adjustment; fillers without decaps. ORFS reads the RTL with `read_verilog -sv` (its
+default), so the clock-gate latch keeps its reset (`sg13g2_dlhrq_1`, failure 3 above).
+
+The SDC (`flow/seq.sdc`): clk 50 ns, uncertainty 0.2 / 0.05 ns, 0.15 ns clock slew, drivers
+sg13g2_buf_4, 10 fF loads, fanout 8, 5 % derates early and late on cells and nets. en, hit_raw,
+awake and rst_n are asynchronous: bounded to 10 ns from the pin (set_max_delay
+-ignore_clock_latency) with no hold check; the outputs likewise. `armed` is a latch that hit_raw
+opens, so it has no clock: its data (en_s) is bounded to 10 ns, which OpenSTA times (9.47 ns of
+slack at slow) while check_setup still lists its D as unconstrained and its GATE_N as unclocked.
+OpenSTA times the clock gate itself as a gating check on the and2 after the latch g (23.9 ns of
+setup slack at slow, the clk-low half period; 0.75 ns of hold).
+
+After the flow, `flow/seq_sta.tcl` reads the routed block at one corner a session: the slow
+Liberty (1.08 V, 125 C) with the platform's RCX extraction scaled by 1.11, then the fast one (1.32
+V, -40 C) scaled by 0.89, and prints the worst setup slack (with recovery and gating checks) and
+hold slack (with removal). Violations are the detailed router's markers plus the platform's
+KLayout deck (`sg13g2_minimal.lydrc`, the deck of ORFS `make drc`) on the final GDS, with its
+global density rules off (below). The flow's `make lvs` fails as installed on this kit, so the
+routed block has no LVS here; the function of the netlist is the synthesised RTL's.
+
+Run: `signoff sim signoff/clupix.toml flow --out /tmp/seqflow/fl1`: violations = 0 (0 routing,
+0 KLayout); setup slack 9.0729 ns slow, 9.6344 ns fast; hold slack 0.3357 ns slow, 0.1123 ns
+fast (the fast corner's worst: aw_s to fast_q through one a21oi). The same figures in
+`make seq-flow` (build/flow) and in the runs /tmp/seqflow/f2. Block: die 104.3 um square (core
+25 % used), 87 cells and 836 fillers, design area 1435 um2: 15 flops, 2 latches, 40 gates, 13
+clock buffers (the tree on clk and on gclk behind the and2), 12 port and repair buffers.
+Run time: ORFS 87 to 110 s, KLayout DRC 5 s, the two STA sessions 1 s; the bench 1 min 43 s.
+
+## Attempts on flow_violations
+
+1. The flow stopped at its power grid (PDN-0185: 52.9 um of core too narrow for the platform's
+   TopMetal straps) with CORE_UTILIZATION = 40 % (run /tmp/seqflow/f1, first start): no figure.
+   Changed to 25 % (a core of about 69 um); kept.
+2. Run /tmp/seqflow/f1: 15 violations, 0 from the router and 15 from KLayout, one marker each
+   for the global density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to
+   M5Fil.h/k, TM1.c/d, TM2.c/d), each marking the whole 104 um die. They are the chip's rules
+   (global Activ, GatPoly and metal densities, and 800 um windows), met by the chip's fill, as
+   signoff's DRC of a block leaves them out. Changed: the flow script runs the platform's deck
+   itself with its own switch densityRules = false (ORFS `make drc` has no way to pass it).
+   Run /tmp/seqflow/f2 and the bench run /tmp/seqflow/fl1: 0. Kept; the row passes.
+
+## Attempts on logic_bench
+
+1. Run /tmp/seqflow/s2 (seq, tt, RTL with the model): 1 failure, failure 12 above (the bench's
+   pulse at 1.8 us merged with the model's wake-up pulse). Changed: that pulse to 2.4 us. Run
+   /tmp/seqflow/s3: 0. Kept; the row passes.
