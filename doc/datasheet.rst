@@ -139,6 +139,64 @@ Power and wake-up
      - all four
      - signoff run (wake), extracted core
 
+Sequencer
+---------
+
+The sequencer (``rtl/seq.sv``) around the channel's Verilog-A model, RTL through d_cosim, at tt
+(``signoff sim signoff/clupix.toml seq``, run /tmp/seqflow/s3; the model at its default
+parameters): every check of the bench holds (failures 0) through reset, two ``en`` glitches
+asleep, three wakes and sleeps, a late ``awake`` and a pulse over ``ready``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - ``en`` to ``pwr`` and ``fast``
+     - 147.85 ns (2 to 3 clk periods)
+     - signoff sim seq, RTL and model
+   * - ``awake`` to ``fast`` low
+     - 1149.9 ns (22 to 23 periods)
+     - signoff sim seq, RTL and model
+   * - ``en`` to ``ready``; ``awake`` to ``ready``
+     - 1947.8 ns; 1799.9 ns (1760.2 ns with ``awake`` 5 us late)
+     - signoff sim seq, RTL and model
+   * - ``ready`` after a pulse that spans its due time ends
+     - 128.2 ns (2 to 3 periods); that pulse gives no hit
+     - signoff sim seq, RTL and model
+   * - ``en`` low to ``ready`` low; ``ready`` low to ``pwr`` low
+     - 2 to 3 periods; 1 period
+     - signoff sim seq, RTL and model
+   * - unknown outputs after reset, clock stopped low, high or running
+     - 0
+     - signoff sim reset (Icarus)
+
+Routed by the kit's stock OpenROAD flow (``flow/seq_flow.sh``, ``signoff sim signoff/clupix.toml
+flow``, run /tmp/seqflow/fl2): a 104.3 um square block (core 25 % used, design area 1435 um2:
+15 flops, 2 latches, 40 gates, 25 buffers), no routing or DRC violation (the platform's KLayout
+deck, the chip's global density rules left out), LVS not run (the flow's ``make lvs`` fails as
+installed on this kit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - slack, 5 % derates
+     - slow (1.08 V, 125 C, RC +11 %)
+     - fast (1.32 V, -40 C, RC -11 %)
+   * - setup (with recovery and the clock gate), ns
+     - 9.0729
+     - 9.6344
+   * - hold (with removal), ns
+     - 0.3357
+     - 0.1123
+
+The asynchronous inputs and the outputs are bounded to 10 ns (set_max_delay) with no hold check,
+so the setup figures are those bounds' slack; the 20 MHz clock's own paths have far more.
+
+.. image:: seq_layout.png
+   :width: 260
+
 Use
 ---
 
@@ -154,7 +212,7 @@ Use
 Not yet characterised
 ---------------------
 
-The channel's model, the sequencer's flow, and the rows listed in ``signoff/pending``: among
+The channel's model, and the rows listed in ``signoff/pending``: among
 them the baseline's drift after wake-up (above), supply rejection above about 1 MHz (AVDD
 ripple reaches gout - vth at -6 to -9 dB at 10 MHz, make gd-blocks, schematic), the gain stage's
 mismatch rows (every sample that converged holds, make mismatch), and the disc's o3 falling

@@ -6,8 +6,9 @@
 #                              KLayout deck on the GDS (its global density rules off: a block)
 #   flow.setup_slack_slow_ns   flow.hold_slack_slow_ns   (slow Liberty, 1.08 V 125 C; RC +11 %)
 #   flow.setup_slack_fast_ns   flow.hold_slack_fast_ns   (fast Liberty, 1.32 V -40 C; RC -11 %)
-# and exits non-zero when a step fails or a report is missing. The flow's `make lvs` fails as
-# installed on this kit, so the routed block has no LVS here.
+# and exits non-zero when a step fails or a report is missing, or when the routed netlist fails
+# the RTL's Icarus bench or the reset test. The flow's `make lvs` fails as installed on this kit,
+# so the routed block has no LVS here.
 # Usage, from anywhere:  flow/seq_flow.sh [WORK]
 # WORK defaults to $SIGNOFF_DIR (a signoff run's folder), else build/flow.
 # Environment: FLOW_HOME (default /opt/orfs/flow), NUM_CORES (default 2).
@@ -20,7 +21,7 @@ WORK=$(mkdir -p "$W" && cd "$W" && pwd)
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 test -f "$FLOW_HOME/Makefile" || { echo "seq_flow: no ORFS flow at $FLOW_HOME"; exit 1; }
-for t in openroad yosys klayout; do
+for t in openroad yosys klayout iverilog vvp; do
   command -v $t >/dev/null || { echo "seq_flow: missing tool: $t"; exit 1; }
 done
 
@@ -66,5 +67,17 @@ for corner in slow fast; do
     > "$WORK/sta_$corner.log" 2>&1 || { tail -40 "$WORK/sta_$corner.log"; echo "seq_flow: STA at $corner failed"; exit 1; }
   grep -E "^(setup|hold)_slack_|^seq_sta:" "$WORK/sta_$corner.log"
 done
+# the routed netlist (sizing, buffers and hold repair since synthesis) in Icarus with the kit's
+# cell models: the RTL's bench and the reset test, each must pass
+KV=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for tb in seq_tb seq_reset_tb; do
+  iverilog -g2012 -DGATES -o "$WORK/gl_$tb.vvp" "$KV/sg13g2_udp.v" "$KV/sg13g2_stdcell.v" \
+    "$RES/6_final.v" "$ROOT/tb/$tb.sv" > "$WORK/gl_$tb.log" 2>&1 \
+    || { grep -v "sorry: ifnone" "$WORK/gl_$tb.log" | tail -20; echo "seq_flow: $tb does not build on the routed netlist"; exit 1; }
+  vvp -n "$WORK/gl_$tb.vvp" > "$WORK/gl_$tb.out" 2>&1 \
+    || { tail -20 "$WORK/gl_$tb.out"; echo "seq_flow: $tb fails on the routed netlist"; exit 1; }
+  echo "seq_flow: routed netlist, $tb: $(grep -E "passed|^unknowns" "$WORK/gl_$tb.out" | tail -1 | sed "s/ = / /; s/^seq_tb: //")"
+done
+
 t3=$(date +%s)
 echo "seq_flow: total $((t3 - t0)) s"

@@ -7,7 +7,7 @@
 // hit_raw rising just before ready; en dropping (ready falls, pwr one cycle later, clock stops);
 // an en glitch asleep; awake lost while awake; rst_n mid-wake.
 // The analog side is a delay from pwr to awake. Ends with "seq_tb: N passed, M failed" and
-// exits non-zero on a failure.
+// exits non-zero on a failure. With GATES defined it runs the routed netlist (kit cell models).
 module seq_tb;
     localparam int FAST = 21, WAKE = 34, LIMIT = 52;  // the RTL's defaults
     localparam real T = 50.0;  // 20 MHz
@@ -15,7 +15,15 @@ module seq_tb;
     logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, hit_raw = 1'b0, awake = 1'b0;
     logic pwr, fast, hit, ready;
 
+`ifdef GATES
+    // the routed netlist (flow/seq_flow.sh): built with the RTL's default counts, its count's bits
+    // separate nets
+    seq dut (.*);
+    wire [5:0] dut_cnt = {dut.\cnt[5] , dut.\cnt[4] , dut.\cnt[3] , dut.\cnt[2] , dut.\cnt[1] , dut.\cnt[0] };
+`else
     seq #(.FAST_CYCLES(FAST), .WAKE_CYCLES(WAKE), .LIMIT_CYCLES(LIMIT)) dut (.*);
+    wire [$bits(dut.cnt)-1:0] dut_cnt = dut.cnt;
+`endif
 
     always #(T / 2) clk = ~clk;
 
@@ -50,7 +58,7 @@ module seq_tb;
     // activity of the gated clock and of every flop while asleep
     int gclk_edges = 0, flop_moves = 0;
     always @(posedge dut.gclk) gclk_edges++;
-    always @(dut.en_m or dut.aw_m or dut.hr_m or dut.cnt or dut.g) flop_moves++;
+    always @(dut.en_m or dut.aw_m or dut.hr_m or dut_cnt or dut.g) flop_moves++;
 
     // no unknown output once reset has been applied
     bit watch_x = 1'b0;
@@ -166,7 +174,7 @@ module seq_tb;
         en = 1'b1;
         #5000;
         check(pwr === 1'b1 && fast === 1'b1 && ready === 1'b0, "late awake: pwr/fast/ready not 1/1/0 while awake is missing");
-        check(dut.cnt == 0, "late awake: counts started without awake");
+        check(dut_cnt == 0, "late awake: counts started without awake");
         hold_awake = 1'b0;
         wait_ready(2500, "late awake");
         check_wake("late awake");

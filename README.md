@@ -88,8 +88,9 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
 | model_peak | model | <= 10% | none | | | not built (pending) |
-| logic_bench, logic_reset | seq, reset | 0 | none | | | not built (pending) |
-| flow_violations, setup/hold slack slow and fast | flow | 0 / >= 0 ns | none | | | not built (pending) |
+| logic_bench: failed checks of the sequencer around the model | seq | 0 | 0 | tt | RTL (d_cosim) and model | met (`signoff sim`, run /tmp/seqflow/s3; not yet in a CI run) |
+| logic_reset: unknown outputs after reset | reset | 0 | 0 | tt | RTL (Icarus) | met (`signoff sim`, run /tmp/seqflow/r1; not yet in a CI run) |
+| flow_violations; setup / hold slack slow and fast, 5 % derates | flow | 0; >= 0 ns | 0; 9.0729 / 0.3357 ns slow, 9.6344 / 0.1123 ns fast | | routed by the kit's OpenROAD flow | met (`signoff sim`, run /tmp/seqflow/fl2; not yet in a CI run) |
 | snr_1pe_stretch (stretch) | pe | >= 10 | 12.98 | tt | extracted core | met |
 | rise_1pe_stretch (stretch) | pe | <= 10 ns | 12.87 ns | tt | extracted core | missed (gates nothing) |
 
@@ -106,7 +107,8 @@ margin) is signed off in CI as well. Block-level figures (the make targets outsi
 ## Building and testing
 
 The project needs, on PATH: `ngspice` (45, with d_cosim), `iverilog`/`vvp`, `yosys` (with
-`read_slang`), `klayout` (it draws the core from `layout/rgc.py`), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`read_slang`), `klayout` (it draws the core from `layout/rgc.py`), `openroad` with the kit's stock
+ORFS flow under `$FLOW_HOME` (default /opt/orfs/flow; the sequencer's flow bench), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 **`signoff`**, the sign-off command of this machine, which the project uses and does not
 contain. `.ci/run` checks for each and installs pytest where it is missing.
 

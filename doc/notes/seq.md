@@ -109,7 +109,7 @@ and links the `.vvp` named in a d_cosim `sim_args` into the run's folder.
 
 ## Runs
 
-Icarus (`make test-seq`): seq_tb 65 passed, 0 failed; the reset test 0 unknowns;
+Icarus (`make test-seq`): seq_tb 98 passed, 0 failed (65 when first written); the reset test 0 unknowns;
 tests/test_v2spice.py 20 passed. Timing in
 the bench (awake 20 ns after pwr): en -> pwr 115 to 140 ns, awake -> fast = 0 680 ns (with FAST_CYCLES 12, since raised to 21 for the wake-up, doc/notes/wake.md), en -> ready
 1.84 to 1.94 us, awake -> ready 1.78 to 1.80 us. Planted slips (ready after FAST_CYCLES, no hit_raw
@@ -208,15 +208,22 @@ V, -40 C) scaled by 0.89, and prints the worst setup slack (with recovery and ga
 hold slack (with removal). Violations are the detailed router's markers plus the platform's
 KLayout deck (`sg13g2_minimal.lydrc`, the deck of ORFS `make drc`) on the final GDS, with its
 global density rules off (below). The flow's `make lvs` fails as installed on this kit, so the
-routed block has no LVS here; the function of the netlist is the synthesised RTL's.
+routed block has no LVS here. What stands in for part of it: the routed netlist (`6_final.v`,
+after sizing, port buffers and hold repair) runs the RTL's Icarus bench (`tb/seq_tb.sv` with
+GATES defined: no parameter override, the count read from its bit nets) and the reset test, on
+the kit's Verilog cell models with no delays; the script fails if either fails. Both pass: seq_tb
+98 passed, 0 failed; unknowns 0 (run /tmp/seqflow/f4). That checks the netlist the layout was
+written from, not the layout.
 
-Run: `signoff sim signoff/clupix.toml flow --out /tmp/seqflow/fl1`: violations = 0 (0 routing,
+Run: `signoff sim signoff/clupix.toml flow --out /tmp/seqflow/fl2` (the committed script, with
+the netlist's Icarus runs; /tmp/seqflow/fl1 before them gave the same): violations = 0 (0 routing,
 0 KLayout); setup slack 9.0729 ns slow, 9.6344 ns fast; hold slack 0.3357 ns slow, 0.1123 ns
 fast (the fast corner's worst: aw_s to fast_q through one a21oi). The same figures in
 `make seq-flow` (build/flow) and in the runs /tmp/seqflow/f2. Block: die 104.3 um square (core
 25 % used), 87 cells and 836 fillers, design area 1435 um2: 15 flops, 2 latches, 40 gates, 13
 clock buffers (the tree on clk and on gclk behind the and2), 12 port and repair buffers.
-Run time: ORFS 87 to 110 s, KLayout DRC 5 s, the two STA sessions 1 s; the bench 1 min 43 s.
+Run time: ORFS 86 to 110 s, KLayout DRC 5 s, the two STA sessions 1 s, the netlist's two
+Icarus runs 10 s; the whole script 92 to 116 s with NUM_CORES = 2.
 
 ## Attempts on flow_violations
 
