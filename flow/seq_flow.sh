@@ -7,8 +7,9 @@
 #   flow.setup_slack_slow_ns   flow.hold_slack_slow_ns   (slow Liberty, 1.08 V 125 C; RC +11 %)
 #   flow.setup_slack_fast_ns   flow.hold_slack_fast_ns   (fast Liberty, 1.32 V -40 C; RC -11 %)
 # and exits non-zero when a step fails or a report is missing, or when the routed netlist fails
-# the RTL's Icarus bench or the reset test. The flow's `make lvs` fails as installed on this kit,
-# so the routed block has no LVS here.
+# the RTL's Icarus bench or the reset test. The flow's `make lvs` fails as installed on this kit
+# (the platform names no LVS deck, so it writes "LVS not supported"), so the routed block has no
+# LVS here.
 # Usage, from anywhere:  flow/seq_flow.sh [WORK]
 # WORK defaults to $SIGNOFF_DIR (a signoff run's folder), else build/flow.
 # Environment: FLOW_HOME (default /opt/orfs/flow), NUM_CORES (default 2).

@@ -215,6 +215,16 @@ the kit's Verilog cell models with no delays; the script fails if either fails. 
 98 passed, 0 failed; unknowns 0 (run /tmp/seqflow/f4). That checks the netlist the layout was
 written from, not the layout.
 
+`make lvs` of the flow, run by hand on /tmp/seqflow/f4: it writes the CDL, then "LVS not
+supported on this platform" into 6_lvs.lvsdb and exits 0, since the platform leaves
+KLAYOUT_LVS_FILE unset (its line, naming a `ihp-sg13g2.lylvs` that the platform does not have,
+is commented out). The kit's own KLayout LVS (`run_lvs.py` under `$PDK_ROOT`, by hand, /tmp/
+seqflow/lvs, 7 s) on the final GDS against the flow's CDL with the cells' CDL: "Netlists don't
+match" in its strict port mode, while its cross-reference gives the circuit seq / SEQ as a match
+(every device, net and cell instance paired). The ports are the difference: the extracted top
+cell has VDD and VSS and nine unnamed pins (the GDS's signal pins carry no label the deck reads),
+the CDL the nine signal names and no supply. Not pursued here.
+
 Run: `signoff sim signoff/clupix.toml flow --out /tmp/seqflow/fl2` (the committed script, with
 the netlist's Icarus runs; /tmp/seqflow/fl1 before them gave the same): violations = 0 (0 routing,
 0 KLayout); setup slack 9.0729 ns slow, 9.6344 ns fast; hold slack 0.3357 ns slow, 0.1123 ns
