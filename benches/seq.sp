@@ -2,7 +2,7 @@
 *
 * The sequencer's RTL runs in Icarus inside ngspice (ip/seq_cosim.spice, kit buffers on its
 * outputs); the analog top is the channel's Verilog-A model (model/clupix.va, OSDI from make
-* model) at its own default parameters, with the bench SiPM on `in`, the reference and threshold
+* model) at its default parameters, with the bench SiPM on `in`, the reference and threshold
 * pins of the benches, and the host's logic inputs on DVDD through 100 ohm. pwr reaches the model
 * through a kit AND gate whose other input is the bench's avdd_ok: held low, the analog side
 * neither wakes nor answers with awake (AVDD missing). The threshold sits 30 mV above the
@@ -29,7 +29,10 @@
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq_cosim.spice
 
-.model clupix_m clupix
+* the model at its defaults but for the two figures the bench leans on, written here so that the
+* threshold stays 30 mV above the baseline: the awake baseline 1.4 V below AVDD, the bias state's
+* 0.3 us (the wake-up pulse ends about 1.2 us after pwr, well before ready)
+.model clupix_m clupix dv_gout=1.4 tau_w=0.3u
 .param thlp=-1.37
 Vavdd AVDD 0 {vdd}
 Vdvdd DVDD 0 {dvdd}

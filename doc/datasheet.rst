@@ -143,7 +143,7 @@ Sequencer
 ---------
 
 The sequencer (``rtl/seq.sv``) around the channel's Verilog-A model, RTL through d_cosim, at tt
-(``signoff sim signoff/clupix.toml seq``, run /tmp/seqflow/s3; the model at its default
+(``signoff sim signoff/clupix.toml seq``, run /tmp/seqflow/s4; the model at its default
 parameters): every check of the bench holds (failures 0) through reset, two ``en`` glitches
 asleep, three wakes and sleeps, a late ``awake`` and a pulse over ``ready``.
 

@@ -88,7 +88,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
 | model_peak | model | <= 10% | none | | | not built (pending) |
-| logic_bench: failed checks of the sequencer around the model | seq | 0 | 0 | tt | RTL (d_cosim) and model | met (`signoff sim`, run /tmp/seqflow/s3; not yet in a CI run) |
+| logic_bench: failed checks of the sequencer around the model | seq | 0 | 0 | tt | RTL (d_cosim) and model | met (`signoff sim`, run /tmp/seqflow/s4; not yet in a CI run) |
 | logic_reset: unknown outputs after reset | reset | 0 | 0 | tt | RTL (Icarus) | met (`signoff sim`, run /tmp/seqflow/r1; not yet in a CI run) |
 | flow_violations; setup / hold slack slow and fast, 5 % derates | flow | 0; >= 0 ns | 0; 9.0729 / 0.3357 ns slow, 9.6344 / 0.1123 ns fast | | routed by the kit's OpenROAD flow | met (`signoff sim`, run /tmp/seqflow/fl2; not yet in a CI run) |
 | snr_1pe_stretch (stretch) | pe | >= 10 | 12.98 | tt | extracted core | met |

@@ -143,7 +143,8 @@ and linked the .vvp as `./cosimN`.
 
 `benches/seq.sp`: the RTL through d_cosim with the channel's Verilog-A model as its analog side
 (`model/clupix.va`, copied from the model's branch at its commit c840b9f until it lands; OSDI
-from `make model`, loaded by `pre_osdi`; the model's default parameters). pwr reaches the model
+from `make model`, loaded by `pre_osdi`; the model's default parameters, with the two the bench
+leans on written in the deck: dv_gout = 1.4 V, tau_w = 0.3 us). pwr reaches the model
 through a kit and2 whose other input is the bench's `avdd_ok`, so holding that low stands for a
 missing AVDD: the model neither wakes nor raises `awake`. The threshold is 30 mV above the
 model's awake gout baseline. Stimulus: reset; two 10 ns en glitches asleep (clk-low and clk-high
@@ -160,7 +161,7 @@ hit edge; 2 ns are allowed on the RTL's edges for bridges, buffers and the host'
 prints failures; a raw file it cannot read, or a stimulus not as the deck's, stops it with an
 error, so the bench fails.
 
-Run: `signoff sim signoff/clupix.toml seq --out /tmp/seqflow/s3` (tt, RTL and model, kit cells
+Run: `signoff sim signoff/clupix.toml seq --out /tmp/seqflow/s4` (tt, RTL and model, kit cells
 as schematics; 28 s): failures = 0; en -> pwr 147.85 ns, awake -> fast = 0 1149.9 ns, en ->
 ready 1947.8 ns, awake -> ready 1799.9 ns (1760.2 ns in the late wake), ready 128.2 ns after the
 pulse over it; 10 hit_raw pulses, 2 of them after ready, 2 hits.
@@ -252,4 +253,5 @@ Icarus runs 10 s; the whole script 92 to 116 s with NUM_CORES = 2.
 
 1. Run /tmp/seqflow/s2 (seq, tt, RTL with the model): 1 failure, failure 12 above (the bench's
    pulse at 1.8 us merged with the model's wake-up pulse). Changed: that pulse to 2.4 us. Run
-   /tmp/seqflow/s3: 0. Kept; the row passes.
+   /tmp/seqflow/s3: 0. Kept; the row passes (and 0 in /tmp/seqflow/s4, with the two model
+   parameters written in the deck).
