@@ -142,7 +142,8 @@ and linked the .vvp as `./cosimN`.
 ## Logic bench (row logic_bench)
 
 `benches/seq.sp`: the RTL through d_cosim with the channel's Verilog-A model as its analog side
-(`model/clupix.va`, copied from the model's branch at its commit c840b9f until it lands; OSDI
+(`model/clupix.va`, copied with `mk/model.mk` from the model's branch at its commit d7686f7, the
+model unchanged since c840b9f, until it lands; OSDI
 from `make model`, loaded by `pre_osdi`; the model's default parameters, with the two the bench
 leans on written in the deck: dv_gout = 1.4 V, tau_w = 0.3 us). pwr reaches the model
 through a kit and2 whose other input is the bench's `avdd_ok`, so holding that low stands for a
