@@ -143,9 +143,9 @@ and linked the .vvp as `./cosimN`.
 
 `benches/seq.sp`: the RTL through d_cosim with the channel's Verilog-A model as its analog side
 (`model/clupix.va`, copied with `mk/model.mk` from the model's branch at its commit d7686f7, the
-model unchanged since c840b9f, until it lands; OSDI
-from `make model`, loaded by `pre_osdi`; the model's default parameters, with the two the bench
-leans on written in the deck: dv_gout = 1.4 V, tau_w = 0.3 us). pwr reaches the model
+model unchanged since c840b9f, until it lands; OSDI from `make model`, loaded by `pre_osdi`; the
+model's default parameters, with the two the bench leans on written in the deck: dv_gout = 1.4
+V, tau_w = 0.3 us). pwr reaches the model
 through a kit and2 whose other input is the bench's `avdd_ok`, so holding that low stands for a
 missing AVDD: the model neither wakes nor raises `awake`. The threshold is 30 mV above the
 model's awake gout baseline. Stimulus: reset; two 10 ns en glitches asleep (clk-low and clk-high
@@ -209,8 +209,8 @@ Liberty (1.08 V, 125 C) with the platform's RCX extraction scaled by 1.11, then 
 V, -40 C) scaled by 0.89, and prints the worst setup slack (with recovery and gating checks) and
 hold slack (with removal). Violations are the detailed router's markers plus the platform's
 KLayout deck (`sg13g2_minimal.lydrc`, the deck of ORFS `make drc`) on the final GDS, with its
-global density rules off (below). The flow's `make lvs` fails as installed on this kit, so the
-routed block has no LVS here. What stands in for part of it: the routed netlist (`6_final.v`,
+global density rules off (below). The flow's `make lvs` does no LVS as installed on this kit
+(below), so the routed block has no LVS here. What stands in for part of it: the routed netlist (`6_final.v`,
 after sizing, port buffers and hold repair) runs the RTL's Icarus bench (`tb/seq_tb.sv` with
 GATES defined: no parameter override, the count read from its bit nets) and the reset test, on
 the kit's Verilog cell models with no delays; the script fails if either fails. Both pass: seq_tb
@@ -240,9 +240,10 @@ Icarus runs 10 s; the whole script 92 to 116 s with NUM_CORES = 2.
 ## Attempts on flow_violations
 
 1. The flow stopped at its power grid (PDN-0185: 52.9 um of core too narrow for the platform's
-   TopMetal straps) with CORE_UTILIZATION = 40 % (run /tmp/seqflow/f1, first start): no figure.
+   TopMetal straps) with CORE_UTILIZATION = 40 % (bench flow by hand, flow/seq_flow.sh
+   /tmp/seqflow/f1, first start, routed layout): no figure.
    Changed to 25 % (a core of about 69 um); kept.
-2. Run /tmp/seqflow/f1: 15 violations, 0 from the router and 15 from KLayout, one marker each
+2. Run /tmp/seqflow/f1 (the same script by hand, routed layout): 15 violations, 0 from the router and 15 from KLayout, one marker each
    for the global density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to
    M5Fil.h/k, TM1.c/d, TM2.c/d), each marking the whole 104 um die. They are the chip's rules
    (global Activ, GatPoly and metal densities, and 800 um windows), met by the chip's fill, as
@@ -252,7 +253,8 @@ Icarus runs 10 s; the whole script 92 to 116 s with NUM_CORES = 2.
 
 ## Attempts on logic_bench
 
-1. Run /tmp/seqflow/s2 (seq, tt, RTL with the model): 1 failure, failure 12 above (the bench's
+1. Run /tmp/seqflow/s2 (bench seq, tt, RTL through d_cosim with the model; no extracted core in
+   it): 1 failure, failure 12 above (the bench's
    pulse at 1.8 us merged with the model's wake-up pulse). Changed: that pulse to 2.4 us. Run
    /tmp/seqflow/s3: 0. Kept; the row passes (and 0 in /tmp/seqflow/s4, with the two model
    parameters written in the deck).
