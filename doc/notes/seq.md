@@ -173,6 +173,15 @@ The planted fault (ready once the count reaches FAST_CYCLES) on a patched copy o
 the pulse over it, and up while it was high; the 10 PE at 2.4 us no longer before ready; 4
 pulses while ready instead of 2).
 
+`signoff run signoff/clupix.toml --only faults -j 2 --out /tmp/seqflow/faults` (on commit
+7a3c7af's tree): the fault's own run, in a patched copy built with `make`, failed the row
+(logic_bench 7, at most 0; `faults/fault_ready_after_fast/run.log`). The check as a whole ended
+in an error, for both faults (rgc_no_ccr too): on its own it runs the whole specification clean
+first, and that run, at one ngspice process, had not finished after signoff's 60 minutes (pe,
+lin, wake, pd, power, thr done; startup and stab under way). A whole `signoff run`, as CI's,
+judges the faults beside the specification's own run (the CI runs of 4b686c9 and 454c0cf: faults
+passed within 29 to 30 minutes); that has not been run on this branch.
+
 ## Reset test (row logic_reset)
 
 `tb/seq_reset_tb.sv`: three copies of the RTL, each from Icarus's unknown start, take rst_n low
