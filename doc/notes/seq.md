@@ -179,7 +179,7 @@ pulses while ready instead of 2).
 in an error, for both faults (rgc_no_ccr too): on its own it runs the whole specification clean
 first, and that run, at one ngspice process, had not finished after signoff's 60 minutes (pe,
 lin, wake, pd, power, thr done; startup and stab under way). A whole `signoff run`, as CI's,
-judges the faults beside the specification's own run (the CI runs of 4b686c9 and 454c0cf: faults
+judges the faults beside the specification's own run (the CI runs of 3c3f271 and 454c0cf: faults
 passed within 29 to 30 minutes); that has not been run on this branch.
 
 ## Reset test (row logic_reset)
