@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # seq_flow.sh: the sequencer (rtl/seq.sv) through the kit's stock OpenROAD flow (ORFS, platform
 # ihp-sg13g2, design settings in flow/seq_config.mk), then its slack at the slow and the fast
-# corner, one corner a session (flow/seq_sta.tcl). Prints, for the flow bench:
-#   flow.violations            detailed-routing violations plus the markers of the platform's
-#                              KLayout deck on the GDS (its global density rules off: a block)
-#   flow.setup_slack_slow_ns   flow.hold_slack_slow_ns   (slow Liberty, 1.08 V 125 C; RC +11 %)
-#   flow.setup_slack_fast_ns   flow.hold_slack_fast_ns   (fast Liberty, 1.32 V -40 C; RC -11 %)
+# corner, one corner a session (flow/seq_sta.tcl). Prints, for the flow bench (flow.NAME):
+#   violations            detailed-routing violations plus the markers of the platform's
+#                         KLayout deck on the GDS (its global density rules off: a block)
+#   setup_slack_slow_ns   hold_slack_slow_ns   (slow Liberty, 1.08 V 125 C; RC +11 %)
+#   setup_slack_fast_ns   hold_slack_fast_ns   (fast Liberty, 1.32 V -40 C; RC -11 %)
 # and exits non-zero when a step fails or a report is missing, or when the routed netlist fails
 # the RTL's Icarus bench or the reset test. The flow's `make lvs` fails as installed on this kit
 # (the platform names no LVS deck, so it writes "LVS not supported"), so the routed block has no
