@@ -32,6 +32,7 @@ include mk/runs.mk
 include mk/gaindisc.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/model.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py

@@ -61,6 +61,10 @@ kit's standard cells in the supply-current benches pd and power).
        stage, discriminator and bias (section "Gain stage, discriminator and bias (second
        cut)")
      - schematic
+   * - seqflow
+     - ``signoff sim signoff/clupix.toml seq``, ``reset`` and ``flow`` on the sequencer's branch
+       (2026-12-21), folders ``/tmp/seqflow/s4``, ``/tmp/seqflow/r1``, ``/tmp/seqflow/fl2``
+     - RTL (d_cosim, Icarus) with the model; routed layout
 
 Corners: **tt** (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), **slow_cold** (ss, 3.0 V, 1.08 V, -40 C,
 passives and HBT wcs), **slow_hot** (the same at 85 C), **fast_hot** (ff, 3.6 V, 1.32 V, 85 C,
@@ -312,24 +316,43 @@ unless the row names one.
      - model
      - to come
      - not built (open)
-   * - logic_bench, logic_reset: the sequencer's self-checking bench and reset test
+   * - logic_bench, logic_reset: failed checks of the sequencer's bench around the model;
+       unknown outputs after reset (seq, reset)
+     - 0; 0
+     - 
+     - 0; 0
+     - 
+     - 
+     - RTL and model; RTL
+     - seqflow
+     - met
+   * - flow_violations: routing and DRC violations of the routed sequencer (flow)
+     - 0
+     - 
      - 0
      - 
      - 
+     - routed layout
+     - seqflow
+     - met
+   * - setup_slack_slow, setup_slack_fast: 5 % derates (flow)
+     - >= 0
+     - 9.0729 slow
      - 
-     - 
-     - RTL
-     - to come
-     - not built (open)
-   * - flow_violations; setup and hold slack, slow and fast: the routed sequencer
-     - 0; >= 0
-     - 
-     - 
-     - 
+     - 9.6344 fast
      - ns
      - routed layout
-     - to come
-     - not built (open)
+     - seqflow
+     - met
+   * - hold_slack_slow, hold_slack_fast: 5 % derates (flow)
+     - >= 0
+     - 0.1123 fast
+     - 
+     - 0.3357 slow
+     - ns
+     - routed layout
+     - seqflow
+     - met
 
 The project's own rows (same run):
 
@@ -579,6 +602,12 @@ since the CI run of 454c0cf predates the waveforms that pe and lin now write; wi
    The drawn ``rgc`` core, 110.1 x 190.8 um (``make layout-png``, also run by ``make plots``,
    from ``layout/rgc.py`` on the kit's PCells; signed off alone by CI-rgc).
 
+.. figure:: seq_layout.png
+   :width: 260
+
+   The sequencer routed by the kit's OpenROAD flow, 104.3 um square with the platform's power
+   rings and straps (``make seq-flow-png`` from ``make seq-flow``'s GDS; seqflow, flow).
+
 Wake-up and sleep
 -----------------
 
@@ -635,6 +664,62 @@ Use:
 - Count hits by their rising edges; the hold-off keeps one hit to one photoelectron under the
   channel's noise (function_noise).
 - Asleep, the macro draws 0.69 uA at fast_hot with the clock running at the pin (pd_current).
+
+Sequencer
+---------
+
+The sequencer (``rtl/seq.sv``) around the channel's Verilog-A model, RTL through d_cosim, at tt
+(seqflow, seq; the model at its default parameters): every check of the bench holds (failures
+0) through reset, two ``en`` glitches asleep, three wakes and sleeps, a late ``awake`` and a
+pulse over ``ready``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - ``en`` to ``pwr`` and ``fast``
+     - 147.85 ns (2 to 3 clk periods)
+     - seqflow, seq; RTL and model
+   * - ``awake`` to ``fast`` low
+     - 1149.9 ns (22 to 23 periods)
+     - seqflow, seq; RTL and model
+   * - ``en`` to ``ready``; ``awake`` to ``ready``
+     - 1947.8 ns; 1799.9 ns (1760.2 ns with ``awake`` 5 us late)
+     - seqflow, seq; RTL and model
+   * - ``ready`` after a pulse that spans its due time ends
+     - 128.2 ns (2 to 3 periods); that pulse gives no hit
+     - seqflow, seq; RTL and model
+   * - ``en`` low to ``ready`` low; ``ready`` low to ``pwr`` low
+     - 2 to 3 periods; 1 period
+     - seqflow, seq; RTL and model
+   * - unknown outputs after reset, clock stopped low, high or running
+     - 0
+     - seqflow, reset; RTL (Icarus)
+
+Routed by the kit's stock OpenROAD flow (``flow/seq_flow.sh``; seqflow, flow): a 104.3 um square block (core 25 % used, design area 1435 um2:
+15 flops, 2 latches, 40 gates, 25 buffers), no routing or DRC violation (the platform's KLayout
+deck, the chip's global density rules left out). No LVS in the bench: the flow's ``make lvs``
+runs none as installed on this kit; the kit's KLayout LVS, by hand, pairs every device and net of
+the block with the flow's netlist but fails its strict port check (the GDS's signal pins carry no
+label). The routed netlist passes the sequencer's Icarus bench and the reset test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slack, 5 % derates
+     - slow (1.08 V, 125 C, RC +11 %)
+     - fast (1.32 V, -40 C, RC -11 %)
+   * - setup (with recovery and the clock gate), ns
+     - 9.0729
+     - 9.6344
+   * - hold (with removal), ns
+     - 0.3357
+     - 0.1123
+
+The asynchronous inputs and the outputs are bounded to 10 ns (set_max_delay) with no hold check,
+so the setup figures are those bounds' slack; the 20 MHz clock's own paths have far more.
 
 Setting vth
 -----------
@@ -747,7 +832,5 @@ From the open items (``signoff/pending``), with their best figures:
 - **gain_mismatch**: 12 of 90 mismatch runs lost their operating point, so the three rows read
   not measured; every measured sample holds: linearity 0.55 to 1.14 %, 1-PE peak 17.27 to
   20.84 mV, baseline sigma 3.91 mV (mismatch).
-- **Not built**: the channel's model (model_peak, to come from the model's bench), the
-  sequencer's self-checking bench and reset test (logic_bench, logic_reset), the sequencer
-  through the kit's OpenROAD flow (flow_violations and the four slack rows), and two planted
-  faults that wait for them.
+- **Not built**: the channel's model (model_peak, to come from the model's bench), and the
+  planted fault that waits for it.
