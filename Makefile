@@ -32,7 +32,6 @@ include mk/runs.mk
 include mk/gaindisc.mk
 include mk/model.mk
 include mk/plots.mk
-include mk/model.mk
 
 # The cycle bench is generated (its seeded pulse train); the unit tests check the committed copy.
 benches/cycle.sp: scripts/gen_cycle.py
@@ -42,18 +41,24 @@ unit: all seq-tb
 	$(PYTHON) -m pytest -q tests
 
 # Block benches outside CI (no rows): each at the four corners; the logs are kept under
-# build/runs/ and their figures are recorded by hand into doc/runs.rst.
+# build/runs/ and their figures are recorded in doc/runs.rst.
 BLOCK_BENCHES := fe gainb hyst ls wakeb
 blocks: $(BLOCK_BENCHES)
 $(BLOCK_BENCHES): all
 	@mkdir -p build/runs
 	@for c in $(CORNERS); do signoff sim signoff/clupix.toml $@ --corner $$c 2>&1 | tee -a build/runs/$@.log; done
 
-# After each run, its table of rows (written by signoff) is printed for the CI log.
+# The configurations run side by side (the drawn core's is short, and the channel's leaves cores
+# free near its end); each one's log and table of rows are printed after both have ended.
 check: all
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $$(nproc) || exit 1; \
-	  t=build/signoff/$$(basename $$c .toml)/spec/table.md; \
-	  if [ -f $$t ]; then echo "== $$t"; cat $$t; fi; done
+	@mkdir -p build/check
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c -j $$(nproc) > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & \
+	done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/check/$$n.log; r=$$(cat build/check/$$n.rc 2>/dev/null || echo 1); \
+	  t=build/signoff/$$n/spec/table.md; if [ -f $$t ]; then echo "== $$t"; cat $$t; fi; \
+	  [ "$$r" = 0 ] || { echo "== signoff run $$c ended with exit $$r"; rc=1; }; done; exit $$rc
 
 test: unit check
 

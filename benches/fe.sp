@@ -1,6 +1,6 @@
 * fe: rgc block bench (front end alone): DC levels, Z_T, R_in, bandwidth, noise, 1-PE peak,
 * sleep levels of `in` with dark current, and the worst V_DS - V_Dsat of the signal path.
-* Not a locked bench: run by hand with the corner header that signoff writes (models, .temp,
+* Not a locked bench: run directly with the corner header that signoff writes (models, .temp,
 * .param vdd) and the cells bias and rgc before this deck. Bench conventions:
 * SiPM 100 pF + 10 ohm, cathode 30 V through 10 k with 100 nF, 1 nH bond wire and
 * 1 pF pad at `in`, iref 10 uA with 10 Meg and 1 nH + 1 pF at its pin.

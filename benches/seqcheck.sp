@@ -1,4 +1,4 @@
-* seqcheck: the sequencer's two SPICE flavours on one stimulus (a deck run by hand, not a sign-off bench)
+* seqcheck: the sequencer's two SPICE flavours on one stimulus (a deck run directly, not a sign-off bench)
 *
 * Flavour A: ip/seq_cosim.spice (d_cosim running rtl/seq.sv in Icarus, kit buffers on the outputs).
 * Flavour B: build/seq/seq_cells.spice (rtl/seq.sv synthesised to the kit's standard cells).

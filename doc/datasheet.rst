@@ -701,7 +701,7 @@ pulse over ``ready``.
 Routed by the kit's stock OpenROAD flow (``flow/seq_flow.sh``; seqflow, flow): a 104.3 um square block (core 25 % used, design area 1435 um2:
 15 flops, 2 latches, 40 gates, 25 buffers), no routing or DRC violation (the platform's KLayout
 deck, the chip's global density rules left out). No LVS in the bench: the flow's ``make lvs``
-runs none as installed on this kit; the kit's KLayout LVS, by hand, pairs every device and net of
+runs none as installed on this kit; the kit's KLayout LVS, run directly, pairs every device and net of
 the block with the flow's netlist but fails its strict port check (the GDS's signal pins carry no
 label). The routed netlist passes the sequencer's Icarus bench and the reset test.
 

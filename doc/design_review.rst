@@ -3,7 +3,7 @@ Clupix design review
 
 The plan (the Clupix architecture) was reviewed before any design work by
 readings that had no part in it and got only the requirements and the plan. They worked
-concrete cases by hand (no circuit was simulated) and reported only faults they could show,
+concrete cases on paper (no circuit was simulated) and reported only faults they could show,
 each with its failing case. The plan was then fixed. A second reading of the plan and the
 specification added the cases S1 and S2 below (found by reading; nothing was simulated then). The cases R10 to R18 came later, from runs of
 the first cut outside CI; their last column says what covers each now and what is still open.

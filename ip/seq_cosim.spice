@@ -12,7 +12,7 @@
 * d_cosim maps the module's inputs, in their order, onto its input vector and its outputs onto its
 * output vector: [clk rst_n en hit_raw awake] -> [pwr fast hit ready].
 * $ROOT: signoff writes the project's root in its place (in included files too) and links the
-* .vvp into the run's folder; for a deck run by hand, build/seq/seq_cosim_local.spice is this file
+* .vvp into the run's folder; for a deck run directly, build/seq/seq_cosim_local.spice is this file
 * with the root written in (make seq).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .subckt seq clk rst_n en hit_raw awake pwr fast hit ready DVDD DVSS

@@ -1,7 +1,7 @@
 # Sequencer (rtl/seq.sv): Icarus bench, co-simulation build, synthesis to the kit's cells, and
 # their SPICE netlist. Included by the project's Makefile; run from the project's root.
 #   make seq        builds build/seq/: seq.vvp (d_cosim, ivlng), seq_cosim_local.spice (the
-#                   co-simulation wrapper with the root written in, for decks run by hand),
+#                   co-simulation wrapper with the root written in, for decks run directly),
 #                   seq_syn.v (Yosys, kit cells) and seq_cells.spice (kit-cell subcircuit)
 #   make test-seq   the Icarus bench (tb/seq_tb.sv), the reset test and the converter's tests
 #   make seq-reset  the reset test (tb/seq_reset_tb.sv)
@@ -21,7 +21,7 @@ $(SEQ_DIR)/seq.vvp: rtl/seq.sv
 	@mkdir -p $(SEQ_DIR)
 	$(SEQ_IVERILOG) -o $@ rtl/seq.sv
 
-# signoff writes the root in place of $ROOT in a deck and its included files; ngspice run by hand
+# signoff writes the root in place of $ROOT in a deck and its included files; ngspice run directly
 # does not (it lower-cases sim_args and expands no variable there), so this copy has it written in.
 $(SEQ_DIR)/seq_cosim_local.spice: ip/seq_cosim.spice
 	@mkdir -p $(SEQ_DIR)

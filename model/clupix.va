@@ -16,7 +16,7 @@
 //   outputs      hit_raw = DVDD d w, awake = DVDD p       through R_out
 //
 // Parameters come from block runs at one corner (scripts/model_bench.py); the defaults are the
-// typical values of the plan.
+// typical values of the design.
 //
 // Internal nodes: tia (v_t), gout (absolute voltage), hy (h), dl (l), hq (q), wk (w). Each
 // first-order state is a node driven by a 1 S conductance to its target, with tau as its

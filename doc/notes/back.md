@@ -1,7 +1,7 @@
 # Design notes: gain, disc, lsup, lsdn
 
 Schematic level throughout (hand-written subcircuits on the kit's sg13_hv, sg13_lv, rppd, rhigh
-and cap_cmim). Block benches (benches/gainb.sp, hyst.sp, ls.sp) were run by hand in ngspice with
+and cap_cmim). Block benches (benches/gainb.sp, hyst.sp, ls.sp) were run directly in ngspice with
 the kit header that signoff writes; thr.sp through `signoff sim signoff/clupix.toml thr`.
 Each entry: what failed, where it was seen, the cause and the fix.
 

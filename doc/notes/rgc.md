@@ -4,7 +4,7 @@ First cut of the regulated common-gate input stage (ip/rgc.spice), schematic lev
 hv devices. All runs below use the bias block as it is, the bench SiPM (100 pF + 10 ohm,
 cathode 30 V through 10 k with 100 nF), 1 nH bond wire, 1 pF pad, and a dummy gain-pair gate
 (hv NMOS 80u/0.5u) on tia_out and tia_ref. Corners: tt, slow_cold, slow_hot, fast_hot as the
-plan, section 5, gives them.
+Clupix architecture gives them (Benches and rows).
 
 ## Figures of this cut
 

@@ -1,7 +1,7 @@
 # seq: design notes
 
-The sequencer (`rtl/seq.sv`), its two SPICE flavours and what went wrong on the way. The plan,
-section 3 (seq), and the design review's R3, R4 and R5 set the behaviour; the counts and the
+The sequencer (`rtl/seq.sv`), its two SPICE flavours and what went wrong on the way. The Clupix
+architecture (its sequencer under Blocks) and the design review's R3, R4 and R5 set the behaviour; the counts and the
 clock gate are argued in the comments at the top of `rtl/seq.sv`.
 
 ## Files and targets
@@ -11,15 +11,15 @@ clock gate are argued in the comments at the top of `rtl/seq.sv`.
 | RTL | `rtl/seq.sv` | |
 | Icarus bench | `tb/seq_tb.sv` | `make test-seq` (with the converter's tests) |
 | co-simulation flavour | `ip/seq_cosim.spice`, runs `build/seq/seq.vvp` | `make seq` |
-| same, root written in, for decks run by hand | `build/seq/seq_cosim_local.spice` | `make seq` |
+| same, root written in, for decks run directly | `build/seq/seq_cosim_local.spice` | `make seq` |
 | synthesis | `flow/synth_seq.tcl` -> `build/seq/seq_syn.v` | `make seq` |
 | kit-cell flavour | `scripts/v2spice.py` -> `build/seq/seq_cells.spice` | `make seq` |
-| both flavours on one stimulus | `benches/seqcheck.sp` (by hand) | |
+| both flavours on one stimulus | `benches/seqcheck.sp` (run directly) | |
 | logic bench around the channel's model | `benches/seq.sp`, checks in `scripts/seqbench.py` | `signoff sim signoff/clupix.toml seq` |
 | reset test | `tb/seq_reset_tb.sv` | `make seq-reset`; bench `reset` |
 | the kit's OpenROAD flow, violations and slack | `flow/seq_flow.sh` (`seq_config.mk`, `seq.sdc`, `seq_post_cts.tcl`, `seq_tracks.tcl`, `seq_fastroute.tcl`, `seq_sta.tcl`) | `make seq-flow`; bench `flow` |
 | routed block's picture | `doc/seq_layout.png` | `make seq-flow-png` |
-| planted fault: ready after FAST_CYCLES | `tests/faults/fault_ready_after_fast.patch` | `[[fault]]` in `signoff/clupix.toml` |
+| planted fault: ready after FAST_CYCLES | `tests/faults/ready_after_fast.patch` | `[[fault]]` in `signoff/clupix.toml` |
 
 A bench run by `signoff sim` reaches them with:
 
@@ -66,7 +66,7 @@ and links the `.vvp` named in a d_cosim `sim_args` into the run's folder.
 5. The d_cosim `sim_args` path is neither expanded (`$ROOT`) nor kept in its case by ngspice (seen:
    "$root/build/seq/seq.vvp: Unable to open input file", then "mismatched XSPICE/co-simulator input
    counts: 5/0", and the run went on with the outputs stuck). Fix: signoff writes the root in and
-   links the file; for decks run by hand `make seq` writes `build/seq/seq_cosim_local.spice`.
+   links the file; for decks run directly `make seq` writes `build/seq/seq_cosim_local.spice`.
    ngspice does expand environment variables in `.include` paths, so `ROOT=... ngspice` serves there.
 6. `benches/seqcheck.sp`: each flavour is included inside a wrapper subcircuit (both are named
    `seq`), so the kit cells they include are local to it; the bench's own load buffers then found no
@@ -75,14 +75,14 @@ and links the `.vvp` named in a d_cosim `sim_args` into the run's folder.
    models, max step 0.05 ns). Fix: `tran 0.5n 8u`; the sources' 1 ns edges still set breakpoints.
 
 8. "Error: time reversal (...) in Icarus Shim VPI!" at most output edges of the co-simulated
-   flavour (seqcheck by hand, tt and fast_hot, 7 and 12 messages, reversals of 2 to 8 ps), when
+   flavour (seqcheck run directly, tt and fast_hot, 7 and 12 messages, reversals of 2 to 8 ps), when
    ngspice rejected a step after Icarus had run to its end (the kit-cell flavour switching on the
    same clk edge caused the rejections). signoff takes any "Error" line as a failed run. Cause: the
    shim tolerates a step-back of one tick only, and the tick was 1 ps (`timescale 1ns/1ps`). Fix:
    `timescale 1ns/10ps` in rtl/seq.sv and the d_cosim delay raised to 20 ps (not below one tick);
    the next runs at tt and fast_hot printed none (their stimulus timeline was also shortened, so
    the pair is not a strict before/after).
-9. DVDD power-down current over its budget (kit-cell flavour, seqcheck by hand, fast_hot: ff,
+9. DVDD power-down current over its budget (kit-cell flavour, seqcheck run directly, fast_hot: ff,
    1.32 V, 85 C): 0.47 uA asleep with the clock running at the pin, against the plan's 0.3 uA
    (R3). It is leakage, not the clock: the same figure with the gate closed before and after a
    wake cycle, and DC runs of single cells at fast_hot give sg13g2_dfrbpq_1 19 to 30 nA in every
@@ -115,7 +115,7 @@ the bench (awake 20 ns after pwr): en -> pwr 115 to 140 ns, awake -> fast = 0 68
 1.84 to 1.94 us, awake -> ready 1.78 to 1.80 us. Planted slips (ready after FAST_CYCLES, no hit_raw
 condition, clock never gated, pwr falling with ready, counts not waiting for awake) each failed it.
 
-`benches/seqcheck.sp`, by hand from the run folder with the kit's .lib lines as signoff writes them
+`benches/seqcheck.sp`, run directly from the run folder with the kit's .lib lines as signoff writes them
 (schematic level: kit cells from their SPICE netlist, co-simulated RTL), en in the clk-high phase,
 awake 20 ns after pwr:
 
@@ -191,7 +191,7 @@ release (clock still stopped for the first two), the clock's start, a whole wake
 after ready, and the sleep after it; an X or Z counts one unknown, and the test also counts ready
 not up 3 us after en and outputs not 0 after the sleep. `make seq-reset`, and the bench `reset`
 (`signoff sim signoff/clupix.toml reset --out /tmp/seqflow/r1`): unknowns = 0. With the reset of
-ready_q taken out of the RTL (a copy, by hand) it gave 4006 unknowns.
+ready_q taken out of the RTL (in a copy) it gave 4006 unknowns.
 
 ## The kit's OpenROAD flow (rows flow_violations and the four slacks)
 
@@ -226,10 +226,10 @@ the kit's Verilog cell models with no delays; the script fails if either fails. 
 98 passed, 0 failed; unknowns 0 (run /tmp/seqflow/f4). That checks the netlist the layout was
 written from, not the layout.
 
-`make lvs` of the flow, run by hand on /tmp/seqflow/f4: it writes the CDL, then "LVS not
+`make lvs` of the flow, run directly on /tmp/seqflow/f4: it writes the CDL, then "LVS not
 supported on this platform" into 6_lvs.lvsdb and exits 0, since the platform leaves
 KLAYOUT_LVS_FILE unset (its line, naming a `ihp-sg13g2.lylvs` that the platform does not have,
-is commented out). The kit's own KLayout LVS (`run_lvs.py` under `$PDK_ROOT`, by hand, /tmp/
+is commented out). The kit's own KLayout LVS (`run_lvs.py` under `$PDK_ROOT`, run directly, /tmp/
 seqflow/lvs, 7 s) on the final GDS against the flow's CDL with the cells' CDL: "Netlists don't
 match" in its strict port mode, while its cross-reference gives the circuit seq / SEQ as a match
 (every device, net and cell instance paired). The ports are the difference: the extracted top
@@ -249,10 +249,10 @@ Icarus runs 10 s; the whole script 92 to 116 s with NUM_CORES = 2.
 ## Attempts on flow_violations
 
 1. The flow stopped at its power grid (PDN-0185: 52.9 um of core too narrow for the platform's
-   TopMetal straps) with CORE_UTILIZATION = 40 % (bench flow by hand, flow/seq_flow.sh
+   TopMetal straps) with CORE_UTILIZATION = 40 % (bench flow run directly, flow/seq_flow.sh
    /tmp/seqflow/f1, first start, routed layout): no figure.
    Changed to 25 % (a core of about 69 um); kept.
-2. Run /tmp/seqflow/f1 (the same script by hand, routed layout): 15 violations, 0 from the router and 15 from KLayout, one marker each
+2. Run /tmp/seqflow/f1 (the same script run directly, routed layout): 15 violations, 0 from the router and 15 from KLayout, one marker each
    for the global density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to
    M5Fil.h/k, TM1.c/d, TM2.c/d), each marking the whole 104 um die. They are the chip's rules
    (global Activ, GatPoly and metal densities, and 800 um windows), met by the chip's fill, as
