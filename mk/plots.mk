@@ -2,7 +2,7 @@
 # run from the project's root.
 #   make plots     doc/plot_pe.png, plot_lin.png, plot_noise.png, plot_wake.png from the run
 #                  folder PLOT_RUN (its spec/values.csv and each bench run's folder), and
-#                  doc/rgc_layout.png (layout-png)
+#                  doc/rgc_layout.png (layout-png), doc/seq_layout.png (seq-flow-png)
 #
 #   PLOT_RUN        run folder of `signoff run signoff/clupix.toml` (default build/signoff/clupix)
 #   PLOT_LABEL      the run's name in the plots' titles
@@ -41,7 +41,7 @@ plots-lib: $(PLOT_REQ)
 	  touch $(PLOT_LIB)/.installed; \
 	fi
 
-plots: plots-lib layout-png scripts/plots.py
+plots: plots-lib layout-png seq-flow-png scripts/plots.py
 	@mkdir -p build/plots/mpl $(PLOT_OUT)
 	PYTHONPATH=$(PLOT_LIB) MPLCONFIGDIR=$(CURDIR)/build/plots/mpl MPLBACKEND=Agg \
 	  $(PYTHON) scripts/plots.py --run '$(PLOT_RUN)' --label '$(PLOT_LABEL)' \

@@ -62,7 +62,10 @@ seq-reset: $(SEQ_DIR)/seq_reset_tb.vvp
 seq-flow:
 	flow/seq_flow.sh build/flow
 
-# doc/seq_layout.png from the routed block of the last make seq-flow (committed)
+# doc/seq_layout.png from the routed block of a sign-off run's flow bench (committed; by default
+# PLOT_RUN, the run that make plots reads; SEQ_FLOW_GDS=build/flow/... for make seq-flow's)
+SEQ_FLOW_GDS ?= $(PLOT_RUN)/spec/flow/tt/orfs/results/ihp-sg13g2/seq/base/6_final.gds
 .PHONY: seq-flow-png
-seq-flow-png: build/flow/orfs/results/ihp-sg13g2/seq/base/6_final.gds layout/plot.py
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd out=doc/seq_layout.png
+seq-flow-png: layout/plot.py
+	@test -f $(SEQ_FLOW_GDS) || { echo "seq-flow-png: no routed GDS at $(SEQ_FLOW_GDS)"; exit 1; }
+	$(KLAYOUT_RUN) -r layout/plot.py -rd gds=$(SEQ_FLOW_GDS) -rd out=doc/seq_layout.png $(KLAYOUT_END)

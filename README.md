@@ -11,7 +11,8 @@ Every block is transistors, the `rgc` input core is drawn (`layout/rgc.py`, on t
 PCells) and extracted, and the whole channel is simulated with its sequencer at four corners
 with that core's extracted netlist. A Verilog-A model of the channel (`model/clupix.va`) takes
 its parameters from block runs at each corner and is held to the transistors' 1-PE peak; the
-logic's own sign-off (bench, reset test, flow) is still to come (see the open items below).
+sequencer has its own bench around that model, a reset test, and a routed layout from the
+kit's stock OpenROAD flow. What is still missed is listed, with its figure, under Results.
 
 ## Block diagram
 
@@ -67,7 +68,7 @@ large capacitor has to recharge.
 
 ## Results
 
-Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 454c0cf
+Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 7522159
 on 2026-12-21 (`.ci/run` on a clean clone; `doc/runs.rst`), with the `rgc` core from its drawn
 layout, extracted with capacitance only, and every other block from its schematic. CI prints the same table
 from `build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row
@@ -83,15 +84,15 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | wake_up: en to gout within 1 mV | wake | <= 2 us | not settled (3.6 mV off at 3.5 us) | slow_hot | extracted core | missed at slow_hot (pending); 1.43 to 1.79 us elsewhere; the baseline moves again after about 10 us (+2.2 to +12 mV at 25 us, `make wake-long`, pending) |
 | pd_current, both supplies | pd | <= 2 uA | 0.691 uA | fast_hot | extracted core (sequencer as kit cells) | met |
 | active_power, both supplies | power | <= 10 mW | 5.47 mW | tt | extracted core (sequencer as kit cells) | met |
-| thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -2.85 / +2.89 mV | tt | schematic (bias, disc) | met |
+| thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -2.87 / +2.87 mV | tt | schematic (bias, disc) | met |
 | rgc_stability: phase margin, main and replica loops | stab | >= 45 deg | 58.3 deg (replica 82.3) | slow_hot | extracted core | met |
 | startup: later supply to gout within 1 mV, both orders | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere |
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
-| model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% | fast_hot | model against extracted core | met in `signoff sim` at the four corners (1.71 to 2.42%), not yet in a CI run |
-| logic_bench: failed checks of the sequencer around the model | seq | 0 | 0 | tt | RTL (d_cosim) and model | met (`signoff sim`, run /tmp/seqflow/s4; not yet in a CI run) |
-| logic_reset: unknown outputs after reset | reset | 0 | 0 | tt | RTL (Icarus) | met (`signoff sim`, run /tmp/seqflow/r1; not yet in a CI run) |
-| flow_violations; setup / hold slack slow and fast, 5 % derates | flow | 0; >= 0 ns | 0; 9.0729 / 0.3357 ns slow, 9.6344 / 0.1123 ns fast | | routed by the kit's OpenROAD flow | met (`signoff sim`, run /tmp/seqflow/fl2; not yet in a CI run) |
+| model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% (1.71 at slow_cold) | fast_hot | model against the channel with the extracted core | met |
+| logic_bench: failed checks of the sequencer around the model | seq | 0 | 0 | once | RTL (d_cosim) around the model | met |
+| logic_reset: unknown outputs after reset | reset | 0 | 0 | once | RTL (Icarus) | met |
+| flow_violations; setup / hold slack slow and fast, 5 % derates | flow | 0; >= 0 ns | 0; setup 9.07 / hold 0.336 ns slow, setup 9.63 / hold 0.112 ns fast | flow's slow and fast corners | routed layout (kit's OpenROAD flow) | met |
 | snr_1pe_stretch (stretch) | pe | >= 10 | 12.98 | tt | extracted core | met |
 | rise_1pe_stretch (stretch) | pe | <= 10 ns | 12.87 ns | tt | extracted core | missed (gates nothing) |
 
@@ -135,7 +136,8 @@ the project's own); `signoff/` the configuration, the locked limits (an unchange
 open items; `doc/` the datasheet, the design review, the design notes; `scripts/` and `mk/`
 build helpers; `tests/` the scripts' tests and, under `tests/faults/`, the planted faults (patches that
 `signoff run` applies to a copy: C_Cr left out, two M1 fingers swapped, R_D drawn at half its
-length; the logic's fault waits for its bench); `model/` the channel's Verilog-A model, with its
-block decks in `benches/model/`; `layout/` the core's layout script and its
-plot. The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
+length, `ready` rising after FAST_CYCLES); `model/` the channel's Verilog-A model, with its
+block decks in `benches/model/`; `flow/` the sequencer's run through the kit's stock OpenROAD
+flow (`flow/seq_flow.sh`, its settings, constraints and timing script); `layout/` the core's
+layout script and its plot. The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
 `scripts/gen_cycle.py`, and a unit test checks that the committed deck is its output.

@@ -251,3 +251,14 @@ co-simulated sequencer and the awake twin, as the wake deck does.
     above the baseline (thlp = -1.0) still fell back (/tmp/lead/peB); rshunt = 1e11 at 3.6 V
     converged (/tmp/lead/peA), and moves the 1-PE peak there from 17.39 to 17.54 mV. Fix:
     rshunt = 1e11 at 3.6 V in pe and lin, as the twin benches have at 3.3 and 3.6 V.
+
+25. **pe at slow_cold under the planted fault rd_half_length gave no figure** (the CI run of
+    commit 7522159, on a clean clone): with R_D at half its length the gain stage saturates and
+    gout rests about 80 mV below AVDD; pe's first operating point at slow_cold failed gmin and
+    source stepping and then the transient one ("timestep too small"), so peak_1pe had no value
+    there, and signoff does not count an error as a catch (the other three corners gave 1.14 to
+    1.29 mV). Tried on a patched copy at slow_cold: without the gout .nodeset, still running
+    after several minutes (stopped); rshunt = 1e12 at -40 C, as wake, hits and thline have:
+    converged with no fallback, peak 1.116 mV (/tmp/fxoB). The clean circuit with the same
+    setting at slow_cold: peak 21.439 mV, rise 13.995 ns, snr 16.126, no fallback (/tmp/nBo;
+    CI had 21.429 mV, 13.988 ns, 16.118). Fix: rshunt = 1e12 at -40 C in pe.

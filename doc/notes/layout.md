@@ -107,6 +107,13 @@ real bias block feeding both (stab has a dummy gain-pair gate on each). Its meas
    wake settled in 1.56 us at tt (schematic 1.34 us). Fix: tracks and spine columns ordered by
    kind of net (now fast_a to ip_rgcs 0.13 fF, ip_rgcs to ng 2.1 fF): 1.48 us.
 
+9. **Two builds of the core at once.** The CI run of commit 84c4d28 (make check now runs the two
+   configurations side by side, and the planted faults rd_half_length and rgc_no_ccr each rebuild
+   the core in a copy) failed at rd_half_length's build: the kit's PCell library writes a
+   fixed-name module (`rfcmim_code_pre.py`) into the temp folder, loads it and deletes it, and a
+   second klayout had deleted it first. Fix: each klayout run of `mk/layout.mk` gets a temp
+   folder of its own (three rounds of three builds at once in three trees, all built).
+
 ## Open
 
 - Wake-up is still slower extracted than on the schematic (tt 1.48 against 1.34 us, slow_hot
