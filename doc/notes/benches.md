@@ -257,8 +257,8 @@ co-simulated sequencer and the awake twin, as the wake deck does.
     gout rests about 80 mV below AVDD; pe's first operating point at slow_cold failed gmin and
     source stepping and then the transient one ("timestep too small"), so peak_1pe had no value
     there, and signoff does not count an error as a catch (the other three corners gave 1.14 to
-    1.29 mV). Tried on a patched copy at slow_cold: without the gout .nodeset, still running
-    after several minutes (stopped); rshunt = 1e12 at -40 C, as wake, hits and thline have:
-    converged with no fallback, peak 1.116 mV (/tmp/fxoB). The clean circuit with the same
+    1.29 mV). Tried on a patched copy at slow_cold: without the gout .nodeset, still in its
+    operating point after 2 minutes (stopped, not judged); rshunt = 1e12 at -40 C, as wake,
+    hits and thline have: converged with no fallback, peak 1.116 mV (/tmp/fxoB). The clean circuit with the same
     setting at slow_cold: peak 21.439 mV, rise 13.995 ns, snr 16.126, no fallback (/tmp/nBo;
     CI had 21.429 mV, 13.988 ns, 16.118). Fix: rshunt = 1e12 at -40 C in pe.
