@@ -10,13 +10,13 @@ mirror bank on a 10 uA reference, level shifters, and a sequencer that wakes the
 and blanks ``hit`` until it has settled. Between measurement windows it sleeps at under 1 uA.
 
 Status: not signed off. The last sign-off run ends SIGNOFF OPEN; the rows it misses are
-listed under `Rows still missed`_, the model and the sequencer's own sign-off are still to come.
+listed under `Rows still missed`_.
 
 Sources of the figures
 ----------------------
 
 Every figure below names its run by one of these tags, and its source: **model** (the channel's
-behavioural model, to come), **schematic** (every block from its hand-written SPICE netlist) or
+Verilog-A model, ``model/clupix.va``, with its parameters from block runs at the same corner), **schematic** (every block from its hand-written SPICE netlist) or
 **extracted core** (the ``rgc`` input core from its drawn layout, extracted with capacitance
 only, every other block from its schematic; the sequencer co-simulated from its RTL, or as the
 kit's standard cells in the supply-current benches pd and power).
@@ -30,9 +30,9 @@ kit's standard cells in the supply-current benches pd and power).
      - source
    * - CI
      - ``signoff run signoff/clupix.toml`` in ``bash .ci/run`` on a clean clone of commit
-       454c0cf, 2026-12-21: exit 0, SIGNOFF OPEN, every miss on the open items; run folder
-       ``build/signoff/clupix`` (recorded in "Recorded runs outside CI", section "CI run of
-       2026-12-21 (commit 454c0cf)")
+       89d7635, 2026-12-21: exit 0, SIGNOFF OPEN, every miss on the open items, the four
+       planted faults caught; run folder ``build/signoff/clupix`` (recorded in "Recorded runs
+       outside CI", section "CI run of 2026-12-21 (commit 89d7635)")
      - extracted core
    * - CI-rgc
      - ``signoff run signoff/rgc.toml`` in the same CI run: the drawn core alone (DRC, LVS,
@@ -61,10 +61,6 @@ kit's standard cells in the supply-current benches pd and power).
        stage, discriminator and bias (section "Gain stage, discriminator and bias (second
        cut)")
      - schematic
-   * - seqflow
-     - ``signoff sim signoff/clupix.toml seq``, ``reset`` and ``flow`` on the sequencer's branch
-       (2026-12-21), folders ``/tmp/seqflow/s4``, ``/tmp/seqflow/r1``, ``/tmp/seqflow/fl2``
-     - RTL (d_cosim, Icarus) with the model; routed layout
 
 Corners: **tt** (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), **slow_cold** (ss, 3.0 V, 1.08 V, -40 C,
 passives and HBT wcs), **slow_hot** (the same at 85 C), **fast_hot** (ff, 3.6 V, 1.32 V, 85 C,
@@ -174,7 +170,7 @@ unless the row names one.
      - >= 6
      - 10.64 fast_hot
      - 12.98
-     - 16.12 slow_cold
+     - 16.13 slow_cold
      - 
      - extracted core
      - CI
@@ -192,7 +188,7 @@ unless the row names one.
      - 16 to 24
      - 17.54 fast_hot
      - 19.37
-     - 21.43 slow_cold
+     - 21.44 slow_cold
      - mV
      - extracted core
      - CI
@@ -307,15 +303,15 @@ unless the row names one.
      - extracted core
      - CI
      - met
-   * - model_peak: model 1-PE peak against the channel with the extracted core
+   * - model_peak: model 1-PE peak against the channel with the extracted core (model)
      - <= 10
-     - 
-     - 
-     - 
+     - 1.71 slow_cold
+     - 2.14
+     - 2.42 fast_hot
      - per cent
-     - model
-     - to come
-     - not built (open)
+     - model against extracted core
+     - CI
+     - met
    * - logic_bench, logic_reset: failed checks of the sequencer's bench around the model;
        unknown outputs after reset (seq, reset)
      - 0; 0
@@ -324,7 +320,7 @@ unless the row names one.
      - 
      - 
      - RTL and model; RTL
-     - seqflow
+     - CI
      - met
    * - flow_violations: routing and DRC violations of the routed sequencer (flow)
      - 0
@@ -333,7 +329,7 @@ unless the row names one.
      - 
      - 
      - routed layout
-     - seqflow
+     - CI
      - met
    * - setup_slack_slow, setup_slack_fast: 5 % derates (flow)
      - >= 0
@@ -342,7 +338,7 @@ unless the row names one.
      - 9.6344 fast
      - ns
      - routed layout
-     - seqflow
+     - CI
      - met
    * - hold_slack_slow, hold_slack_fast: 5 % derates (flow)
      - >= 0
@@ -351,7 +347,7 @@ unless the row names one.
      - 0.3357 slow
      - ns
      - routed layout
-     - seqflow
+     - CI
      - met
 
 The project's own rows (same run):
@@ -546,16 +542,21 @@ equations and ``doc/runs.rst`` every parameter.
    * - model's 1-PE peak against the channel's, at gout
      - 2.14 / 1.71 / 1.90 / 2.42 % (18.96 against 19.37 mV at tt)
      - tt / slow_cold / slow_hot / fast_hot
-     - signoff sim (model), against the extracted core
+     - CI (model), against the extracted core
    * - linearity, 1 to 50 PE
      - 0.971 % (transistors 0.969 %); within 5 % up to 60 PE, clipping at 1.32 V above the
        baseline
      - tt
      - make model-lin, model
    * - hits of a mix of ten 1, 2 and 3 PE pulses, thresholds 0.5 / 1.5 / 2.5 PE, with noise
-     - 30 / 20 / 10
-     - tt
+     - 30 / 20 / 10 (the staircase a gain calibration reads)
+     - tt, slow_hot
      - make model-thr, model
+   * - PE spectrum, 300 events, Poisson mean 1.5, with noise: 1 PE peak's sigma; the valley
+       between 1 and 2 PE
+     - 0.062 PE; empty in 0.1 PE bins
+     - tt, slow_hot
+     - make model-spectrum, model
    * - CPU time, the 1-50 PE sweep
      - 1.4 s (transistors 145 s)
      - tt
@@ -565,32 +566,26 @@ Plots
 -----
 
 Made by ``make plots`` (``scripts/plots.py``) from a sign-off run's own output; each names its
-run in its title. Those committed were made with::
+run in its title. Those committed were made from the CI run (its run folder) with::
 
-    make plots PLOT_RUN=<CI run folder> PLOT_LABEL="CI run of 454c0cf (signoff run)" \
-      PLOT_PE=/tmp/sheet/pe PLOT_PE_LABEL="signoff sim pe, commit 409d816, /tmp/sheet/pe" \
-      PLOT_LIN=/tmp/sheet/lin PLOT_LIN_LABEL="signoff sim lin, commit 409d816, /tmp/sheet/lin"
-
-since the CI run of 454c0cf predates the waveforms that pe and lin now write; with a later
-``signoff run``, ``make plots`` alone reads ``build/signoff/clupix``.
+    make plots PLOT_RUN=<CI run folder> PLOT_LABEL="CI run of 89d7635 (signoff run)"
 
 .. figure:: plot_pe.png
 
-   The 1-PE pulse (160 fC) at ``gout`` above its baseline, the four corners (sim, pe,
-   ``/tmp/sheet/pe``, extracted core). The small steps at 240 to 265 ns and 270 to 340 ns are,
-   by their timing, the discriminator releasing and its hold-off ending, coupled onto ``gout``.
+   The 1-PE pulse (160 fC) at ``gout`` above its baseline, the four corners (CI, pe, extracted
+   core). The small steps at 240 to 265 ns and 270 to 340 ns are, by their timing, the
+   discriminator releasing and its hold-off ending, coupled onto ``gout``.
 
 .. figure:: plot_noise.png
 
-   Output noise density at ``gout`` from ``.noise``, the four corners (sim, pe,
-   ``/tmp/sheet/pe``, extracted core). The hump near 20 MHz is the input stage's noise gain
-   through the detector's 100 pF, cut by the ``tia_out`` and ``gout`` poles.
+   Output noise density at ``gout`` from ``.noise``, the four corners (CI, pe, extracted core).
+   The hump near 20 MHz is the input stage's noise gain through the detector's 100 pF, cut by
+   the ``tia_out`` and ``gout`` poles.
 
 .. figure:: plot_lin.png
 
    Peak at ``gout`` against photoelectrons (1, 2, 5, 10, 20, 50), with the least-squares line
-   through zero, and each peak's deviation from it (sim, lin, ``/tmp/sheet/lin``, extracted
-   core).
+   through zero, and each peak's deviation from it (CI, lin, extracted core).
 
 .. figure:: plot_wake.png
 
@@ -606,7 +601,7 @@ since the CI run of 454c0cf predates the waveforms that pe and lin now write; wi
    :width: 260
 
    The sequencer routed by the kit's OpenROAD flow, 104.3 um square with the platform's power
-   rings and straps (``make seq-flow-png`` from ``make seq-flow``'s GDS; seqflow, flow).
+   rings and straps (``make seq-flow-png``, run by ``make plots``, from the routed GDS of CI's flow bench; CI, flow).
 
 Wake-up and sleep
 -----------------
@@ -669,7 +664,7 @@ Sequencer
 ---------
 
 The sequencer (``rtl/seq.sv``) around the channel's Verilog-A model, RTL through d_cosim, at tt
-(seqflow, seq; the model at its default parameters): every check of the bench holds (failures
+(CI, seq; the model at its default parameters): every check of the bench holds (failures
 0) through reset, two ``en`` glitches asleep, three wakes and sleeps, a late ``awake`` and a
 pulse over ``ready``.
 
@@ -681,24 +676,24 @@ pulse over ``ready``.
      - run
    * - ``en`` to ``pwr`` and ``fast``
      - 147.85 ns (2 to 3 clk periods)
-     - seqflow, seq; RTL and model
+     - CI, seq; RTL and model
    * - ``awake`` to ``fast`` low
      - 1149.9 ns (22 to 23 periods)
-     - seqflow, seq; RTL and model
+     - CI, seq; RTL and model
    * - ``en`` to ``ready``; ``awake`` to ``ready``
      - 1947.8 ns; 1799.9 ns (1760.2 ns with ``awake`` 5 us late)
-     - seqflow, seq; RTL and model
+     - CI, seq; RTL and model
    * - ``ready`` after a pulse that spans its due time ends
      - 128.2 ns (2 to 3 periods); that pulse gives no hit
-     - seqflow, seq; RTL and model
+     - CI, seq; RTL and model
    * - ``en`` low to ``ready`` low; ``ready`` low to ``pwr`` low
      - 2 to 3 periods; 1 period
-     - seqflow, seq; RTL and model
+     - CI, seq; RTL and model
    * - unknown outputs after reset, clock stopped low, high or running
      - 0
-     - seqflow, reset; RTL (Icarus)
+     - CI, reset; RTL (Icarus)
 
-Routed by the kit's stock OpenROAD flow (``flow/seq_flow.sh``; seqflow, flow): a 104.3 um square block (core 25 % used, design area 1435 um2:
+Routed by the kit's stock OpenROAD flow (``flow/seq_flow.sh``; CI, flow): a 104.3 um square block (core 25 % used, design area 1435 um2:
 15 flops, 2 latches, 40 gates, 25 buffers), no routing or DRC violation (the platform's KLayout
 deck, the chip's global density rules left out). No LVS in the bench: the flow's ``make lvs``
 runs none as installed on this kit; the kit's KLayout LVS, run directly, pairs every device and net of
@@ -832,5 +827,3 @@ From the open items (``signoff/pending``), with their best figures:
 - **gain_mismatch**: 12 of 90 mismatch runs lost their operating point, so the three rows read
   not measured; every measured sample holds: linearity 0.55 to 1.14 %, 1-PE peak 17.27 to
   20.84 mV, baseline sigma 3.91 mV (mismatch).
-- **Not built**: the channel's model (model_peak, to come from the model's bench), and the
-  planted fault that waits for it.

@@ -621,7 +621,9 @@ Before the hold-off and the disc's tight DC tolerances (/tmp/model/m4): 2.137 / 
 Planted fault rd_half_length (R_D at 19.2u in place of 38.4u, schematic and layout):
 ``signoff run signoff/clupix.toml --only faults -j 2`` ran the fault's copy (peak_1pe alone):
 peak 1.144 / not measured (the operating point failed, transient fallback too) / 1.216 / 1.287
-mV at tt / slow_cold / slow_hot / fast_hot, so peak_1pe (16 to 24 mV) fails: caught. The run's
+mV at tt / slow_cold / slow_hot / fast_hot. signoff counts a run with no value as no catch, so
+CI of 7522159 read the fault as not caught (below); with rshunt 1e12 at -40 C in pe, slow_cold
+gives 1.116 mV (``doc/notes/benches.md`` item 25) and the fault is caught in CI. The run's
 clean copy then started every row of the configuration on one core (``--items=`` empty), and was
 stopped after 825 s; CI's whole run judges the clean side. The model bench on a patched copy
 (/tmp/model/fc/m): Z_T 1.256 k, tia_out 0.60 V above tia_ref, the gain stage saturated (A 0.331,
@@ -655,3 +657,50 @@ Records through the model (``make model-records``, MODEL_CORNER = tt; build/runs
   simulated): hits 30 / 20 / 10; spectrum centres 0.182 / 1.076 / 2.050 / 3.027 / 4.037 / 5.074
   PE, sigma 0.038 / 0.062 / 0.070 / 0.055 / 0.066 / 0.054 PE, empty between 1 and 2 PE. 72 CPU
   seconds.
+
+CI run of 2026-12-21 (commit 84c4d28): failed
+---------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 84c4d28 (the model, the sequencer's benches and
+flow, the four planted faults; ``make check`` running the two configurations side by side),
+empty HOME, beside ``../shared``: 26 minutes 58 seconds, exit 2, SIGNOFF FAIL for clupix (its
+spec 24 of 29 passed, the same five misses as before, all pending), SIGNOFF PASS for rgc. The
+planted fault rd_half_length could not be built: two klayout runs at once (its build and
+rgc_no_ccr's) raced on the kit's PCell library's fixed-name temp module
+(``doc/notes/layout.md`` item 9). Fixed by a temp folder for each klayout run.
+
+CI run of 2026-12-21 (commit 7522159): failed
+---------------------------------------------
+
+The same on commit 7522159: 31 minutes 49 seconds, exit 2. clupix: spec 24 of 29 passed in
+1675 s (the same five misses, pending); faults 2 of 3: rd_half_length not caught, since its pe
+run at slow_cold failed its operating point and its transient one (no value, which is no
+catch; the other corners gave 1.14 to 1.29 mV against 16 to 24) and spent about 3.5 minutes
+doing so (``doc/notes/benches.md`` item 25). rgc: SIGNOFF PASS. Fixed by rshunt 1e12 at -40 C
+in pe, checked on a patched copy and on the clean circuit at slow_cold first.
+
+CI run of 2026-12-21 (commit 89d7635)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 89d7635, empty HOME, beside ``../shared``: exit 0 in
+26 minutes 15 seconds of wall time (187 CPU minutes). ``signoff run signoff/clupix.toml``:
+SIGNOFF OPEN, spec 24 of 29 items passed in 1491 s, every miss on ``signoff/pending``; lock
+passed; faults 3 of 3 caught in 63 s (rgc_no_ccr by rgc_stability, rd_half_length by peak_1pe,
+ready_after_fast by logic_bench; the faults' own runs: peak 1.144 / 1.116 / 1.216 / 1.287 mV
+under rd_half_length, 7 failures of the logic bench under ready_after_fast). ``signoff run signoff/rgc.toml``: SIGNOFF PASS (fault
+m1_fingers_swapped caught by lvs). Unit tests: 98 checks of the sequencer's bench, the reset
+test, 129 script tests passed. Extracted core, tt / slow_cold / slow_hot / fast_hot:
+
+- pe: peak 19.37 / 21.44 / 20.71 / 17.54 mV; rise 12.87 / 14.00 / 14.45 / 11.86 ns; SNR 12.98 /
+  16.13 / 12.97 / 10.64 (slow_cold now with rshunt 1e12). lin: 0.97 / 0.58 / 0.54 / 0.96 %.
+- model (the model against the channel): peak_error_pct 2.137 / 1.713 / 1.898 / 2.423 %.
+- wake, startup, pd, power, thr, stab, hits, cycle, hitsn, thline: as in the CI run of 454c0cf
+  (wake_up and startup not settled at slow_hot, startup_blanked 1 there, rails_wake_avdd 0.44 to
+  0.58 V, function_thresholds 2 to 3 errors: all pending).
+- seq (once): failures 0; en to pwr 147.85 ns, awake to fast low 1149.93 ns, en to ready
+  1947.85 ns, awake to ready 1799.92 ns (1760.16 ns with awake late), ready 128.20 ns after a
+  pulse over its due time ends. reset: unknowns 0.
+- flow (once): violations 0; setup / hold slack 9.0729 / 0.3357 ns (slow), 9.6344 / 0.1123 ns
+  (fast), 5 % derates; the flow bench took 137 s (ORFS, KLayout DRC, STA, the routed netlist
+  through the RTL's bench and the reset test).
+- Plots: ``make plots PLOT_RUN=<this run's folder>`` made the committed PNGs.

@@ -68,7 +68,7 @@ large capacitor has to recharge.
 
 ## Results
 
-Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 7522159
+Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 89d7635
 on 2026-12-21 (`.ci/run` on a clean clone; `doc/runs.rst`), with the `rgc` core from its drawn
 layout, extracted with capacitance only, and every other block from its schematic. CI prints the same table
 from `build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row
@@ -79,7 +79,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 |---|---|---|---|---|---|---|
 | snr_1pe: 1-PE peak over rms noise (.noise estimate, 10 kHz-1 GHz) | pe | >= 6 | 10.64 | fast_hot | extracted core | met |
 | rise_1pe: rise time 10-90%, 1 PE | pe | <= 20 ns | 14.45 ns | slow_hot | extracted core | met |
-| peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 17.54 mV (21.43 at slow_cold) | fast_hot | extracted core | met |
+| peak_1pe: 1-PE peak at gout | pe | 16 to 24 mV | 17.54 mV (21.44 at slow_cold) | fast_hot | extracted core | met |
 | linearity, 1 to 50 PE | lin | <= 5% | 0.97% | tt | extracted core | met |
 | wake_up: en to gout within 1 mV | wake | <= 2 us | not settled (3.6 mV off at 3.5 us) | slow_hot | extracted core | missed at slow_hot (pending); 1.43 to 1.79 us elsewhere; the baseline moves again after about 10 us (+2.2 to +12 mV at 25 us, `make wake-long`, pending) |
 | pd_current, both supplies | pd | <= 2 uA | 0.691 uA | fast_hot | extracted core (sequencer as kit cells) | met |
@@ -103,7 +103,10 @@ rails_wake_avdd (the disc's o3 0.44 to 0.58 V below AVSS at wake-up), startup_bl
 and function_thresholds (2 to 3 of 5 pulses missed) are listed in `signoff/pending` with their
 figures and attempts. The drawn core alone
 (`signoff run signoff/rgc.toml`: DRC, LVS, capacitance extraction, and its two loops' phase
-margin) is signed off in CI as well. Block-level figures (the make targets outside CI) are in
+margin) is signed off in CI as well. The four planted faults (C_Cr left out, two M1 fingers
+swapped, R_D drawn at half its length, `ready` after FAST_CYCLES) are each caught in CI. CI
+(`bash .ci/run` on a clean clone, empty HOME) took 26 minutes 15 seconds on this machine's 8
+cores. Block-level figures (the make targets outside CI) are in
 `doc/runs.rst`; the datasheet is `doc/datasheet.rst`.
 
 ## Building and testing

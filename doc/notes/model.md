@@ -85,8 +85,9 @@ rgc's output pole is not counted twice either.
 place of 38.4u in `ip/rgc.spice` and `layout/rgc.py`; `[[fault]]` in `signoff/clupix.toml`
 must fail spec:peak_1pe. R_D is then about 1.26 k, Z_T halves (1.256 k at tt, model bench's
 rgc run) and tia_out rests 0.60 V above tia_ref (2.692 against 2.092 V), which saturates the
-gain stage (gout 80 mV below AVDD, A = 0.33). The fault's run fails peak_1pe (1.14 to
-1.29 mV). The model follows it, since its parameters come from the faulted blocks: its peak
+gain stage (gout 80 mV below AVDD, A = 0.33). The fault's run fails peak_1pe (1.12 to
+1.29 mV; slow_cold had no value until pe took rshunt 1e12 at -40 C, `doc/notes/benches.md`
+item 25). The model follows it, since its parameters come from the faulted blocks: its peak
 falls with the channel's, and model.peak_error_pct reads 5.7 / 6.0 / 12.1 % at tt / slow_hot /
 fast_hot (the model's one-pole gain stage near its limit at fast_hot; slow_cold's channel
 operating point failed). Figures and runs: `doc/runs.rst`.
