@@ -701,6 +701,6 @@ test, 129 script tests passed. Extracted core, tt / slow_cold / slow_hot / fast_
   1947.85 ns, awake to ready 1799.92 ns (1760.16 ns with awake late), ready 128.20 ns after a
   pulse over its due time ends. reset: unknowns 0.
 - flow (once): violations 0; setup / hold slack 9.0729 / 0.3357 ns (slow), 9.6344 / 0.1123 ns
-  (fast), 5 % derates; the flow bench took 137 s (ORFS, KLayout DRC, STA, the routed netlist
+  (fast), 5 % derates; the flow bench took 128 s (ORFS, KLayout DRC, STA, the routed netlist
   through the RTL's bench and the reset test).
 - Plots: ``make plots PLOT_RUN=<this run's folder>`` made the committed PNGs.
