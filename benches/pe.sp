@@ -43,10 +43,8 @@ Xl2 awake DVDD ldbuf
 * rshunt = 1e11 at 3.6 V (10 pA/V from every node): with the disc's one-shot edge detectors the
 * first operating point fell back at fast_hot without it; it moves the 1-PE peak there by
 * 0.15 mV (17.39 to 17.54 mV, pe).
-* rshunt = 1e12 at -40 C (1 pA/V), as wake, hits and thline have: with R_D at half its length
-* (the planted fault rd_half_length) the first operating point at slow_cold failed every
-* stepping and the transient one too; it moves the slow_cold figures by under 0.1 % (peak
-* 21.429 to 21.439 mV).
+* rshunt = 1e12 at -40 C, as wake, hits and thline: without it slow_cold's first operating point
+* failed with R_D at half length; it moves slow_cold's peak by 0.01 mV.
 .control
 set num_threads=1
 if vddc gt 3.5

@@ -647,7 +647,7 @@ release of ``rst_n`` in both supply orders (CI, startup); ``gout`` within 1 mV o
 value 1.43 to 1.79 us after ``en`` except at slow_hot (3.6 mV off at 3.5 us, `Rows still
 missed`_). After about 10 us the baseline moves again as the servo's slow transconductor comes
 up, by +2.2 / +11.4 / +12.0 / +4.2 mV at 25 us (tt / slow_cold / slow_hot / fast_hot;
-wake-long, extracted core); hand runs of the same deck to 40 us still gave +9.1 mV (slow_cold)
+wake-long, extracted core); direct runs of the same deck to 40 us still gave +9.1 mV (slow_cold)
 and +3.0 mV (fast_hot) there (the gain stage's design notes). Until that is mended, a
 threshold set close to the baseline sees that drift for some tens of us after each wake-up.
 

@@ -35,7 +35,7 @@ fe: rgc with the bias block, the bench SiPM, pad and bond wire, and a dummy gain
      - 2.72
      - 2.77
      - 2.27
-   * - input resistance, ohm (plan: about 15)
+   * - input resistance, ohm (first estimate: about 15)
      - 3.9
      - 4.0
      - 4.6
@@ -401,11 +401,11 @@ had not finished. The hold-off was then shortened (doc/notes/disc.md); hitsn on 
 not finished when this was written.
 
 Operating points: with the servo and the new disc the whole-channel operating point falls back
-to ngspice's transient solution at some corner or another in decks without aids; hand runs show
+to ngspice's transient solution at some corner or another in decks without aids; direct runs show
 the up shifter's latch (a behavioural stand-in made every failing case converge) and the
 servo's nA node as the two parts. The gain cell carries a nodeset of its integrator node; this
 branch's whole-channel decks use rshunt 1e10; the benches branch's decks with KLU converged
-(lin, slow_cold, hand run).
+(lin, slow_cold, direct run).
 
 The channel on the extracted core (2026-12-21)
 ==============================================
@@ -445,7 +445,7 @@ The run took 36.7 minutes of wall time (217 CPU minutes). The project's mismatch
 gain stage (linm, dcm) were moved to ``make mismatch`` to keep CI near 30 minutes; they were not
 run on this circuit.
 
-Operating points, attempts (hand runs on copies of the run decks, ``doc/notes/benches.md``):
+Operating points, attempts (direct runs on copies of the run decks, ``doc/notes/benches.md``):
 pivrel 1e-2 (kept); rshunt removed (kept for pe, lin, linm, dcm; at 3.0 V only for wake, hits,
 cycle, thline); the first operating point as nodesets (kept for pe, lin, linm, dcm, hitsn);
 thr from a power-up (kept); a two-stage twin deck and a DC sweep of AVDD as the first stage
@@ -523,7 +523,7 @@ extracted (capacitance only), every other block schematic. ``drift_mv`` is the l
 minus the awake twin's baseline from 2 us after en to the end; ``settle_us`` the time from en
 until gout stays within 1 mV of it. Figures tt / slow_cold / slow_hot / fast_hot.
 
-- Main's circuit (commit 4383004; hand runs of the same deck, /tmp/servo/l1..l4, slow_cold and
+- Main's circuit (commit 4383004; direct runs of the same deck, /tmp/servo/l1..l4, slow_cold and
   fast_hot to 40 us): drift +2.24 / +11.35 / +12.02 / +4.19 mV, never settled: the baseline
   servo's slow transconductor comes up with nA some 10 us after en and draws its mirror
   diode's charge from the integrator (``doc/notes/gain.md``, design failure 10).

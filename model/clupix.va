@@ -1,7 +1,5 @@
 // clupix: behavioural model of the Clupix analog top (clupix_afe), continuous time, no events.
 //
-// Ports as the analog top's: in vth iref pwr fast hit_raw awake AVDD AVSS DVDD DVSS.
-//
 //   input        i = (V(in) - V_in0) / R_in              the detector current, into `in`
 //   front end    tau_t d(v_t)/dt + v_t = Z_T i             tia_out above its baseline
 //   gain stage   tau_g d(v_g)/dt + v_g = S lim(A v_t / S)  gout above its baseline

@@ -9,7 +9,7 @@ rgc extracted) and $SIGNOFF_DIR (this run's folder). In that folder it:
    (A, tau_g, the baseline, steps of 1 to 200 PE for the limit), disc (rising trip, width,
    falling trip, re-trigger hold-off), wake (the bias state's time constant), each with the header and the netlist;
 2. compiles model/clupix.va with OpenVAF and runs it with this corner's parameters (mpe);
-3. runs the channel's own 1-PE transient (chan, as the pe bench does);
+3. runs the channel's own 1-PE transient: the pe bench's deck itself (benches/pe.sp);
 4. writes the parameters as a .model card (model_card.spice) and prints every parameter and
    model.peak_error_pct = |model peak - channel peak| / channel
    peak x 100 at gout.
@@ -41,7 +41,7 @@ WANT = {
     "gain": ("dv_gout", "a_g", "tau_g") + tuple("step_%d" % k for k in STEPS),
     "disc": ("trip_uv", "w1090_nv", "w_step_nv", "fall_uv", "d10_ns", "ho5_ns", "ho15_ns"),
     "wake": ("g_sleep", "g_final", "t_pwr", "t_63"),
-    "chan": ("chan_base", "chan_peak"),
+    "pe": ("peak_mv",),
     "mpe": ("model_base", "model_peak"),
 }
 
@@ -177,11 +177,11 @@ def model_card(p, name="clupix_m"):
     return ".model %s clupix %s" % (name, " ".join("%s=%.6g" % (k, p[k]) for k in keys))
 
 
-def deck_text(name, header, netlist, subst=None, params=None, extra=""):
-    """A deck of benches/model/NAME.sp: its title, the corner's header and netlist, the bench
-    fixture, EXTRA lines, then its body with $ROOT (and SUBST's $KEYs) written in and its
-    `.param K=` lines set from PARAMS."""
-    with open(os.path.join(DECKS, name + ".sp")) as f:
+def deck_text(name, header, netlist, subst=None, params=None, extra="", path=None, fixture=True):
+    """A deck of benches/model/NAME.sp (or PATH): its title, the corner's header and netlist, the
+    bench fixture (unless the deck includes it), EXTRA lines, then its body with $ROOT (and
+    SUBST's $KEYs) written in and its `.param K=` lines set from PARAMS."""
+    with open(path or os.path.join(DECKS, name + ".sp")) as f:
         lines = f.read().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("%s.sp: no title line" % name)
@@ -199,7 +199,8 @@ def deck_text(name, header, netlist, subst=None, params=None, extra=""):
         head.append(".include %s" % header)
     if netlist:
         head.append(".include %s" % netlist)
-    head.append(".include %s" % os.path.join(ROOT, "benches", "bench.inc"))
+    if fixture:
+        head.append(".include %s" % os.path.join(ROOT, "benches", "bench.inc"))
     if extra:
         head.append(extra)
     return "\n".join(head) + "\n" + body
@@ -249,8 +250,10 @@ def main():
             raise BenchError("openvaf failed on %s: %s" % (VA, (r.stdout + r.stderr).strip()))
         mpe = run_deck("mpe", deck_text("mpe", header, None, subst={"OSDI": osdi},
                                         extra=model_card(p)), work)
-        chan = run_deck("chan", deck_text("chan", header, netlist), work)
-        err = peak_error_pct(mpe["model_peak"], chan["chan_peak"])
+        pe = run_deck("pe", deck_text("pe", header, netlist, fixture=False,
+                                      path=os.path.join(ROOT, "benches", "pe.sp")), work)
+        chan_peak = pe["peak_mv"] * 1e-3
+        err = peak_error_pct(mpe["model_peak"], chan_peak)
     except BenchError as e:
         print("model_bench (%s): %s" % (corner, e), file=sys.stderr)
         return 1
@@ -270,7 +273,7 @@ def main():
     print("tau_ho_ns = %.4g" % (p["tau_ho"] * 1e9))
     print("tau_w_ns = %.4g" % (p["tau_w"] * 1e9))
     print("model_peak_mv = %.4f" % (mpe["model_peak"] * 1e3))
-    print("chan_peak_mv = %.4f" % (chan["chan_peak"] * 1e3))
+    print("chan_peak_mv = %.4f" % (chan_peak * 1e3))
     print("peak_error_pct = %.3f" % err)
     return 0
 

@@ -154,7 +154,7 @@ LOGS = {
              "d10_ns = 47\nho5_ns = 117.5\nho15_ns = 96.5\n"),
     "wake": "g_sleep = 3.3\ng_final = 1.928\nt_pwr = 1.005e-7\nt_63 = 2.48e-7\n",
     "mpe": "model_base = 1.928\nmodel_peak = 0.01896\n",
-    "chan": "chan_base = 1.928\nchan_peak = 0.019374\n",
+    "pe": "peak_mv = 19.374\nrise_ns = 12.87\n",
 }
 
 

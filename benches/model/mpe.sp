@@ -1,8 +1,8 @@
 * model/mpe: the model's 1-PE peak at gout (scripts/model_bench.py)
 *
 * The model (model/clupix.va, compiled into this run's folder) in place of the analog top, with
-* the same bench SiPM, pins and logic sources as chan (2 fF loads on its logic outputs); its parameters are those of this corner's block
-* runs (the .model card, written by the script). gout is the model's internal node, reached as
+* the same bench SiPM, pins and logic sources as the pe bench (2 fF loads on its logic outputs);
+* its parameters are those of this corner's block runs (the .model card, written by the script). gout is the model's internal node, reached as
 * N1#gout (ngspice names an OSDI instance's internal nodes instance#node).
 *   model_base   the model's gout baseline (V)
 *   model_peak   its peak above it (V)

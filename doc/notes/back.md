@@ -41,7 +41,7 @@ Each entry: what failed, where it was seen, the cause and the fix.
 6. **The 1-PE pulse did not trip the comparator at all** (hyst, tt, first cut: 5-transistor
    first stage with a mirror load). Cause: the mirror-loaded output rests at a rail when decided
    (d2 at 0.3 V, balance 1.24 V); 2 uA from a 5 mV overdrive cannot slew it back in the 30 ns the
-   pulse stays above threshold. Fix: diode loads (the plan's gm_load/gm_pair <= 0.3: a preamp of
+   pulse stays above threshold. Fix: diode loads (gm_load/gm_pair <= 0.3: a preamp of
    gain 4 whose nodes stay within tens of mV of balance) and the push-pull second stage.
 7. **Delay 20.6 ns, then a trip error of -0.74 mV** (hyst, tt). The push-pull output o2 rested
    near AVDD and had to slew to the inverter's threshold; skewing that inverter toward AVDD cut
@@ -55,8 +55,8 @@ Each entry: what failed, where it was seen, the cause and the fix.
    row. Cause: at L = 0.5u (near the hv PMOS minimum) the kit's 3 nm length mismatch and the V_th
    roll-off add about as much as the 4.5 mV um V_th term. Fix: pair 120u/1u. thr with 50 samples:
    sigma 0.96 mV, 3 sigma band -3.13 to +2.62 mV.
-9. **Hysteresis**: sized from the noise (about 3.5 sigma of 2.2 mV rms at slow_hot), not the plan's
-   1 to 3 mV: I_h = 2.75 uA gives 6.75 (slow_cold) to 8.9 mV (slow_hot), falling trip only.
+9. **Hysteresis**: sized from the noise (about 3.5 sigma of 2.2 mV rms at slow_hot), not the first
+   estimate of 1 to 3 mV: I_h = 2.75 uA gives 6.75 (slow_cold) to 8.9 mV (slow_hot), falling trip only.
 
 ## Benches
 

@@ -125,7 +125,7 @@ named; the figures of record are in `doc/runs.rst`.
 ## Operating points on the extracted core
 
 All on the channel with the drawn `rgc` core extracted (capacitance only), through `signoff run`
-or `signoff sim` and hand runs of the run decks' copies; the figures of record are in
+or `signoff sim` and direct runs of the run decks' copies; the figures of record are in
 `doc/runs.rst`.
 
 17. **The whole solution turned NaN** (CI on the extracted core: 3 of 32 items passed; pe at
@@ -193,7 +193,7 @@ a transient one. Attempts so far, each on the committed linm/dcm decks of its da
    before the threshold moves (item 18; extracted core; `make mismatch`, doc/runs.rst): 12 of 90
    lost (linm slow_hot 7, fast_hot 1; dcm tt 4). Kept: the best so far.
 4. rshunt = 1e10 for the first operating point and 1e16 for the second (dcm, tt, 30 samples,
-   extracted core, hand run of a copy of the deck, /tmp/lead/dcm_rs): 5 of 30 lost (samples 13,
+   extracted core, direct run of a copy of the deck, /tmp/lead/dcm_rs): 5 of 30 lost (samples 13,
    17, 20, 25, 26; the first operating point itself failed in four of them). Dropped.
 5. A 3 us transient from uic (no operating point) as the source of the nodesets, then the two
    operating points (dcm, tt, copy of the deck, /tmp/lead/dcm_pt1): samples 1 and 4 of the first

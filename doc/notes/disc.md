@@ -1,6 +1,6 @@
 # disc: design notes (discriminator)
 
-Runs are schematic-level ngspice runs through `signoff sim` at the corner named (hand runs of
+Runs are schematic-level ngspice runs through `signoff sim` at the corner named (direct runs of
 the same decks where a note says so). Figures of the current circuit are in `doc/runs.rst`.
 
 ## What changed and why
@@ -36,7 +36,7 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    longer switched at the second stage's balance. Fix: M9 a quarter of M5 (-0.03 mV after).
 2. **The comparator's operating point failed near its trip** (gainb's op with the threshold at
    baseline + 10 mV at slow_cold; iso at tt and slow_hot), with the first hold-off built from
-   logic on `out` (a NOR of out and the timer). Hand runs: removing either the hysteresis
+   logic on `out` (a NOR of out and the timer). Direct runs: removing either the hysteresis
    injection or the hold-off injection made it converge. Cause: both are positive feedback in DC,
    and their logic, driven by full-swing gates, sends Newton between states. Fixes, in two
    steps: the hold-off timer is started by the falling edge of out through a coupling capacitor
@@ -70,12 +70,12 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    (hold-off about 60 to 100 ns); rerun of hitsn at slow_hot and tt started, result in the
    report, not here.
 
-## Attempts (hand runs and bench runs of 2026-12-21; the circuit was reverted, see the end)
+## Attempts (direct runs and bench runs of 2026-12-21; the circuit was reverted, see the end)
 
 The attempts below were built as one faster circuit (commits dfe50ab and 50c5892 on branch
 `disc`), judged together and then reverted, because at its
 end the wake and thline operating points failed at corners where main converges and the
-threshold error missed its limit. Hand runs: a bench of bias, disc and lsdn (gout from an
+threshold error missed its limit. Direct runs: a bench of bias, disc and lsdn (gout from an
 ideal 1-PE shape through 14 k and 200 fF, vth through the pin model; thresholds 0.5, 2.5 and
 10 times the 1-PE peak, pulses 0.6, 3 and 12 PE; schematic, folder /tmp/disc/q) and a wake-up
 copy of it; bench runs through `signoff sim` with the rgc core extracted. The hand bench gives
@@ -92,7 +92,7 @@ at d1/d2: three 384 um2 gates and the pair's drains) reaches some 50 to 160 MHz.
 must come from a cascade in which every stage settles within the pulse, and the waiting level
 counts as much as the gain: at the 0.5 PE threshold the baseline sits four times farther below
 the threshold than the pulse rises above it, so each linear stage must first come back from
-four times the swing it then needs. Main's circuit (hand run, tt): d1/d2 take 15 to 20 ns and
+four times the swing it then needs. Main's circuit (direct run, tt): d1/d2 take 15 to 20 ns and
 never cross for the 0.6 PE pulse (d2 - d1 at most +0.05 mV); o2 waits 0.32 V (0.5 PE) to
 0.9 V (2.5 and 10 PE, saturated) from its balance; for the 12 PE pulse d2 starts 0.3 V under
 its balance (the pair fully steered by 190 mV). The matched devices fix the capacitance, so
@@ -107,12 +107,12 @@ after o3, which brings DC bistability back into the operating point, design fail
 
 1. More current: tail 100 to 300 uA (the second stage follows, its devices copy the loads).
    d1/d2 cross within the 0.6 PE pulse; the 12 PE pulse hits; 0.6 and 3 PE none, o2 waiting
-   0.6 V from balance with RO 120 k (hand run, tt). Kept as a step.
+   0.6 V from balance with RO 120 k (direct run, tt). Kept as a step.
 2. RO 120 k to 20 k, then 15 k, with a 400 uA tail and 80 uA followers: 3 and 12 PE hit at
    every corner tried; 0.6 PE hits at tt and slow_cold, misses at fast_hot (o3 peak 1.56 V,
-   the first inverter's threshold near 1.8 V there; hand runs). Kept as a step.
+   the first inverter's threshold near 1.8 V there; direct runs). Kept as a step.
 3. The first inverter switching near 1 V (NMOS 4u, PMOS 1u), with MH and MHO tripled for the
-   larger gm1: every pulse hits in the hand runs (tt, fast_hot, also at 1.9 mV of overdrive).
+   larger gm1: every pulse hits in the direct runs (tt, fast_hot, also at 1.9 mV of overdrive).
    thline, extracted core, run /tmp/disc/f5 (final form of the circuit): 0 errors, 5 edges at
    tt, slow_hot and fast_hot (main: 3 errors); slow_cold: the transient operating point failed
    (as on main). hyst, tt, run /tmp/disc/f7 (schematic): 1-PE delay 18.9 ns (main 50 to 60),
@@ -130,7 +130,7 @@ shift; with main's circuit 3 errors. The row stays pending.
    run, tt, o3 -0.436 V to -0.017 V. Wake, run /tmp/disc/f1: 0.2687 V at tt (worst net now the
    NOR's inner node pkm, above AVDD), 0.2349 V at slow_hot (the bias net ip_rgcs); fast_hot fell
    back to a transient operating point. CO3 also slowed o3 (1.38 against 2.06 V peak at 1.9 mV
-   of overdrive, hand runs) and thline at tt (run f1) counted a double hit on the 0.6 PE pulse
+   of overdrive, direct runs) and thline at tt (run f1) counted a double hit on the 0.6 PE pulse
    (errors 1, edges 6: out rose at 3456.5 ns, fell 4.6 ns later, rose at 3467.1 ns, with o3
    lingering at the inverter's 1.0 V threshold). Reverted.
 2. MKO3n holds o3 at AVSS until the followers' sink line nf is up (nfb = NOT(nf), a ratioed
@@ -160,7 +160,7 @@ shift; with main's circuit 3 errors. The row stays pending.
 
 1. The edge detectors as logic one-shots: pk = NOR(out, dp) and pkh = NOR(o3b, dh), dp and dh
    RC-delayed copies of the edge (200 k, 50 / 100 fF), so pk and pkh are logic and rest low in
-   every steady state: pulses 7 ns (pk) and 15 ns (pkh), hand run, tt; hand wake run, tt: pk
+   every steady state: pulses 7 ns (pk) and 15 ns (pkh), direct run, tt; hand wake run, tt: pk
    -0.407 V to -0.0002 V. Startup, tt, AVDD first = 0 (run /tmp/disc/f8): rail_avdd 0.2583 V, the
    bias net ip_rgcs the worst (main 0.497 V, the disc's pk); early 0, settle 1.4945 us. The other
    order and the other corners were not run. Reverted with the rest.
@@ -195,8 +195,8 @@ shift; with main's circuit 3 errors. The row stays pending.
 
 With the 400 uA tail the tail's V_SG step at cs during the 50 PE pulse couples through M2 and
 MFV into vtf: vth moved 0.5476 mV (thline, tt, run /tmp/disc/a1t; main 0.36). A capacitor of 2
-or 4 pF from vof to AVDD did not help (hand runs, 0.55 mV both: the follower restores vof and
-the charge still reaches vtf); CVT 6.5 to 13 pF halved it (hand run 0.53 to 0.275 mV). thline,
+or 4 pF from vof to AVDD did not help (direct runs, 0.55 mV both: the follower restores vof and
+the charge still reaches vtf); CVT 6.5 to 13 pF halved it (direct run 0.53 to 0.275 mV). thline,
 run f5: 0.284 / 0.329 / 0.392 mV at tt / slow_hot / fast_hot; vth_wake 0.071 / 0.094 / 0.054 mV.
 As two 6.5 pF capacitors in parallel, wake and thline at tt fell back (runs a2w, a2t); an
 op-only copy of the wake deck converged with either capacitor removed and with one 13 pF

@@ -1,6 +1,6 @@
 # gain: design notes (gain stage, baseline servo, bias)
 
-Runs are schematic-level ngspice runs through `signoff sim` at the corner named (hand runs of
+Runs are schematic-level ngspice runs through `signoff sim` at the corner named (direct runs of
 the same decks where a note says so). Figures of the current circuit are in `doc/runs.rst`.
 
 ## What changed and why
@@ -37,7 +37,7 @@ the same decks where a note says so). Figures of the current circuit are in `doc
    nA) near ground, the trim source was fully on. Fix: the fast tail's gate is switched instead
    of its drain, and the actuator is a steered sink with a bounded range (MC1/MC2).
 2. **Whole-channel operating points still failed at some corners** (pe at slow_cold, ss_cold_hi,
-   tt, ss_cold_bcs, one or another after each change). Hand runs of the failing decks: opening
+   tt, ss_cold_bcs, one or another after each change). Direct runs of the failing decks: opening
    the servo loop, or moving the follower's gate off gout, or raising the servo's slow tail to
    270 nA, or replacing the up shifter's latch by a behavioural model, each made the failing case
    converge; none made all of them converge. Causes: trg is driven only by nA, so gmin and source
@@ -184,7 +184,7 @@ attempt 3's restored circuit, -19.42 dB at slow_cold (531 kHz), -21.15 / -20.76 
 fast_hot, tt not measured (its operating point fails); attempt 2's -23.96 dB at tt came with the
 same circuit before the bench was mended. The committed circuit: -6.00 dB (slow_hot, 10 MHz).
 
-10. **The slow transconductor started about 10 us after a wake-up** (hand runs of the wake deck to
+10. **The slow transconductor started about 10 us after a wake-up** (direct runs of the wake deck to
    25 us; Open, below, keeps the figures): its nodes came up with nA. Fix tried (commit 2751716,
    reverted: the wake deck's operating point failed at slow_cold): q3 from the sources'
    diode pdg at about 350 nA (MQP, MQ4 8.5u/2u; the nA chain MQ1..MQ3 removed); the mirror's
@@ -230,7 +230,7 @@ same circuit before the bench was mended. The committed circuit: -6.00 dB (slow_
   removes a few mV within the 0.7 us left before the 2 us limit. Attempts below; still missed,
   listed in signoff/pending.
 - **The slow transconductor starts about 10 us after a wake-up and moves the baseline by several
-  mV for tens of us** (hand runs of the wake deck to 25 us, 10 ns steps: slow_hot /tmp/servo/l1,
+  mV for tens of us** (direct runs of the wake deck to 25 us, 10 ns steps: slow_hot /tmp/servo/l1,
   tt /tmp/servo/l2, extracted rgc; past the 4 us that wake and startup simulate). Asleep q3, st
   and sm are off; awake the slow tail's chain comes up only with nA: q3 reaches its level at
   about 9 us, then the tail (7 nA) pulls st from 1.68 V to 0.90 V (slow_hot, 8 to 12 us), then
@@ -251,7 +251,7 @@ same circuit before the bench was mended. The committed circuit: -6.00 dB (slow_
 
 ## Attempts on wake_up (slow_hot)
 
-Each judged by a hand run of the slow_hot wake deck as `signoff sim` wrote it (/tmp/servo/w0:
+Each judged by a direct run of the slow_hot wake deck as `signoff sim` wrote it (/tmp/servo/w0:
 extracted rgc, the other blocks schematic), with only the change named; before: settle 3.5 us
 (never within 1 mV), end error +3.60 mV, ready 1.951 us after en.
 
@@ -260,13 +260,13 @@ extracted rgc, the other blocks schematic), with only the change named; before: 
    behind the settling replica at the phase's end. Run /tmp/servo/d3: end error +3.31 mV, settle
    3.5 us (never). Reverted: 0.3 mV, and the rest is the replica's settling after the phase.
 2. **tia_ref filter switches four times wider** (MSRN/MSRP 4u/0.45u, dummies 2u; not the
-   servo's devices, a hand run only). Cause addressed: during the fast phase tref lagged tia_ref
+   servo's devices, a direct run only). Cause addressed: during the fast phase tref lagged tia_ref
    by about 20 ns (switch resistance with CREF), and after it tref relaxed 0.67 mV onto a frozen
    trg. Run /tmp/servo/d1: end error +1.82 mV, settle never; with attempt 1 as well
    (/tmp/servo/d2) +1.60 mV. Not kept (outside the servo; still missed): tia_ref itself is then
    still 0.6 to 0.7 mV from its final value when the phase ends.
 3. **A fast phase of 24 clock cycles** (sequencer FAST_CYCLES 24 instead of 21, 150 ns longer;
-   an Icarus build of rtl/seq.sv with that parameter, a hand run only). Cause addressed: the
+   an Icarus build of rtl/seq.sv with that parameter, a direct run only). Cause addressed: the
    replica's settling (about 110 ns) is not over when the phase ends. Run /tmp/servo/d4:
    settle 1.494 us, end error +0.88 mV, ready 1.951 us: met within the deck's 3.5 us. Not kept
    (the sequencer is not this block): it shortens the gap between fast and ready from about
@@ -300,7 +300,7 @@ breaks function_corners); with the committed circuit +4.16 mV, early 1.
 
 Figure: the largest gout - final (signed) from 2 us after en to the end of a wake-deck run to
 25 us (the wake deck's circuit, steps of at most 10 ns; the bench wakel of `make wake-long` is
-that run), extracted rgc, the other blocks schematic. Before (main 4383004, hand runs
+that run), extracted rgc, the other blocks schematic. Before (main 4383004, direct runs
 /tmp/servo/l1..l4): +12.02 mV at slow_hot (at 24.5 us, still rising), +2.24 mV at tt, +11.35 mV
 at slow_cold and +4.19 mV at fast_hot (those two to 40 us).
 

@@ -3,7 +3,7 @@
 Failures met while putting the whole channel together and bringing up its benches, each with its
 cause and fix. All runs are schematic-level ngspice runs through `signoff sim` at the corner named.
 
-## Checks of the simulator made once (hand runs, tt, 27 C)
+## Checks of the simulator made once (direct runs, tt, 27 C)
 
 - Poly resistors make noise in `.noise`: one rppd of 2u x 20u (2619 ohm) gave 6.589 nV/rtHz,
   and 4kTR is 6.589 nV/rtHz.

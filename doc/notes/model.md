@@ -31,7 +31,7 @@ rgc's output pole is not counted twice either.
 
 1. **A plain tanh limit could not follow the gain stage.** The stage is linear to 50 PE (0.45 %
    compression, tt) and then clips where gout reaches the PMOS sources' headroom below AVDD
-   (1.34 V at tt, against the tail's current limit of 2.8 V that the plan named): a tanh with S
+   (1.34 V at tt, against 2.8 V from the tail's current limit alone): a tanh with S
    at the clipping level (1.34 V) gave 0.835 V for the 0.973 V step of 50 PE (14 % low); one
    fitted at 50 PE (S = 8.4 V) gave 1.96 V for the 1.29 V step of 100 PE. Fix: lim(u) =
    tanh(|u|^n)^(1/n), n = 1 being the tanh; S and n are fitted to the steps (tt: S = 1.318 V,
@@ -68,6 +68,14 @@ rgc's output pole is not counted twice either.
    it raised the trip by H_o q (1 - l), and on the way up q lags l, so the product reached a
    quarter of H_o (about 50 mV) mid-edge. Fix: H_o pos(q - l), zero while q lags.
 
+10. **The channel's reference run had drifted from pe.** The bench judged the model against a
+    copy of the pe deck (benches/model/chan.sp); when pe took rshunt 1e12 at -40 C (the R_D
+    fault's slow_cold operating point), the copy did not, and the two benches' 1-PE peaks at
+    slow_cold parted (21.43 against 21.439 mV). Fix: the bench runs benches/pe.sp itself and
+    reads its peak_mv; the copy is gone. Run /tmp/lead7/m4 (signoff sim model, four corners,
+    extracted core): peak_error_pct 2.137 / 1.758 / 1.898 / 2.423 %, the channel's peaks equal
+    to pe's (19.374 / 21.439 / 20.71 / 17.539 mV); 321 CPU s for the four corners.
+
 ## Attempts on model_peak
 
 1. **Tight tolerances for the disc's DC sweeps** (failure 3 above). Cause: the first run at
@@ -96,5 +104,5 @@ operating point failed). Figures and runs: `doc/runs.rst`.
 
 The model bench takes about 90 CPU seconds a corner (367 s for the four corners, two at a
 time, 187 s of wall time; /tmp/model/m7, with the disc's hold-off steps), by the decks' log
-times: chan 23 to 29 s, disc 22 to 29 s, gain 17 to 31 s, wake 9 to 11 s, rgc 6 to 10 s, the
+times: the channel (then a copy of pe without its .noise; now pe itself) 23 to 29 s, disc 22 to 29 s, gain 17 to 31 s, wake 9 to 11 s, rgc 6 to 10 s, the
 model about 1 s.

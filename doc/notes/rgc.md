@@ -3,8 +3,7 @@
 First cut of the regulated common-gate input stage (ip/rgc.spice), schematic level, on the kit's
 hv devices. All runs below use the bias block as it is, the bench SiPM (100 pF + 10 ohm,
 cathode 30 V through 10 k with 100 nF), 1 nH bond wire, 1 pF pad, and a dummy gain-pair gate
-(hv NMOS 80u/0.5u) on tia_out and tia_ref. Corners: tt, slow_cold, slow_hot, fast_hot as the
-Clupix architecture gives them (Benches and rows).
+(hv NMOS 80u/0.5u) on tia_out and tia_ref. Corners: tt, slow_cold, slow_hot, fast_hot.
 
 ## Figures of this cut
 
@@ -17,7 +16,7 @@ stab (signoff sim, schematic):
 | slow_hot | 61.3 deg | 91 MHz | 84.0 deg | 135 MHz | 35.1 dB |
 | fast_hot | 61.6 deg | 93 MHz | 82.2 deg | 168 MHz | 35.4 dB |
 
-fe (hand run of benches/fe.sp with the corner header that signoff writes):
+fe (direct run of benches/fe.sp with the corner header that signoff writes):
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -38,7 +37,7 @@ fe (hand run of benches/fe.sp with the corner header that signoff writes):
 | the same, 1.6 uA | +105 | +122 | +86 | +98 |
 | AVDD asleep, with bias (uA) | 0.16 | 0.15 | 0.17 | 0.18 |
 
-R_in is about 4 ohm, below the plan's 15 ohm: the booster's loop gain is about 56 and
+R_in is about 4 ohm, below the first estimate of 15 ohm: the booster's loop gain is about 56 and
 M1's gm + gmb about 5.7 mS. The input pole is then (4 + 10) ohm x 100 pF = 1.4 ns instead of
 2.5 ns: faster rise, a slightly higher peak. The gain stage should be sized from the Z_T and
 peak above. If 15 ohm is wanted, an 11 ohm rppd in series between the pad and the stage would do
@@ -79,7 +78,7 @@ it (0.43 nV/rtHz more in series with e_n); not done.
 7. **PMOS fast switch.** The switch across the PMOS line's filter resistor was a PMOS with its
    n-well at AVDD; the line sits near 1.2 V, so at slow_cold (body effect) it hardly conducted.
    The line had not settled when the fast phase ended, and tia_out - tia_ref was 1.3 mV from its
-   final value at 2 us (wake transient, 1 us fast phase, hand run). Fix: an NMOS switch driven by
+   final value at 2 us (wake transient, 1 us fast phase, direct run). Fix: an NMOS switch driven by
    fast_a, and 1 pF instead of 4 pF on the line (it starts at AVDD after sleep and slews from
    10 uA).
 8. **Sink line slew and switch charge.** With 4 pF the sink line was still 4.8 mV short when the
@@ -88,7 +87,7 @@ it (0.43 nV/rtHz more in series with e_n); not done.
    charge (about 4 mV at tia_out). Fix: C_FN 2 pF, R_FN 1.04 M (so the resistor's noise stays
    below 1 pA/rtHz), and half-size dummy switches on both lines driven by fast_ab. Now, at 1.7 us
    after pwr and fast rise (fast 1 us long), tia_out - tia_ref is within 0.03 mV of its final
-   value and tia_out itself within 1.6 to 3.6 mV (common mode, four corners, hand runs).
+   value and tia_out itself within 1.6 to 3.6 mV (common mode, four corners, direct runs).
 9. **Breaking the loop for Tian's probe.** The booster loop closes inside rgc, so no port can
    carry the probe's series source. Fix: a gate stopper R_G (rppd, about 164 ohm) between the
    booster output and M1's gate; the bench injects with current sources on those two internal

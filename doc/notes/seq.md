@@ -1,8 +1,7 @@
 # seq: design notes
 
-The sequencer (`rtl/seq.sv`), its two SPICE flavours and what went wrong on the way. The Clupix
-architecture (its sequencer under Blocks) and the design review's R3, R4 and R5 set the behaviour; the counts and the
-clock gate are argued in the comments at the top of `rtl/seq.sv`.
+The sequencer (`rtl/seq.sv`), its two SPICE flavours and what went wrong on the way. The counts
+and the clock gate are argued in the comments at the top of `rtl/seq.sv`.
 
 ## Files and targets
 
@@ -43,7 +42,7 @@ and links the `.vvp` named in a d_cosim `sim_args` into the run's folder.
   latch's enable (`g` is in its own enable): it is the intended self-closing gate; in the netlist
   the loop runs through the latch's GATE pin, a sequential arc.
 - awake falling while en is high restarts the counts (ready = 0, fast = 1): the analog side has
-  lost its bias and must settle again. The plan does not say; this is the safe reading.
+  lost its bias and must settle again; this is the safe reading.
 - Co-simulation: adc_bridge at one threshold DVDD/2 (referred to ground: DVSS is the deck's
   ground), 10 ps bridge delays, 10 ps d_cosim delay, 100 ps dac edges, then a kit `sg13g2_buf_1`
   on DVDD/DVSS on each output. hit (combinational in the RTL) gains about 0.1 ns from the bridges.
@@ -83,14 +82,14 @@ and links the `.vvp` named in a d_cosim `sim_args` into the run's folder.
    the next runs at tt and fast_hot printed none (their stimulus timeline was also shortened, so
    the pair is not a strict before/after).
 9. DVDD power-down current over its budget (kit-cell flavour, seqcheck run directly, fast_hot: ff,
-   1.32 V, 85 C): 0.47 uA asleep with the clock running at the pin, against the plan's 0.3 uA
-   (R3). It is leakage, not the clock: the same figure with the gate closed before and after a
+   1.32 V, 85 C): 0.47 uA asleep with the clock running at the pin, against a 0.3 uA
+   share for DVDD. It is leakage, not the clock: the same figure with the gate closed before and after a
    wake cycle, and DC runs of single cells at fast_hot give sg13g2_dfrbpq_1 19 to 30 nA in every
    state of CLK, D and RESET_B, sg13g2_dlhrq_1 16 nA, inv_1 1.4 nA, and2_1 5.3 nA: the 15 flops
    (2 x 3 synchroniser stages, 6 counter bits, pwr, fast, ready) alone leak 0.30 uA. At tt the
-   same deck gives 0.010 uA. Not fixed in this cut: the flop count is what the plan's sequence
-   needs, and the kit has one threshold voltage. Decision: the plan's split of the budget is a
-   plan figure, not a row; the specification's row is both supplies together, <= 2 uA at
+   same deck gives 0.010 uA. Not fixed in this cut: the flop count is what the sequence
+   needs, and the kit has one threshold voltage. Decision: the split of the budget between the
+   supplies is not a row; the row is both supplies together, <= 2 uA at
    fast_hot, and the pd bench gives 0.68 uA there (AVDD 0.18 uA, DVDD 0.50 uA; signoff sim pd,
    fast_hot, schematic). A DVDD power switch for the sequencer stays an option if the AVDD side
    grows.

@@ -1,10 +1,10 @@
 # wake: design notes (gout settling after wake-up)
 
 The row: gout within 1 mV of its final value within 2 us of `en`; the analog side is to settle by
-about 1.7 us after `pwr` (Clupix architecture, the sequencer under Blocks, and Budgets). Block-level bench:
+about 1.7 us after `pwr`, before `ready` rises. Block-level bench:
 benches/wakeb.sp (the analog top with the bench fixture; pwr and fast from bench DVDD logic
 through 100 ohm; the final value is an awake twin of the analog top in the same deck). All runs
-below are hand runs of that deck (or of a copy that also writes the error of every gate line
+below are direct runs of that deck (or of a copy that also writes the error of every gate line
 against the twin), schematic level, with the corner header that signoff writes.
 
 ## Result
