@@ -30,9 +30,9 @@ kit's standard cells in the supply-current benches pd and power).
      - source
    * - CI
      - ``signoff run signoff/clupix.toml`` in ``bash .ci/run`` on a clean clone of commit
-       89d7635, 2026-12-21: exit 0, SIGNOFF OPEN, every miss on the open items, the four
+       18ea9d4, 2026-12-21: exit 0, SIGNOFF OPEN, every miss on the open items, the four
        planted faults caught; run folder ``build/signoff/clupix`` (recorded in "Recorded runs
-       outside CI", section "CI run of 2026-12-21 (commit 89d7635)")
+       outside CI", section "CI run of 2026-12-21 (commit 18ea9d4)")
      - extracted core
    * - CI-rgc
      - ``signoff run signoff/rgc.toml`` in the same CI run: the drawn core alone (DRC, LVS,
@@ -305,7 +305,7 @@ unless the row names one.
      - met
    * - model_peak: model 1-PE peak against the channel with the extracted core (model)
      - <= 10
-     - 1.71 slow_cold
+     - 1.76 slow_cold
      - 2.14
      - 2.42 fast_hot
      - per cent
@@ -540,7 +540,7 @@ equations and ``doc/runs.rst`` every parameter.
      - corner
      - run
    * - model's 1-PE peak against the channel's, at gout
-     - 2.14 / 1.71 / 1.90 / 2.42 % (18.96 against 19.37 mV at tt)
+     - 2.14 / 1.76 / 1.90 / 2.42 % (18.96 against 19.37 mV at tt)
      - tt / slow_cold / slow_hot / fast_hot
      - CI (model), against the extracted core
    * - linearity, 1 to 50 PE
@@ -568,7 +568,7 @@ Plots
 Made by ``make plots`` (``scripts/plots.py``) from a sign-off run's own output; each names its
 run in its title. Those committed were made from the CI run (its run folder) with::
 
-    make plots PLOT_RUN=<CI run folder> PLOT_LABEL="CI run of 89d7635 (signoff run)"
+    make plots PLOT_RUN=<CI run folder> PLOT_LABEL="CI run of 18ea9d4 (signoff run)"
 
 .. figure:: plot_pe.png
 

@@ -703,4 +703,16 @@ test, 129 script tests passed. Extracted core, tt / slow_cold / slow_hot / fast_
 - flow (once): violations 0; setup / hold slack 9.0729 / 0.3357 ns (slow), 9.6344 / 0.1123 ns
   (fast), 5 % derates; the flow bench took 128 s (ORFS, KLayout DRC, STA, the routed netlist
   through the RTL's bench and the reset test).
-- Plots: ``make plots PLOT_RUN=<this run's folder>`` made the committed PNGs.
+- Plots: ``make plots PLOT_RUN=<this run's folder>`` made the PNGs then committed.
+
+CI run of 2026-12-21 (commit 18ea9d4)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 18ea9d4 (the model bench now runs the pe deck itself
+as its channel reference), empty HOME, beside ``../shared``: exit 0 in 25 minutes 10 seconds
+(179 CPU minutes). ``signoff run signoff/clupix.toml``: SIGNOFF OPEN, spec 24 of 29 passed in
+1423 s, every miss on ``signoff/pending``; lock passed; faults 3 of 3 caught (70 s).
+``signoff run signoff/rgc.toml``: SIGNOFF PASS. Unit tests as before (129 script tests). Every
+figure as in the run of 89d7635 except the model's: peak_error_pct 2.137 / 1.758 / 1.898 /
+2.423 % (tt / slow_cold / slow_hot / fast_hot), its channel peaks now pe's own (21.439 mV at
+slow_cold). Flow bench 126 s. The committed plots were made from this run (make plots).

@@ -68,7 +68,7 @@ large capacitor has to recharge.
 
 ## Results
 
-Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 89d7635
+Figures from `signoff run signoff/clupix.toml` (the CI command) in the CI run of commit 18ea9d4
 on 2026-12-21 (`.ci/run` on a clean clone; `doc/runs.rst`), with the `rgc` core from its drawn
 layout, extracted with capacitance only, and every other block from its schematic. CI prints the same table
 from `build/signoff/clupix/spec/table.md`. "Worst" is the worst value over the corners the row
@@ -89,7 +89,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | startup: later supply to gout within 1 mV, both orders | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere |
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
-| model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% (1.71 at slow_cold) | fast_hot | model against the channel with the extracted core | met |
+| model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% (1.76 at slow_cold) | fast_hot | model against the channel with the extracted core | met |
 | logic_bench: failed checks of the sequencer around the model | seq | 0 | 0 | once | RTL (d_cosim) around the model | met |
 | logic_reset: unknown outputs after reset | reset | 0 | 0 | once | RTL (Icarus) | met |
 | flow_violations; setup / hold slack slow and fast, 5 % derates | flow | 0; >= 0 ns | 0; setup 9.07 / hold 0.336 ns slow, setup 9.63 / hold 0.112 ns fast | flow's slow and fast corners | routed layout (kit's OpenROAD flow) | met |
@@ -105,7 +105,7 @@ figures and attempts. The drawn core alone
 (`signoff run signoff/rgc.toml`: DRC, LVS, capacitance extraction, and its two loops' phase
 margin) is signed off in CI as well. The four planted faults (C_Cr left out, two M1 fingers
 swapped, R_D drawn at half its length, `ready` after FAST_CYCLES) are each caught in CI. CI
-(`bash .ci/run` on a clean clone, empty HOME) took 26 minutes 15 seconds on this machine's 8
+(`bash .ci/run` on a clean clone, empty HOME) took 25 minutes 10 seconds on this machine's 8
 cores. Block-level figures (the make targets outside CI) are in
 `doc/runs.rst`; the datasheet is `doc/datasheet.rst`.
 
