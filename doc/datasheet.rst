@@ -7,7 +7,9 @@ of charge over a threshold set at the ``vth`` pin: a regulated common-gate input
 quarter-scale replica, a source-degenerated gain stage with a baseline servo, a
 continuous-time leading-edge discriminator with hysteresis and a re-trigger hold-off, a cascode
 mirror bank on a 10 uA reference, level shifters, and a sequencer that wakes the analog side
-and blanks ``hit`` until it has settled. Between measurement windows it sleeps at under 1 uA.
+and blanks ``hit`` until it has settled. Between measurement windows it sleeps: its supplies
+then draw under 1 uA, and the 10 uA reference keeps flowing into ``iref``, so the host keeps its
+reference on.
 
 Status: not signed off. The last sign-off run ends SIGNOFF OPEN; the rows it misses are
 listed under `Rows still missed`_.
@@ -91,7 +93,8 @@ Pins
      - AVDD
      - in
      - 10 uA reference current into the macro, from the host's reference; every bias and the
-       ``gout`` baseline scale with it.
+       ``gout`` baseline scale with it. 10 uA awake and asleep (the sleep keeper is biased from
+       it), so the host keeps its reference on.
    * - ``clk``
      - DVDD
      - in
@@ -138,14 +141,17 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - reference current into ``iref``
-     - 10 uA (not counted in the supply figures)
+     - 10 uA awake and asleep (the sleep keeper is biased from it), so the host keeps its
+       reference on; not counted in the supply figures
    * - clock
      - 20 MHz (the wake-up counts are in clock cycles)
    * - detector
      - the bench SiPM: 100 pF with 10 ohm in series, anode on ``in`` through 1 nH of bond wire
        and 1 pF of pad; 160 fC a photoelectron (`The bench SiPM and its limits`_)
-   * - supply order
-     - either, with ``rst_n`` low until the later supply is in range
+   * - supply order and ramp
+     - either order, with ``rst_n`` low until the later supply is in range; supplies that ramp
+       over about 2 us, for which the start-up figures hold. A much faster AVDD ramp after DVDD
+       fails at slow_cold: the baseline is still more than 1 mV off when ``ready`` rises.
 
 Specification rows
 ------------------
@@ -275,7 +281,8 @@ unless the row names one.
      - extracted core
      - CI
      - met
-   * - startup: later supply to gout within 1 mV, both supply orders (startup)
+   * - startup: later supply to gout within 1 mV, both supply orders, supplies ramped over
+       2 us (startup; a much faster AVDD ramp after DVDD fails at slow_cold)
      - <= 2
      - 1.38 fast_hot
      - 1.50
@@ -516,9 +523,11 @@ Other figures
      - 41.5
      - schematic, blocks (fe, first-cut core)
 
-Discriminator: hysteresis 4.3 to 5.2 mV on the falling trip, so that the rising trip lies at
-``vth`` (rising trip -0.03 to -0.08 mV from ``vth``); hold-off 144 to 234 ns; 1-PE delay to
-``hit_raw`` 49 to 63 ns (gd, hyst bench, the disc before its last changes, schematic; not run
+Discriminator: hysteresis on the falling trip, so that the rising trip lies at ``vth`` (rising
+trip -0.03 to -0.08 mV from ``vth``); 4.3 to 5.2 mV read on a 20 mV/us ramp about 1 us after the
+rising edge, so the figure includes the comparator's delay at that slope (about 1 mV), and a
+pulse that falls back soon after its rising edge sees a smaller hysteresis; hold-off 144 to
+234 ns; 1-PE delay to ``hit_raw`` 49 to 63 ns (gd, hyst bench, the disc before its last changes, schematic; not run
 again on the committed disc). Threshold error from 200 mismatch samples at tt: mean +0.08 mV,
 sigma 0.83 mV (gd, make thr200, the same earlier disc, schematic).
 
@@ -658,7 +667,9 @@ Use:
   next one does).
 - Count hits by their rising edges; the hold-off keeps one hit to one photoelectron under the
   channel's noise (function_noise).
-- Asleep, the macro draws 0.69 uA at fast_hot with the clock running at the pin (pd_current).
+- Asleep, the supplies draw 0.69 uA at fast_hot with the clock running at the pin
+  (pd_current); the 10 uA reference flows into ``iref`` awake and asleep (the sleep keeper is
+  biased from it), so the host keeps its reference on.
 
 Sequencer
 ---------
@@ -765,8 +776,8 @@ detector's own dark counts, by a threshold scan:
    gives many; above it the count falls to the dark count rate, a plateau of single
    photoelectrons, then steps down at each further photoelectron (crosstalk).
 3. Take the threshold with the most noise edges as the baseline. With the hysteresis on the
-   falling trip (4 to 5 mV) that peak lies up to about half the hysteresis above the true
-   baseline, alike in every channel. Take the gain per photoelectron from the spacing of the
+   falling trip that peak lies up to about half the hysteresis above the true baseline, alike
+   in every channel. Take the gain per photoelectron from the spacing of the
    steps (17 to 21 mV).
 4. Set ``vth`` half a photoelectron above the baseline for single-photoelectron counting, or
    at (N - 0.5) photoelectrons to count pulses of N or more.

@@ -213,3 +213,9 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
        point failed at slow_cold, so it was reverted. Open.
      - Make target ``make wake-long`` (25 us, four corners, recorded in ``doc/runs.rst``);
        locked row wake_up in ``signoff/pending`` with these figures.
+   * - R20
+     - The documents gave the sleep draw without the 10 uA into ``iref``, a ramp-read
+       hysteresis as a pulse's, and start-up figures without their 2 us supply ramps.
+     - medium
+     - Stated in the README and the datasheet.
+     - Documents only; no run.

@@ -3,8 +3,10 @@
 Clupix is a hard-macro SiPM readout channel on IHP SG13G2 for a battery-powered scintillation
 dosimeter. It takes the anode of a 100 pF SiPM, DC-coupled, and resolves single photoelectrons
 (160 fC) with an output rise time under 20 ns; a leading-edge discriminator gives a `hit` in the
-1.2 V logic domain. Between gain-calibration windows it sleeps, drawing under 2 uA, and it
-wakes in 2 us. The analog path runs on sg13_hv devices at 3.0 to 3.6 V, the logic on 1.08 to
+1.2 V logic domain. Between gain-calibration windows it sleeps: its supplies then draw under
+1 uA, and the 10 uA reference keeps flowing into `iref`, so the host keeps its reference on. It
+wakes within 2 us except at slow_hot, and the baseline drifts for tens of us after a wake-up
+(Results). The analog path runs on sg13_hv devices at 3.0 to 3.6 V, the logic on 1.08 to
 1.32 V, over -40 to 85 C.
 
 Every block is transistors, the `rgc` input core is drawn (`layout/rgc.py`, on the kit's
@@ -58,7 +60,7 @@ large capacitor has to recharge.
 |---|---|---|---|
 | `in` | AVDD | in | SiPM anode; DC-coupled; sinks the photocurrent |
 | `vth` | AVDD | in | discriminator level at `gout`; its source is referred to AVDD |
-| `iref` | AVDD | in | 10 uA reference current into the chip |
+| `iref` | AVDD | in | 10 uA reference current into the chip, awake and asleep (the sleep keeper is biased from it), so the host keeps its reference on |
 | `clk` | DVDD | in | 20 MHz clock |
 | `rst_n` | DVDD | in | asynchronous reset, low active. **Hold it low until both AVDD and DVDD are in range**: `awake` is the analog side's acknowledge, and it can rise on a partly ramped AVDD |
 | `en` | DVDD | in | wake request; low puts the channel to sleep |
@@ -86,7 +88,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | active_power, both supplies | power | <= 10 mW | 5.47 mW | tt | extracted core (sequencer as kit cells) | met |
 | thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -2.87 / +2.87 mV | tt | schematic (bias, disc) | met |
 | rgc_stability: phase margin, main and replica loops | stab | >= 45 deg | 58.3 deg (replica 82.3) | slow_hot | extracted core | met |
-| startup: later supply to gout within 1 mV, both orders | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere |
+| startup: later supply to gout within 1 mV, both orders, supplies ramped over 2 us | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere, for supplies that ramp over about 2 us; a much faster AVDD ramp after DVDD fails at slow_cold (the baseline still more than 1 mV off when `ready` rises) |
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
 | model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% (1.76 at slow_cold) | fast_hot | model against the channel with the extracted core | met |
