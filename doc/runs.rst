@@ -716,3 +716,15 @@ as its channel reference), empty HOME, beside ``../shared``: exit 0 in 25 minute
 figure as in the run of 89d7635 except the model's: peak_error_pct 2.137 / 1.758 / 1.898 /
 2.423 % (tt / slow_cold / slow_hot / fast_hot), its channel peaks now pe's own (21.439 mV at
 slow_cold). Flow bench 126 s. The committed plots were made from this run (make plots).
+
+CI run of 2026-12-22 (commit a5fae56): failed
+---------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit a5fae56 (documents only since 18ea9d4), empty HOME,
+beside ``../shared``: exit 2 in 14 minutes 29 seconds (102 CPU minutes). Both configurations
+ended SIGNOFF FAIL on the lock check alone: two locked files had appeared under the shared lock
+(``disc.limits.toml``, ``gain.limits.toml``, for the drawn gain stage and discriminator) and were
+missing from ``signoff/``. Spec 24 of 29 passed (810 s), every miss on ``signoff/pending``, every
+figure of the table equal to the run of 18ea9d4's; faults 3 of 3 caught (42 s); rgc's DRC, LVS,
+extraction, its row and its fault passed. Fixed by copying both files unchanged; the two blocks
+they belong to are not drawn yet and stand in ``signoff/pending`` (gain_drawn, disc_drawn).

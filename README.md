@@ -137,7 +137,7 @@ While designing, one bench at one corner: `signoff sim signoff/clupix.toml pe --
 ## Files
 
 `ip/` blocks and tops; `rtl/` the sequencer; `benches/` ngspice decks (one a locked bench, plus
-the project's own); `signoff/` the configuration, the locked limits (an unchanged copy) and the
+the project's own); `signoff/` the configurations, the locked limits files (unchanged copies) and the
 open items; `doc/` the datasheet, the design review, the design notes; `scripts/` and `mk/`
 build helpers; `tests/` the scripts' tests and, under `tests/faults/`, the planted faults (patches that
 `signoff run` applies to a copy: C_Cr left out, two M1 fingers swapped, R_D drawn at half its
