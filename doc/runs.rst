@@ -728,3 +728,13 @@ missing from ``signoff/``. Spec 24 of 29 passed (810 s), every miss on ``signoff
 figure of the table equal to the run of 18ea9d4's; faults 3 of 3 caught (42 s); rgc's DRC, LVS,
 extraction, its row and its fault passed. Fixed by copying both files unchanged; the two blocks
 they belong to are not drawn yet and stand in ``signoff/pending`` (gain_drawn, disc_drawn).
+
+CI run of 2026-12-22 (commit 9972073)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 9972073, empty HOME, beside ``../shared``: exit 0
+in 15 minutes 7 seconds (104 CPU minutes, 8 cores). ``signoff run signoff/clupix.toml``:
+SIGNOFF OPEN, lock passed (4 of 4 files), spec 24 of 29 passed (841 s), every miss on
+``signoff/pending``, the table equal to the run of 18ea9d4's row for row; faults 3 of 3 caught
+(52 s). ``signoff run signoff/rgc.toml``: SIGNOFF PASS. Unit tests: 129 script tests passed,
+the sequencer's Icarus bench and the reset test as before.
