@@ -88,7 +88,7 @@ slow_hot: the same at 85 C; fast_hot: ff, 3.6 V, 1.32 V, 85 C, bcs passives).
 | active_power, both supplies | power | <= 10 mW | 5.47 mW | tt | extracted core (sequencer as kit cells) | met |
 | thr_error: threshold error, 3 sigma, 50 samples | thr | +-4 mV | -2.87 / +2.87 mV | tt | schematic (bias, disc) | met |
 | rgc_stability: phase margin, main and replica loops | stab | >= 45 deg | 58.3 deg (replica 82.3) | slow_hot | extracted core | met |
-| startup: later supply to gout within 1 mV, both orders, supplies ramped over 2 us | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere, for supplies that ramp over about 2 us; a much faster AVDD ramp after DVDD fails at slow_cold (the baseline still more than 1 mV off when `ready` rises) |
+| startup: later supply to gout within 1 mV, both orders, supplies ramped over 2 us | startup | <= 2 us | not settled (4.2 mV off) | slow_hot | extracted core | missed at slow_hot (pending); 1.38 to 1.50 us elsewhere; a much faster AVDD ramp after DVDD fails at slow_cold (the baseline still more than 1 mV off when `ready` rises) |
 | function_typical: missed or extra hits, two sleep/wake cycles | cycle | 0 | 0 | tt | extracted core | met |
 | function_corners: missed or extra hits, blanking and 1/2/10/50 PE | hits | 0 | 0 | every corner | extracted core | met |
 | model_peak: the model's 1-PE peak against the channel's | model | <= 10% | 2.42% (1.76 at slow_cold) | fast_hot | model against the channel with the extracted core | met |
