@@ -604,7 +604,9 @@ run in its title. Those committed were made from the CI run (its run folder) wit
 .. figure:: rgc_layout.png
 
    The drawn ``rgc`` core, 110.1 x 190.8 um (``make layout-png``, also run by ``make plots``,
-   from ``layout/rgc.py`` on the kit's PCells; signed off alone by CI-rgc).
+   from ``layout/rgc.py`` on the kit's PCells; signed off alone by CI-rgc). Every part of its N+
+   active lies within 15.42 um of a substrate tie, against the kit's 20 um (``layout/ties.py``,
+   in the unit tests of CI; signoff's DRC does not measure it).
 
 .. figure:: seq_layout.png
    :width: 260

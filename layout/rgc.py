@@ -132,7 +132,7 @@ def rhigh(name, a, b, w, l, bends):
 
 
 def tap(name):
-    # substrate tie inside a long row: no N+ active more than 20 um from a tie
+    # substrate tie in a row: every part of N+ active within 20 um of a tie
     return Dev(name, "ptap1", {"a": "AVSS"}, w="1u", l="2u")
 
 
@@ -168,6 +168,11 @@ M2 = mirrored(["M2a", "M2b", "M2c", "M2d"], "M2r",
 # R_G, R_Gr: the gate stoppers (rppd 2u x 1u) at the booster row's ends: the lower end on the
 # channel of M1's gates, the upper on that of the booster's drains
 M2 = [rppd("RGm", "g1m", "bgm", "2u", "1u")] + M2 + [rppd("RGr", "g1r", "bgr", "2u", "1u")]
+# the core's rows lie in the middle of a ring 49 um wide, more than 20 um from its bars: a tie at
+# each end of each row
+MS = [tap("T3")] + MS + [tap("T4")]
+M1 = [tap("T5")] + m1_row() + [tap("T6")]
+M2 = [tap("T7")] + M2 + [tap("T8")]
 ML = mirrored(["MLa", "MLb", "MLc", "MLd"], "MLr",
               lambda n: pmos(n, "bgr" if n == "MLr" else "bgm", "pg", "AVDD", "10u", "4u"))
 # bias lines and keeper: PMOS
@@ -207,7 +212,7 @@ RR = [rppd("RDa", "tia_out", "AVDD", "2u", "38.4u"),
 # bottom to top; a ring encloses what lies between it and its "end". M1 faces down, so that its
 # sources share a channel with the sinks' drains and its gates one with the gate stoppers.
 STACK = [("ring", "p"), ("chan",), ("row", MS, False, True), ("chan",),
-         ("row", m1_row(), True, True), ("chan",), ("row", M2, False, True), ("chan",),
+         ("row", M1, True, True), ("chan",), ("row", M2, False, True), ("chan",),
          ("end",),
          ("ring", "n"), ("chan",), ("row", ML, True, True), ("chan",),
          ("row", CP, False, False), ("chan",), ("end",),
@@ -351,7 +356,11 @@ for k, it in enumerate(STACK):
                 if dr < 0:
                     stubs.append((net, sx, line + sy, w, cur_chan[("upper", net)]))
         prev = (it[0], devs, flip, mirror, line)
-        mos = [d.box0.moved(pya.DVector(0, line)) for d in devs if d.mos]
+        # the oxide covers the row's MOS and any tie beside one (its active would sit too near)
+        near = {i for i, d in enumerate(devs) if d.mos}
+        near |= {i + s for i in near for s in (-1, 1)
+                 if 0 <= i + s < len(devs) and devs[i + s].kind == "ptap1"}
+        mos = [devs[i].box0.moved(pya.DVector(0, line)) for i in sorted(near)]
         if mos:
             tgo.append(pya.DBox(min(b.left for b in mos) - 0.7, min(b.bottom for b in mos) - 0.7,
                                 max(b.right for b in mos) + 0.7, max(b.top for b in mos) + 0.7))

@@ -15,7 +15,7 @@ PASS.
 
 - A device column (left, 48.7 um wide) of rows and channels, bottom up: a substrate ring holding
   the sinks MS, the input devices M1 (facing down) and the boosters M2 with the gate stoppers R_G
-  at the row's ends; an NWell ring holding the booster loads ML (facing down) and the PMOS of the
+  at the row's ends, with a substrate tie at each end of each of these three rows; an NWell ring holding the booster loads ML (facing down) and the PMOS of the
   bias lines and keeper; a substrate ring holding the NMOS of the bias lines and keeper, the
   keeper's 20 um devices (with a substrate tie in each long row), and the resistor row.
 - Each row's source and drain strips leave upwards and its gates (fingers run on to a poly bar
@@ -45,6 +45,10 @@ PASS.
   centroid. C_D (four 0.5 pF units) and C_Dr are arrayed beside them in the cap column.
 - Guard rings: a substrate tie ring (ptap bars, AVSS) around each NMOS region and an NWell tie
   ring (ntap bars 1 um wide, AVDD) around the PMOS, each joined by a Metal1 frame.
+- Substrate ties: every part of the N+ active lies within 15.42 um of a tie (the kit allows 20 um;
+  `python3 layout/ties.py build/layout/rgc.gds`, and `tests/test_ties.py` in `make test`). The
+  kit's deck, which signoff's DRC runs, flags an N+ active only when the whole of it is out of a
+  tie's reach, so it does not see a row whose middle is out of reach.
 
 ## Figures, schematic against extracted
 
@@ -113,6 +117,13 @@ real bias block feeding both (stab has a dummy gain-pair gate on each). Its meas
    fixed-name module (`rfcmim_code_pre.py`) into the temp folder, loads it and deletes it, and a
    second klayout had deleted it first. Fix: each klayout run of `mk/layout.mk` gets a temp
    folder of its own (three rounds of three builds at once in three trees, all built).
+
+10. **Substrate ties of the core's rows.** The sinks, input devices and boosters lie in the middle
+   of a substrate ring 48.7 um wide: the middles of M1's and the boosters' rows were 23.33 um from
+   the nearest tie (layout/ties.py). The kit's deck passed it, since each device's active touched
+   a tie's reach at its ends. Fix: a tie at each end of the three rows, under the rows' thick
+   oxide where it sits beside a MOS device: 15.42 um; extracted wiring capacitance unchanged
+   (673.1 against 673.2 fF, `signoff extract`).
 
 ## Open
 
