@@ -116,7 +116,7 @@ cores. Block-level figures (the make targets outside CI) are in
 The project needs, on PATH: `ngspice` (45, with d_cosim), `iverilog`/`vvp`, `yosys` (with
 `read_slang`), `klayout` (it draws the core from `layout/rgc.py`), `openvaf` (it compiles the
 model), `openroad` with the kit's stock ORFS flow under `$FLOW_HOME` (default /opt/orfs/flow;
-the sequencer's flow bench), `make`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+the sequencer's flow bench), `make`, Python 3 with pytest and KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and
 **`signoff`**, the sign-off command of this machine, which the project uses and does not
 contain. `.ci/run` checks for each and installs pytest where it is missing.
 
@@ -126,7 +126,7 @@ The test command is
 
 It builds everything from source (`make`: the sequencer's Icarus build and its kit-cell
 netlist, the generated bench includes), runs the project's own tests (the sequencer's Icarus
-bench, the scripts' unit tests), then `signoff run` on each configuration in `signoff/`. Only a
+bench, the scripts' unit tests, the drawn core's substrate ties), then `signoff run` on each configuration in `signoff/`. Only a
 last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
 listed, with its reason and best figure, in `signoff/pending`, which CI prints first.
 
@@ -144,5 +144,5 @@ build helpers; `tests/` the scripts' tests and, under `tests/faults/`, the plant
 length, `ready` rising after FAST_CYCLES); `model/` the channel's Verilog-A model, with its
 block decks in `benches/model/`; `flow/` the sequencer's run through the kit's stock OpenROAD
 flow (`flow/seq_flow.sh`, its settings, constraints and timing script); `layout/` the core's
-layout script and its plot. The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
+layout script, its plot and the measure of its substrate ties (`layout/ties.py`). The cycle bench's seeded pulse train is written into `benches/cycle.sp` by
 `scripts/gen_cycle.py`, and a unit test checks that the committed deck is its output.
