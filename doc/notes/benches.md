@@ -262,3 +262,19 @@ co-simulated sequencer and the awake twin, as the wake deck does.
     hits and thline have: converged with no fallback, peak 1.116 mV (/tmp/fxoB). The clean circuit with the same
     setting at slow_cold: peak 21.439 mV, rise 13.995 ns, snr 16.126, no fallback (/tmp/nBo;
     CI had 21.429 mV, 13.988 ns, 16.118). Fix: rshunt = 1e12 at -40 C in pe.
+
+26. **pe, lin and thline fell back at slow_hot once the core's rows had their substrate ties**
+    (the CI run of commit 9710953, on a clean clone): the extracted core is the same circuit
+    (wiring capacitance 673.1 against 673.2 fF), but Magic lists its devices in another order,
+    and the first operating point at slow_hot failed every stepping; the transient fallback left
+    gout at 1.290 V where it rests at 1.475 V (pe gave no rise time; lin and thline were refused
+    by their fallback check; the model's pe run with them). An op-only copy of pe at slow_hot
+    with the earlier extraction converged to gout = 1.47501 V, and so did the new one with
+    dynamic gmin stepped by 2 or 3 in place of 10 (gminfactor; 1.47501 V); rshunt = 1e11 gave
+    1.47486 V. thline with gminfactor = 2 converged at slow_hot but fell back at slow_cold; op-only
+    copies of thline at slow_cold and slow_hot converged with 1.5 and 5 and failed with 2, 10 (one
+    corner each) and 3 (slow_hot). Fix: gminfactor = 2 in pe and lin, 1.5 in thline; `signoff
+    sim` at the four corners (/tmp/gf, /tmp/g2): no fallback; pe at slow_hot 20.71 mV, lin 0.54 %,
+    thline 0.27 to 0.48 mV; under rd_half_length pe gives 1.12 to 1.29 mV at the four corners.
+    The choice is again one that was tried and held, not one that is known to hold: the finding
+    that these operating points are fragile stands.
