@@ -738,3 +738,30 @@ SIGNOFF OPEN, lock passed (4 of 4 files), spec 24 of 29 passed (841 s), every mi
 ``signoff/pending``, the table equal to the run of 18ea9d4's row for row; faults 3 of 3 caught
 (52 s). ``signoff run signoff/rgc.toml``: SIGNOFF PASS. Unit tests: 129 script tests passed,
 the sequencer's Icarus bench and the reset test as before.
+
+CI run of 2026-12-24 (commit 9710953): failed
+---------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 9710953 (the core's rows with a substrate tie at each
+end, and the unit test of its ties), empty HOME, beside ``../shared``: exit 2 in 18 minutes 4
+seconds (127 CPU minutes). ``signoff run signoff/rgc.toml``: SIGNOFF PASS (DRC, LVS,
+extraction, its row and its fault). ``signoff run signoff/clupix.toml``: SIGNOFF FAIL, spec 17
+of 29 passed (999 s): at slow_hot the first operating point of pe, lin and thline fell back to a
+transient one (pe gave no rise time, lin and thline were refused by their fallback check, and
+the model's pe run with them), so snr_1pe, rise_1pe, peak_1pe, linearity, model_peak,
+vth_line_pulse, vth_line_wake and function_thresholds had no value there; faults 2 of 3, since
+rd_half_length's row failed without the fault too. Unit tests: 136 passed. Cause and fix:
+design notes of the benches, item 26 (finer gmin stepping in pe, lin and thline).
+
+CI run of 2026-12-24 (commit 5d79c83)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit 5d79c83, empty HOME, beside ``../shared``: exit 0 in
+14 minutes 51 seconds (105 CPU minutes: user 6267 s, system 54 s; 8 cores).
+``signoff run signoff/clupix.toml``: SIGNOFF OPEN, lock passed (4 of 4 files), spec 24 of 29
+passed (838 s), every miss on ``signoff/pending``; faults 3 of 3 caught (37 s). Every worst,
+least and greatest figure that the README and the datasheet quote from the run of 18ea9d4 is the
+same in this run's table (1-PE peak 17.539 to 21.439 mV, rise time at most 14.449 ns, linearity
+0.54 to 0.97 %, thline 0.2742 to 0.484 mV). ``signoff run signoff/rgc.toml``: SIGNOFF PASS.
+Unit tests: 136 passed, among them the drawn core's substrate ties (largest distance from N+
+active to a tie 15.42 um, kit 20 um), the sequencer's Icarus bench and the reset test.
