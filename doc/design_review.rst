@@ -219,3 +219,9 @@ means a row of the project's own configuration (``signoff/clupix.toml``), also r
      - medium
      - Stated in the README and the datasheet.
      - Documents only; no run.
+   * - R21
+     - The core's sinks, input devices and boosters lay up to 23.33 um from a substrate tie,
+       over the kit's 20 um for N+ active (latch-up); the kit's deck passed them.
+     - high
+     - A tie at each end of those three rows: 15.42 um.
+     - Unit test ``tests/test_ties.py`` in CI (``layout/ties.py`` on the built core).
