@@ -36,9 +36,8 @@ Xl1 hit_raw DVDD ldbuf
 Xl2 awake DVDD ldbuf
 
 * For the first operating point: itl1 = 1000 and a .nodeset of gout near its baseline.
-* gminfactor = 2 (dynamic gmin stepped by 2 in place of 10): with the default the first operating
-* point failed every stepping at slow_hot on an extraction of the same core whose devices Magic
-* listed in another order; the finer steps converged it to the same gout (to 0.01 mV)
+* gminfactor = 2 (dynamic gmin stepped by 2 in place of 10): with 10 the first operating point
+* fails every stepping at slow_hot; the point found is the same (gout to 0.01 mV)
 .option itl1=1000 gminfactor=2
 .csparam vddc={vdd}
 .nodeset v(xdut.gout)={vdd-1.45}

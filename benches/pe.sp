@@ -32,9 +32,8 @@ Xl2 awake DVDD ldbuf
 
 * For the first operating point: a .nodeset of gout near its baseline (about 1.45 V below AVDD
 * at every corner) and itl1 = 1000.
-* gminfactor = 2 (dynamic gmin stepped by 2 in place of 10): with the default the first operating
-* point failed every stepping at slow_hot on an extraction of the same core whose devices Magic
-* listed in another order; the finer steps converged it to the same gout (to 0.01 mV)
+* gminfactor = 2 (dynamic gmin stepped by 2 in place of 10): with 10 the first operating point
+* fails every stepping at slow_hot; the point found is the same (gout to 0.01 mV)
 .option itl1=1000 gminfactor=2
 .csparam vddc={vdd}
 .nodeset v(xdut.gout)={vdd-1.45}
