@@ -765,3 +765,13 @@ same in this run's table (1-PE peak 17.539 to 21.439 mV, rise time at most 14.44
 0.54 to 0.97 %, thline 0.2742 to 0.484 mV). ``signoff run signoff/rgc.toml``: SIGNOFF PASS.
 Unit tests: 136 passed, among them the drawn core's substrate ties (largest distance from N+
 active to a tie 15.42 um, kit 20 um), the sequencer's Icarus bench and the reset test.
+
+CI run of 2026-12-24 (commit cef43a3)
+-------------------------------------
+
+``bash .ci/run`` on a clean clone of commit cef43a3 (comments of pe, lin and thline only since
+5d79c83), empty HOME, beside ``../shared``: exit 0 in 18 minutes 28 seconds (126 CPU minutes:
+user 7512 s, system 63 s; 8 cores). ``signoff run signoff/clupix.toml``: SIGNOFF OPEN, lock
+passed, spec 24 of 29 passed (1048 s), every miss on ``signoff/pending``, the table equal to the
+run of 5d79c83's row for row; faults 3 of 3 caught (45 s). ``signoff run signoff/rgc.toml``:
+SIGNOFF PASS. Unit tests: 136 passed.
